@@ -1,0 +1,52 @@
+# BUKCAL build: leaf-cell netlists from xschem, the calibration engine for d_cosim, tests and sign-off
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+CELLS := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all netlists rtl test test-python test-rtl signoff check clean
+
+all: netlists rtl
+
+# Leaf cells
+#
+# xschem takes the port order from the symbol. It sometimes exits 1 with no netlist when
+# $HOME has no .xschem folder, so make one, and check that the .subckt line is really there.
+netlists: $(NETLISTS)
+
+build/cells/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*" >&2; rm -f $@; exit 1; }
+
+# Calibration engine
+rtl: build/rtl/bukcal_calibration.vvp
+
+build/rtl/bukcal_calibration.vvp: rtl/bukcal_calibration.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# Tests of our own measurement code and logic
+test: test-python test-rtl
+
+test-python:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+test-rtl: rtl
+	@command -v iverilog >/dev/null && command -v vvp >/dev/null || { echo "test-rtl needs iverilog and vvp from Icarus Verilog" >&2; exit 1; }
+	iverilog -g2012 -o build/rtl/engine_testbench.vvp tests/rtl/engine_testbench.sv rtl/bukcal_calibration.sv
+	vvp -N build/rtl/engine_testbench.vvp
+
+# Sign-off
+signoff: all
+	signoff run signoff/bukcal.toml
+
+check: test signoff
+	@echo "pending rows (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
