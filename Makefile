@@ -32,21 +32,22 @@ build/rtl/bukcal_calibration.vvp: rtl/bukcal_calibration.sv
 # Tests of our own measurement code and logic
 test: test-python test-rtl
 
-test-python:
+test-python: rtl
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 test-rtl: rtl
 	@command -v iverilog >/dev/null && command -v vvp >/dev/null || { echo "test-rtl needs iverilog and vvp from Icarus Verilog" >&2; exit 1; }
-	iverilog -g2012 -o build/rtl/engine_testbench.vvp tests/rtl/engine_testbench.sv rtl/bukcal_calibration.sv
+	iverilog -g2012 -s engine_testbench -o build/rtl/engine_testbench.vvp tests/rtl/engine_testbench.sv rtl/bukcal_calibration.sv
 	vvp -N build/rtl/engine_testbench.vvp
 
-# Sign-off
+# Sign-off, every configuration in signoff/ (the limits files are included by them)
+CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/bukcal.toml
+	@status=0; for config in $(CONFIGURATIONS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 check: test signoff
-	@echo "pending rows (signoff/pending):"
-	@cat signoff/pending
 
 clean:
 	rm -rf build

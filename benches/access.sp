@@ -1,0 +1,138 @@
+* BUKCAL access bench: whole macro, writes and reads at 100 MHz, code 16 on every amplifier
+.include $ROOT/spice/bukcal_macro.sp
+.include $ROOT/spice/control.sp
+.include $ROOT/spice/column_slice.sp
+.include $ROOT/spice/array.sp
+
+* supplies: the macro alone on vmacro, bench drivers and engine on vbench
+vmacro vdd 0 pwl(0 0 1n {vdd})
+vbench vbench 0 pwl(0 0 1n {vdd})
+
+* trim code 16 from kit tie cells
+xtie_high trim_high vbench 0 sg13g2_tiehi
+xtie_low trim_low vbench 0 sg13g2_tielo
+rtrim0 trim_low trim0 10
+rtrim1 trim_low trim1 10
+rtrim2 trim_low trim2 10
+rtrim3 trim_low trim3 10
+rtrim4 trim_high trim4 10
+rtrim5 trim_low trim5 10
+rtrim6 trim_low trim6 10
+rtrim7 trim_low trim7 10
+rtrim8 trim_low trim8 10
+rtrim9 trim_high trim9 10
+rtrim10 trim_low trim10 10
+rtrim11 trim_low trim11 10
+rtrim12 trim_low trim12 10
+rtrim13 trim_low trim13 10
+rtrim14 trim_high trim14 10
+rtrim15 trim_low trim15 10
+rtrim16 trim_low trim16 10
+rtrim17 trim_low trim17 10
+rtrim18 trim_low trim18 10
+rtrim19 trim_high trim19 10
+rtrim20 trim_low trim20 10
+rtrim21 trim_low trim21 10
+rtrim22 trim_low trim22 10
+rtrim23 trim_low trim23 10
+rtrim24 trim_high trim24 10
+rtrim25 trim_low trim25 10
+rtrim26 trim_low trim26 10
+rtrim27 trim_low trim27 10
+rtrim28 trim_low trim28 10
+rtrim29 trim_high trim29 10
+rtrim30 trim_low trim30 10
+rtrim31 trim_low trim31 10
+rtrim32 trim_low trim32 10
+rtrim33 trim_low trim33 10
+rtrim34 trim_high trim34 10
+rtrim35 trim_low trim35 10
+rtrim36 trim_low trim36 10
+rtrim37 trim_low trim37 10
+rtrim38 trim_low trim38 10
+rtrim39 trim_high trim39 10
+
+* bench drivers
+vsource_clk source_clk 0 pwl(0 0 10.0000n 0 10.0500n {vdd} 15.0000n {vdd} 15.0500n 0 20.0000n 0 20.0500n {vdd} 25.0000n {vdd} 25.0500n 0 30.0000n 0 30.0500n {vdd} 35.0000n {vdd} 35.0500n 0 40.0000n 0 40.0500n {vdd} 45.0000n {vdd} 45.0500n 0 50.0000n 0 50.0500n {vdd} 55.0000n {vdd} 55.0500n 0 60.0000n 0 60.0500n {vdd} 65.0000n {vdd} 65.0500n 0 70.0000n 0 70.0500n {vdd} 75.0000n {vdd} 75.0500n 0 80.0000n 0 80.0500n {vdd} 85.0000n {vdd} 85.0500n 0 90.0000n 0 90.0500n {vdd} 95.0000n {vdd} 95.0500n 0 100.0000n 0 100.0500n {vdd} 105.0000n {vdd} 105.0500n 0)
+rsource_clk source_clk in_clk 1k
+xdrive_clk clk in_clk vbench 0 sg13g2_buf_4
+vsource_cen source_cen 0 pwl(0.0000n {vdd})
+rsource_cen source_cen in_cen 1k
+xdrive_cen cen in_cen vbench 0 sg13g2_buf_2
+vsource_we source_we 0 pwl(0.0000n {vdd} 37.0000n {vdd} 37.0500n 0 87.0000n 0 87.0500n {vdd} 97.0000n {vdd} 97.0500n 0)
+rsource_we source_we in_we 1k
+xdrive_we we in_we vbench 0 sg13g2_buf_2
+vsource_cal source_cal 0 pwl(0.0000n 0)
+rsource_cal source_cal in_cal 1k
+xdrive_cal cal in_cal vbench 0 sg13g2_buf_2
+vsource_addr0 source_addr0 0 pwl(0.0000n 0)
+rsource_addr0 source_addr0 in_addr0 1k
+xdrive_addr0 addr0 in_addr0 vbench 0 sg13g2_buf_2
+vsource_addr1 source_addr1 0 pwl(0.0000n 0 17.0000n 0 17.0500n {vdd} 37.0000n {vdd} 37.0500n 0 47.0000n 0 47.0500n {vdd} 57.0000n {vdd} 57.0500n 0 67.0000n 0 67.0500n {vdd} 77.0000n {vdd} 77.0500n 0 87.0000n 0 87.0500n {vdd})
+rsource_addr1 source_addr1 in_addr1 1k
+xdrive_addr1 addr1 in_addr1 vbench 0 sg13g2_buf_2
+vsource_addr2 source_addr2 0 pwl(0.0000n 0 17.0000n 0 17.0500n {vdd} 37.0000n {vdd} 37.0500n 0 47.0000n 0 47.0500n {vdd} 57.0000n {vdd} 57.0500n 0 67.0000n 0 67.0500n {vdd} 77.0000n {vdd} 77.0500n 0 87.0000n 0 87.0500n {vdd})
+rsource_addr2 source_addr2 in_addr2 1k
+xdrive_addr2 addr2 in_addr2 vbench 0 sg13g2_buf_2
+vsource_addr3 source_addr3 0 pwl(0.0000n 0 17.0000n 0 17.0500n {vdd} 37.0000n {vdd} 37.0500n 0 47.0000n 0 47.0500n {vdd} 57.0000n {vdd} 57.0500n 0 67.0000n 0 67.0500n {vdd} 77.0000n {vdd} 77.0500n 0 87.0000n 0 87.0500n {vdd})
+rsource_addr3 source_addr3 in_addr3 1k
+xdrive_addr3 addr3 in_addr3 vbench 0 sg13g2_buf_2
+vsource_addr4 source_addr4 0 pwl(0.0000n 0 17.0000n 0 17.0500n {vdd} 37.0000n {vdd} 37.0500n 0 47.0000n 0 47.0500n {vdd} 57.0000n {vdd} 57.0500n 0 67.0000n 0 67.0500n {vdd} 77.0000n {vdd} 77.0500n 0 87.0000n 0 87.0500n {vdd})
+rsource_addr4 source_addr4 in_addr4 1k
+xdrive_addr4 addr4 in_addr4 vbench 0 sg13g2_buf_2
+vsource_din0 source_din0 0 pwl(0.0000n 0 27.0000n 0 27.0500n {vdd} 37.0000n {vdd} 37.0500n 0)
+rsource_din0 source_din0 in_din0 1k
+xdrive_din0 din0 in_din0 vbench 0 sg13g2_buf_2
+vsource_din1 source_din1 0 pwl(0.0000n 0 27.0000n 0 27.0500n {vdd} 37.0000n {vdd} 37.0500n 0)
+rsource_din1 source_din1 in_din1 1k
+xdrive_din1 din1 in_din1 vbench 0 sg13g2_buf_2
+vsource_din2 source_din2 0 pwl(0.0000n 0 27.0000n 0 27.0500n {vdd} 37.0000n {vdd} 37.0500n 0)
+rsource_din2 source_din2 in_din2 1k
+xdrive_din2 din2 in_din2 vbench 0 sg13g2_buf_2
+vsource_din3 source_din3 0 pwl(0.0000n 0 27.0000n 0 27.0500n {vdd} 37.0000n {vdd} 37.0500n 0)
+rsource_din3 source_din3 in_din3 1k
+xdrive_din3 din3 in_din3 vbench 0 sg13g2_buf_2
+vsource_din4 source_din4 0 pwl(0.0000n 0 27.0000n 0 27.0500n {vdd} 37.0000n {vdd} 37.0500n 0)
+rsource_din4 source_din4 in_din4 1k
+xdrive_din4 din4 in_din4 vbench 0 sg13g2_buf_2
+vsource_din5 source_din5 0 pwl(0.0000n 0 27.0000n 0 27.0500n {vdd} 37.0000n {vdd} 37.0500n 0)
+rsource_din5 source_din5 in_din5 1k
+xdrive_din5 din5 in_din5 vbench 0 sg13g2_buf_2
+vsource_din6 source_din6 0 pwl(0.0000n 0 27.0000n 0 27.0500n {vdd} 37.0000n {vdd} 37.0500n 0)
+rsource_din6 source_din6 in_din6 1k
+xdrive_din6 din6 in_din6 vbench 0 sg13g2_buf_2
+vsource_din7 source_din7 0 pwl(0.0000n 0 27.0000n 0 27.0500n {vdd} 37.0000n {vdd} 37.0500n 0)
+rsource_din7 source_din7 in_din7 1k
+xdrive_din7 din7 in_din7 vbench 0 sg13g2_buf_2
+
+* macro
+xmacro clk cen we cal addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd 0 bukcal_macro
+
+* output loads: 20 fF and the next stage's input
+xload_cap0 dout0 0 cap_cmim w=3.65u l=3.65u
+xload_gate0 next0 dout0 vbench 0 sg13g2_inv_1
+xload_cap1 dout1 0 cap_cmim w=3.65u l=3.65u
+xload_gate1 next1 dout1 vbench 0 sg13g2_inv_1
+xload_cap2 dout2 0 cap_cmim w=3.65u l=3.65u
+xload_gate2 next2 dout2 vbench 0 sg13g2_inv_1
+xload_cap3 dout3 0 cap_cmim w=3.65u l=3.65u
+xload_gate3 next3 dout3 vbench 0 sg13g2_inv_1
+xload_cap4 dout4 0 cap_cmim w=3.65u l=3.65u
+xload_gate4 next4 dout4 vbench 0 sg13g2_inv_1
+xload_cap5 dout5 0 cap_cmim w=3.65u l=3.65u
+xload_gate5 next5 dout5 vbench 0 sg13g2_inv_1
+xload_cap6 dout6 0 cap_cmim w=3.65u l=3.65u
+xload_gate6 next6 dout6 vbench 0 sg13g2_inv_1
+xload_cap7 dout7 0 cap_cmim w=3.65u l=3.65u
+xload_gate7 next7 dout7 vbench 0 sg13g2_inv_1
+
+.options method=gear reltol=1e-4
+.tran 10p 110.0n
+.save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(xmacro.wl15) v(xmacro.xarray.xcell_r15_c14.q) v(xmacro.xarray.xcell_r15_c14.q_b) i(vmacro)
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata access.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(xmacro.wl15) v(xmacro.xarray.xcell_r15_c14.q) v(xmacro.xarray.xcell_r15_c14.q_b) i(vmacro)
+.endc
+.end

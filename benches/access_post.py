@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+"""Read access, write time and read energy from the access bench's waveforms."""
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import plan  # noqa: E402
+from tools import measure, waveform  # noqa: E402
+
+
+def figures(path, vdd):
+    far = plan.ACCESS_FAR_CELL
+    columns = (["v(clk)", f"v({plan.ACCESS_FAR_WORDLINE})", f"v({far}.q)", f"v({far}.q_b)", "i(vmacro)"]
+               + [f"v(dout{bit})" for bit in range(plan.BITS)])
+    wave = waveform.load(path, columns)
+    t = wave.time
+    douts = [wave[f"v(dout{bit})"] for bit in range(plan.BITS)]
+    result = {}
+
+    # read values, every read including the first
+    errors = 0
+    for edge, expected in sorted(plan.ACCESS_CHECKED_READS.items()):
+        when = plan.edge_time(edge) + 0.9 * plan.PERIOD
+        word, undefined = measure.sample_word(t, douts, when, vdd)
+        if word is None:
+            errors += len(undefined)
+            print(f"read at edge {edge}: bits {undefined} undefined")
+        else:
+            errors += bin(word ^ expected).count("1")
+            print(f"read at edge {edge}: {word:#04x}, expected {expected:#04x}")
+    result["read_errors"] = errors
+
+    # access over reads that toggle every bit both ways; the first read is never timed
+    reads = []
+    for edge in plan.ACCESS_TIMED_READS:
+        reads.append((plan.edge_time(edge) - plan.SETUP, plan.ACCESS_CHECKED_READS[edge],
+                      plan.ACCESS_CHECKED_READS[edge - 1]))
+    worst, each = measure.read_access(t, wave["v(clk)"], douts, reads, vdd, plan.PERIOD)
+    print("access of each timed read (ns): " + " ".join(f"{x * 1e9:.3f}" for x in each))
+    result["read_access_ns"] = worst * 1e9
+
+    # writes of the far cell, each from the opposite value
+    times = []
+    for edge, rising, falling in plan.ACCESS_WRITES:
+        start = plan.edge_time(edge) - plan.SETUP
+        stop = plan.edge_time(edge) + plan.PERIOD / 2
+        value = measure.write_time(t, wave[f"v({plan.ACCESS_FAR_WORDLINE})"],
+                                   wave[f"v({far}.{rising})"], wave[f"v({far}.{falling})"],
+                                   vdd, start, stop)
+        if value is None:
+            print(f"write at edge {edge}: the far cell did not hold the opposite value "
+                  "beyond 10% and 90% of vdd when its word line rose, so write_ns is not printed")
+            times = None
+            break
+        print(f"write at edge {edge}: {value * 1e9:.3f} ns")
+        times.append(value)
+    if times:
+        result["write_ns"] = max(times) * 1e9
+
+    # read energy from the macro's own supply, mean of the four timed reads
+    windows = [(plan.edge_time(edge), plan.edge_time(edge) + plan.PERIOD)
+               for edge in plan.ACCESS_TIMED_READS]
+    mean, each = measure.read_energy(t, wave["i(vmacro)"], vdd, windows)
+    print("energy of each timed read (pJ): " + " ".join(f"{x * 1e12:.4f}" for x in each))
+    result["read_energy_pj"] = mean * 1e12
+    return result
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        result = figures(folder / "access.dat", vdd)
+    except (measure.MeasurementError, waveform.WaveformError) as error:
+        print(f"access: {error}")
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

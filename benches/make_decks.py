@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+"""Type out the macro benches' decks from the cycle plans in benches/plan.py."""
+
+import pathlib
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+
+from benches import plan  # noqa: E402
+
+NS = 1e9
+OUTPUT_LOAD = "w=3.65u l=3.65u"  # 20 fF of cap_cmim
+
+
+def pwl(values, times):
+    """PWL points for a logic input that takes values[k] from times[k] on."""
+    points = [(0.0, values[0])]
+    for k in range(1, len(values)):
+        if values[k] != values[k - 1]:
+            points.append((times[k], values[k - 1]))
+            points.append((times[k] + plan.EDGE, values[k]))
+    text = " ".join(f"{t * NS:.4f}n {'{vdd}' if v else '0'}" for t, v in points)
+    return f"pwl({text})"
+
+
+def clock(edges):
+    points = ["0 0"]
+    for k in range(edges):
+        rise = plan.edge_time(k)
+        fall = rise + plan.PERIOD / 2
+        points.append(f"{rise * NS:.4f}n 0 {(rise + plan.EDGE) * NS:.4f}n {{vdd}}")
+        points.append(f"{fall * NS:.4f}n {{vdd}} {(fall + plan.EDGE) * NS:.4f}n 0")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def driver(name, source, buffer="sg13g2_buf_2"):
+    """A bench source through 1 kOhm into a kit buffer on the bench supply."""
+    return [f"vsource_{name} source_{name} 0 {source}",
+            f"rsource_{name} source_{name} in_{name} 1k",
+            f"xdrive_{name} {name} in_{name} vbench 0 {buffer}"]
+
+
+def inputs(cycles, with_cal):
+    times = [plan.edge_time(k) - plan.SETUP for k in range(len(cycles))]
+    lines = ["* bench drivers"]
+    lines += driver("clk", clock(len(cycles)), "sg13g2_buf_4")
+    lines += driver("cen", pwl([c.cen for c in cycles], times))
+    lines += driver("we", pwl([c.we for c in cycles], times))
+    if with_cal:
+        lines += driver("cal", pwl([0] * len(cycles), times))
+    for bit in range(5):
+        lines += driver(f"addr{bit}", pwl([(c.addr >> bit) & 1 for c in cycles], times))
+    for bit in range(plan.BITS):
+        lines += driver(f"din{bit}", pwl([(c.din >> bit) & 1 for c in cycles], times))
+    return lines
+
+
+def supplies():
+    return ["* supplies: the macro alone on vmacro, bench drivers and engine on vbench",
+            "vmacro vdd 0 pwl(0 0 1n {vdd})",
+            "vbench vbench 0 pwl(0 0 1n {vdd})"]
+
+
+def macro_and_loads():
+    pins = (["clk", "cen", "we", "cal"] + [f"addr{i}" for i in range(5)]
+            + [f"din{i}" for i in range(plan.BITS)] + [f"trim{i}" for i in range(5 * plan.BITS)]
+            + [f"dout{i}" for i in range(plan.BITS)] + ["vdd", "0"])
+    lines = ["* macro", "xmacro " + " ".join(pins) + " bukcal_macro", "",
+             "* output loads: 20 fF and the next stage's input"]
+    for bit in range(plan.BITS):
+        lines.append(f"xload_cap{bit} dout{bit} 0 cap_cmim {OUTPUT_LOAD}")
+        lines.append(f"xload_gate{bit} next{bit} dout{bit} vbench 0 sg13g2_inv_1")
+    return lines
+
+
+def access():
+    cycles = plan.ACCESS
+    stop = plan.edge_time(len(cycles))
+    far = plan.ACCESS_FAR_CELL
+    dout = " ".join(f"v(dout{i})" for i in range(plan.BITS))
+    lines = ["* BUKCAL access bench: whole macro, writes and reads at 100 MHz, code 16 on every amplifier",
+             ".include $ROOT/spice/bukcal_macro.sp",
+             ".include $ROOT/spice/control.sp",
+             ".include $ROOT/spice/column_slice.sp",
+             ".include $ROOT/spice/array.sp", ""]
+    lines += supplies() + [""]
+    lines += ["* trim code 16 from kit tie cells",
+              "xtie_high trim_high vbench 0 sg13g2_tiehi",
+              "xtie_low trim_low vbench 0 sg13g2_tielo"]
+    for bit in range(plan.BITS):
+        for k in range(5):
+            level = "trim_high" if k == 4 else "trim_low"
+            lines.append(f"rtrim{5 * bit + k} {level} trim{5 * bit + k} 10")
+    lines += [""] + inputs(cycles, with_cal=True) + [""] + macro_and_loads() + [""]
+    lines += [".options method=gear reltol=1e-4",
+              f".tran 10p {stop * NS:.1f}n",
+              f".save v(clk) {dout} v({plan.ACCESS_FAR_WORDLINE}) v({far}.q) v({far}.q_b) i(vmacro)",
+              ".control",
+              "run",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"wrdata access.dat v(clk) {dout} v({plan.ACCESS_FAR_WORDLINE}) v({far}.q) v({far}.q_b) i(vmacro)",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    (HERE / "access.sp").write_text(access())

@@ -1,0 +1,117 @@
+* BUKCAL control: clock buffers, input latches, access timing, column select and predecode
+.subckt control clk cen we cal addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7
++ precharge_b select0 select0_b select1 select1_b write_enable fire latch calibrate
++ data0 data1 data2 data3 data4 data5 data6 data7 x0 x1 x2 x3 y0 y1 y2 y3 wl_enable vdd vss
+
+* clock buffers
+xclock1 clk clock_b vdd vss inverter
+xclock2 clock_b clock vdd vss inverter_x4
+xclock3 clock clock_b2 vdd vss inverter
+
+* input latch hold
+* The latches reopen four gate delays after the clock falls, so a new address can not
+* reach the row drivers while a write's word line is still falling.
+xlate1 clock late1 vdd vss inverter
+xlate2 late1 late2 vdd vss inverter
+xlate3 late2 late3 vdd vss inverter
+xlate4 late3 late4 vdd vss inverter
+xhold1 clock late4 hold_b vdd vss nor2
+xhold2 hold_b hold vdd vss inverter_x4
+
+* input latches
+xlatch_cen cen hold cen_l vdd vss input_latch
+xlatch_we we hold we_l vdd vss input_latch
+xlatch_cal cal hold cal_l vdd vss input_latch
+xlatch_a0 addr0 hold a0 vdd vss input_latch
+xlatch_a1 addr1 hold a1 vdd vss input_latch
+xlatch_a2 addr2 hold a2 vdd vss input_latch
+xlatch_a3 addr3 hold a3 vdd vss input_latch
+xlatch_a4 addr4 hold a4 vdd vss input_latch
+xlatch_d0 din0 hold data0 vdd vss input_latch
+xlatch_d1 din1 hold data1 vdd vss input_latch
+xlatch_d2 din2 hold data2 vdd vss input_latch
+xlatch_d3 din3 hold data3 vdd vss input_latch
+xlatch_d4 din4 hold data4 vdd vss input_latch
+xlatch_d5 din5 hold data5 vdd vss input_latch
+xlatch_d6 din6 hold data6 vdd vss input_latch
+xlatch_d7 din7 hold data7 vdd vss input_latch
+
+* access enable, on a rising clock with cen or cal
+xaccess cen_l cal_l access_b vdd vss nor2
+xenable clock_b2 access_b enable vdd vss nor2
+xenable_b enable enable_b vdd vss inverter
+
+* write only with cen and never while calibrating
+xwrite1 we_l cen_l write_cen_b vdd vss nand2
+xwrite2 write_cen_b cal_l write vdd vss nor2
+xwrite3 write write_b vdd vss inverter
+xwe1 enable write write_enable_b vdd vss nand2
+xwe2 write_enable_b write_enable vdd vss inverter_x4
+
+* sense timing
+* The chain starts from the ungated enable, so calibration fires with the same timing as a read.
+* A second chain sets the fire pulse, so the pulse also tracks the cell and the preamplifier.
+xchain enable chain vdd vss delay_chain
+xchain2 chain chain2 vdd vss delay_chain
+xchain3 chain2 chain2_b vdd vss inverter
+xfire1 chain chain2_b fire_window_b vdd vss nand2
+xfire2 fire_window_b write fire_b vdd vss nor2
+xfire3 fire_b fire_n vdd vss inverter
+xfire4 fire_n fire vdd vss inverter_x4
+xlatch1 chain2_b write latch_b vdd vss nor2
+xlatch2 latch_b latch_n vdd vss inverter
+xlatch3 latch_n latch vdd vss inverter_x4
+
+* word-line enable
+* A read's word line falls as fire rises, which freezes the split. A write's stays up until
+* the clock falls. cal gates only this copy of the enable.
+xstop1 chain write_b stop_b vdd vss nand2
+xwordline1 enable stop_b wordline_b vdd vss nand2
+xwordline2 wordline_b cal_l wordline vdd vss nor2
+xwordline3 wordline wordline_n vdd vss inverter
+xwordline4 wordline_n wl_enable vdd vss inverter_x4
+
+* bitline and sense-amplifier precharge, released on every rising clock
+xprecharge1 clock precharge_n vdd vss inverter_x4
+xprecharge2 precharge_n precharge_b vdd vss inverter_x4
+
+* column select, also during calibration so the amplifier sees the bitline load
+xa0_b a0 a0_b vdd vss inverter
+xselect0_1 enable a0_b select0_b_pre vdd vss nand2
+xselect0_2 select0_b_pre select0 vdd vss inverter_x4
+xselect0_3 select0 select0_b vdd vss inverter_x4
+xselect1_1 enable a0 select1_b_pre vdd vss nand2
+xselect1_2 select1_b_pre select1 vdd vss inverter_x4
+xselect1_3 select1 select1_b vdd vss inverter_x4
+
+* half-step leg control
+xcalibrate1 cal_l calibrate_n vdd vss inverter
+xcalibrate2 calibrate_n calibrate vdd vss inverter
+
+* row predecode, x from addr[2:1] and y from addr[4:3]
+xa1_b a1 a1_b vdd vss inverter
+xa2_b a2 a2_b vdd vss inverter
+xa3_b a3 a3_b vdd vss inverter
+xa4_b a4 a4_b vdd vss inverter
+xpredecode_x a2 a2_b a1 a1_b x3 x2 x1 x0 vdd vss predecoder
+xpredecode_y a4 a4_b a3 a3_b y3 y2 y1 y0 vdd vss predecoder
+
+* wire loads
+xwire_precharge precharge_b vss cparasitic c=20f
+xwire_select0 select0 vss cparasitic c=10f
+xwire_select0_b select0_b vss cparasitic c=10f
+xwire_select1 select1 vss cparasitic c=10f
+xwire_select1_b select1_b vss cparasitic c=10f
+xwire_write write_enable vss cparasitic c=10f
+xwire_fire fire vss cparasitic c=10f
+xwire_latch latch vss cparasitic c=10f
+xwire_wordline wl_enable vss cparasitic c=10f
+xwire_x0 x0 vss cparasitic c=5f
+xwire_x1 x1 vss cparasitic c=5f
+xwire_x2 x2 vss cparasitic c=5f
+xwire_x3 x3 vss cparasitic c=5f
+xwire_y0 y0 vss cparasitic c=5f
+xwire_y1 y1 vss cparasitic c=5f
+xwire_y2 y2 vss cparasitic c=5f
+xwire_y3 y3 vss cparasitic c=5f
+.ends control
