@@ -8,9 +8,13 @@
 vmacro vdd 0 pwl(0 0 1n {vdd})
 vbench vbench 0 pwl(0 0 1n {vdd})
 
-* trim code 16 from kit tie cells
-xtie_high trim_high vbench 0 sg13g2_tiehi
-xtie_low trim_low vbench 0 sg13g2_tielo
+* trim code 16 from two bench drivers
+vsource_trim_high source_trim_high 0 pwl(0 0 1n {vdd})
+rsource_trim_high source_trim_high in_trim_high 1k
+xdrive_trim_high trim_high in_trim_high vbench 0 sg13g2_buf_2
+vsource_trim_low source_trim_low 0 0
+rsource_trim_low source_trim_low in_trim_low 1k
+xdrive_trim_low trim_low in_trim_low vbench 0 sg13g2_buf_2
 rtrim0 trim_low trim0 10
 rtrim1 trim_low trim1 10
 rtrim2 trim_low trim2 10
@@ -127,12 +131,15 @@ xload_cap7 dout7 0 cap_cmim w=3.65u l=3.65u
 xload_gate7 next7 dout7 vbench 0 sg13g2_inv_1
 
 .options method=gear reltol=1e-4
-.tran 10p 110.0n
-.save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(xmacro.wl15) v(xmacro.xarray.xcell_r15_c14.q) v(xmacro.xarray.xcell_r15_c14.q_b) i(vmacro)
+.tran 0.5n 110.0n
+.save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(xmacro.wl15) v(xmacro.xarray.xcell_r15_c14.q) v(xmacro.xarray.xcell_r15_c14.q_b) i(vmacro) v(xmacro.fire) v(xmacro.xslice7.dl) v(xmacro.xslice7.dlb)
 .control
+* 4-sigma-weak cell
+alter @n.xmacro.xarray.xcell_r0_c14.xmpass_q.nsg13_lv_nmos[delvto] = 0.106
+alter @n.xmacro.xarray.xcell_r0_c14.xmpass_q_b.nsg13_lv_nmos[delvto] = 0.106
 run
 set wr_singlescale
 set wr_vecnames
-wrdata access.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(xmacro.wl15) v(xmacro.xarray.xcell_r15_c14.q) v(xmacro.xarray.xcell_r15_c14.q_b) i(vmacro)
+wrdata access.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(xmacro.wl15) v(xmacro.xarray.xcell_r15_c14.q) v(xmacro.xarray.xcell_r15_c14.q_b) i(vmacro) v(xmacro.fire) v(xmacro.xslice7.dl) v(xmacro.xslice7.dlb)
 .endc
 .end

@@ -11,9 +11,20 @@ from benches import plan  # noqa: E402
 from tools import measure, waveform  # noqa: E402
 
 
+def split_at_fire(t, fire, dl, dlb, vdd, start, stop):
+    """Size of the data-line split when fire first rises through 50% in [start, stop)."""
+    when = waveform.first_crossing(t, fire, 0.5 * vdd, "rise", start, stop)
+    if when is None:
+        raise measure.MeasurementError(
+            f"fire does not rise through 50% between {start:.6g} and {stop:.6g} s")
+    return abs(waveform.value_at(t, dl, when) - waveform.value_at(t, dlb, when))
+
+
 def figures(path, vdd):
     far = plan.ACCESS_FAR_CELL
-    columns = (["v(clk)", f"v({plan.ACCESS_FAR_WORDLINE})", f"v({far}.q)", f"v({far}.q_b)", "i(vmacro)"]
+    sense = plan.ACCESS_WEAK_SLICE
+    columns = (["v(clk)", f"v({plan.ACCESS_FAR_WORDLINE})", f"v({far}.q)", f"v({far}.q_b)", "i(vmacro)",
+                "v(xmacro.fire)", f"v({sense}.dl)", f"v({sense}.dlb)"]
                + [f"v(dout{bit})" for bit in range(plan.BITS)])
     wave = waveform.load(path, columns)
     t = wave.time
@@ -33,6 +44,16 @@ def figures(path, vdd):
             print(f"read at edge {edge}: {word:#04x}, expected {expected:#04x}")
     result["read_errors"] = errors
 
+    # split of the 4-sigma-weak cell when fire rises
+    splits = []
+    for edge in plan.ACCESS_WEAK_READS:
+        start = plan.edge_time(edge) - plan.SETUP
+        splits.append(split_at_fire(t, wave["v(xmacro.fire)"], wave[f"v({sense}.dl)"],
+                                    wave[f"v({sense}.dlb)"], vdd, start, start + plan.PERIOD))
+    print("weak cell's split at fire (mV): " + " ".join(f"{x * 1e3:.1f}" for x in splits))
+    result["weak_split_mv"] = min(splits) * 1e3
+    split_ok = min(splits) >= plan.ACCESS_WEAK_MIN_SPLIT
+
     # access over reads that toggle every bit both ways; the first read is never timed
     reads = []
     for edge in plan.ACCESS_TIMED_READS:
@@ -40,7 +61,11 @@ def figures(path, vdd):
                       plan.ACCESS_CHECKED_READS[edge - 1]))
     worst, each = measure.read_access(t, wave["v(clk)"], douts, reads, vdd, plan.PERIOD)
     print("access of each timed read (ns): " + " ".join(f"{x * 1e9:.3f}" for x in each))
-    result["read_access_ns"] = worst * 1e9
+    if split_ok:
+        result["read_access_ns"] = worst * 1e9
+    else:
+        print(f"read_access_ns is not printed: the weak cell's split at fire is under "
+              f"{plan.ACCESS_WEAK_MIN_SPLIT * 1e3:.0f} mV")
 
     # writes of the far cell, each from the opposite value
     times = []

@@ -25,7 +25,9 @@ aengine [clk_d rst_n_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d d
 + trim29_d trim28_d trim27_d trim26_d trim25_d trim24_d trim23_d trim22_d trim21_d trim20_d
 + trim19_d trim18_d trim17_d trim16_d trim15_d trim14_d trim13_d trim12_d trim11_d trim10_d
 + trim9_d trim8_d trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] engine_rtl
-.model engine_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bukcal_calibration.vvp"] delay=1p
+* The output delay stands for the clock-to-output time of the engine's registers (a kit flip-flop
+* takes about 0.15 ns at tt), which the macro's input hold time relies on.
+.model engine_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bukcal_calibration.vvp"] delay=100p
 
 * Outputs
 aoutputs [cal_d done_d

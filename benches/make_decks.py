@@ -41,10 +41,12 @@ def driver(name, source, buffer="sg13g2_buf_2"):
             f"xdrive_{name} {name} in_{name} vbench 0 {buffer}"]
 
 
-def inputs(cycles, with_cal):
+def inputs(cycles, with_cal, with_reset=False):
     times = [plan.edge_time(k) - plan.SETUP for k in range(len(cycles))]
     lines = ["* bench drivers"]
     lines += driver("clk", clock(len(cycles)), "sg13g2_buf_4")
+    if with_reset:
+        lines += driver("rst_n", pwl([c.rst_n for c in cycles], times))
     lines += driver("cen", pwl([c.cen for c in cycles], times))
     lines += driver("we", pwl([c.we for c in cycles], times))
     if with_cal:
@@ -85,22 +87,65 @@ def access():
              ".include $ROOT/spice/column_slice.sp",
              ".include $ROOT/spice/array.sp", ""]
     lines += supplies() + [""]
-    lines += ["* trim code 16 from kit tie cells",
-              "xtie_high trim_high vbench 0 sg13g2_tiehi",
-              "xtie_low trim_low vbench 0 sg13g2_tielo"]
+    lines += ["* trim code 16 from two bench drivers"]
+    lines += driver("trim_high", "pwl(0 0 1n {vdd})")
+    lines += driver("trim_low", "0")
     for bit in range(plan.BITS):
         for k in range(5):
             level = "trim_high" if k == 4 else "trim_low"
             lines.append(f"rtrim{5 * bit + k} {level} trim{5 * bit + k} 10")
     lines += [""] + inputs(cycles, with_cal=True) + [""] + macro_and_loads() + [""]
+    weak = plan.ACCESS_WEAK_CELL
+    sense = plan.ACCESS_WEAK_SLICE
+    vectors = (f"v(clk) {dout} v({plan.ACCESS_FAR_WORDLINE}) v({far}.q) v({far}.q_b) i(vmacro) "
+               f"v(xmacro.fire) v({sense}.dl) v({sense}.dlb)")
     lines += [".options method=gear reltol=1e-4",
-              f".tran 10p {stop * NS:.1f}n",
-              f".save v(clk) {dout} v({plan.ACCESS_FAR_WORDLINE}) v({far}.q) v({far}.q_b) i(vmacro)",
+              f".tran 0.5n {stop * NS:.1f}n",
+              f".save {vectors}",
               ".control",
+              "* 4-sigma-weak cell",
+              f"alter @n.{weak}.xmpass_q.nsg13_lv_nmos[delvto] = {plan.ACCESS_WEAK_SHIFT}",
+              f"alter @n.{weak}.xmpass_q_b.nsg13_lv_nmos[delvto] = {plan.ACCESS_WEAK_SHIFT}",
               "run",
               "set wr_singlescale",
               "set wr_vecnames",
-              f"wrdata access.dat v(clk) {dout} v({plan.ACCESS_FAR_WORDLINE}) v({far}.q) v({far}.q_b) i(vmacro)",
+              f"wrdata access.dat {vectors}",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def march():
+    cycles = plan.march()
+    stop = plan.edge_time(len(cycles))
+    dout = " ".join(f"v(dout{i})" for i in range(plan.BITS))
+    trim = " ".join(f"v(trim{i})" for i in range(5 * plan.BITS))
+    logic = " ".join(f"v(xengine.trim_logic{i})" for i in range(5 * plan.BITS))
+    vectors = f"v(clk) v(done) {dout} {trim} v(xengine.cal_logic) v(xengine.done_logic) {logic}"
+    lines = ["* BUKCAL march bench: reset, calibration by the engine in d_cosim, checkerboard in all words",
+             ".include $ROOT/spice/bukcal_macro.sp",
+             ".include $ROOT/spice/control.sp",
+             ".include $ROOT/spice/column_slice.sp",
+             ".include $ROOT/spice/array.sp",
+             ".include $ROOT/benches/engine.inc", ""]
+    lines += supplies() + [""]
+    lines += inputs(cycles, with_cal=False, with_reset=True) + [""]
+    lines += ["* calibration engine, clocked from the macro's clock pin",
+              "xengine clk rst_n " + " ".join(f"dout{i}" for i in range(plan.BITS)) + " cal done "
+              + " ".join(f"trim{i}" for i in range(5 * plan.BITS)) + " vbench 0 engine_cosim", ""]
+    lines += macro_and_loads() + [""]
+    # The march judges function only, so it runs with ngspice's default relative tolerance and
+    # the KLU solver, about 40% less CPU than the access bench's settings.
+    lines += [".options method=gear reltol=1e-3 klu",
+              f".tran 0.5n {stop * NS:.1f}n",
+              f".save {vectors}",
+              ".control",
+              "* ngspice cuts trtol to 1 where XSPICE devices are present; 7 is its usual value",
+              "set xtrtol=7",
+              "run",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"wrdata march.dat {vectors}",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -108,3 +153,4 @@ def access():
 
 if __name__ == "__main__":
     (HERE / "access.sp").write_text(access())
+    (HERE / "march.sp").write_text(march())

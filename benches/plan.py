@@ -55,6 +55,15 @@ ACCESS_WRITES = [(2, "q", "q_b"), (8, "q_b", "q")]
 ACCESS_FAR_CELL = "xmacro.xarray.xcell_r15_c14"
 ACCESS_FAR_WORDLINE = "xmacro.wl15"
 ACCESS_TIMED_READS = [4, 5, 6, 7]
+
+# A 4-sigma-weak cell in row 0 of column 14 (bit 7): both pass gates sit 106 mV high, which gives
+# the mean read current less four sigma at sf_cold (400 mismatch samples of one cell). Its split
+# on bit 7's data lines when fire rises is checked on the reads of row 0.
+ACCESS_WEAK_CELL = "xmacro.xarray.xcell_r0_c14"
+ACCESS_WEAK_SHIFT = 0.106
+ACCESS_WEAK_READS = [5, 7]
+ACCESS_WEAK_SLICE = "xmacro.xslice7"
+ACCESS_WEAK_MIN_SPLIT = 0.040
 ACCESS_CHECKED_READS = {3: 0x00, 4: 0xFF, 5: 0x00, 6: 0xFF, 7: 0x00, 9: 0x00}
 
 

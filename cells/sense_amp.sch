@@ -17,13 +17,13 @@ C {opin.sym} -300 -160 0 0 {name=p9 lab=q_b}
 C {iopin.sym} -300 -135 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -300 -110 0 0 {name=p11 lab=vss}
 T {precharge} -40 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mdl_pull l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mdl_pull l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=precharge_b}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=dl}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 T {data lines back to vdd between accesses} 90 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=Mdlb_pull l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=Mdlb_pull l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 120 0 0 {name=l5 lab=precharge_b}
 C {lab_pin.sym} 20 150 0 1 {name=l6 lab=dlb}
 C {lab_pin.sym} 20 90 0 1 {name=l7 lab=vdd}
@@ -34,13 +34,13 @@ C {lab_pin.sym} 20 270 0 1 {name=l10 lab=dl}
 C {lab_pin.sym} 20 210 0 1 {name=l11 lab=dlb}
 C {lab_pin.sym} 20 240 0 1 {name=l12 lab=vdd}
 T {equal inputs for calibration} 90 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=Md_pull l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=Md_pull l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 360 0 0 {name=l13 lab=precharge_b}
 C {lab_pin.sym} 20 390 0 1 {name=l14 lab=d}
 C {lab_pin.sym} 20 330 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 20 360 0 1 {name=l16 lab=vdd}
 T {integration nodes start at vdd} 90 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=Md_b_pull l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=Md_b_pull l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 480 0 0 {name=l17 lab=precharge_b}
 C {lab_pin.sym} 20 510 0 1 {name=l18 lab=d_b}
 C {lab_pin.sym} 20 450 0 1 {name=l19 lab=vdd}

@@ -9,13 +9,14 @@ xclock2 clock_b clock vdd vss inverter_x4
 xclock3 clock clock_b2 vdd vss inverter
 
 * input latch hold
-* The latches reopen four gate delays after the clock falls, so a new address can not
-* reach the row drivers while a write's word line is still falling.
+* The latches close two gate delays after the clock pin rises, which sets the input hold time,
+* and reopen four gate delays after the clock falls, so a new address can not reach the row
+* drivers while a write's word line is still falling.
 xlate1 clock late1 vdd vss inverter
 xlate2 late1 late2 vdd vss inverter
 xlate3 late2 late3 vdd vss inverter
 xlate4 late3 late4 vdd vss inverter
-xhold1 clock late4 hold_b vdd vss nor2
+xhold1 clk late4 hold_b vdd vss nor2
 xhold2 hold_b hold vdd vss inverter_x4
 
 * input latches
@@ -58,9 +59,12 @@ xfire1 chain chain2_b fire_window_b vdd vss nand2
 xfire2 fire_window_b write fire_b vdd vss nor2
 xfire3 fire_b fire_n vdd vss inverter
 xfire4 fire_n fire vdd vss inverter_x4
+* Two more stages than the fire path, so the latch turns on after fire has fallen.
 xlatch1 chain2_b write latch_b vdd vss nor2
 xlatch2 latch_b latch_n vdd vss inverter
-xlatch3 latch_n latch vdd vss inverter_x4
+xlatch3 latch_n latch_d1 vdd vss inverter
+xlatch4 latch_d1 latch_d2 vdd vss inverter
+xlatch5 latch_d2 latch vdd vss inverter_x4
 
 * word-line enable
 * A read's word line falls as fire rises, which freezes the split. A write's stays up until
@@ -79,10 +83,10 @@ xprecharge2 precharge_n precharge_b vdd vss inverter_x4
 xa0_b a0 a0_b vdd vss inverter
 xselect0_1 enable a0_b select0_b_pre vdd vss nand2
 xselect0_2 select0_b_pre select0 vdd vss inverter_x4
-xselect0_3 select0 select0_b vdd vss inverter_x4
+xselect0_3 select0 select0_b vdd vss inverter
 xselect1_1 enable a0 select1_b_pre vdd vss nand2
 xselect1_2 select1_b_pre select1 vdd vss inverter_x4
-xselect1_3 select1 select1_b vdd vss inverter_x4
+xselect1_3 select1 select1_b vdd vss inverter
 
 * half-step leg control
 xcalibrate1 cal_l calibrate_n vdd vss inverter

@@ -1,0 +1,626 @@
+#!/usr/bin/env python3
+"""Sense amplifier offset at the engine's code and at code 16, one mismatch sample per run."""
+
+import os
+import pathlib
+import re
+import resource
+import select
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tools.measure import BracketError, MeasurementError, bisect  # noqa: E402
+
+NS = 1e-9
+MV = 1e-3
+
+# Clock plan
+PERIOD = 10 * NS
+FIRST_EDGE = 5 * NS
+EDGE = 50e-12
+SETUP = 3 * NS
+RESET_EDGES = 2
+DONE_EDGE = RESET_EDGES + 10
+READ_DELAY = 8 * NS
+
+# Split source
+# The step starts this long after precharge_b reaches 90% in a calibration cycle, and must
+# settle (five time constants of the source resistor on both caps) before fire rises.
+STEP_MARGIN = 50e-12
+STEP_WIDTH = 6 * NS
+SPLIT_RESISTOR = 2e3
+SPLIT_FILTER = ("w=2.6u l=2.6u", 10e-15)
+SPLIT_COUPLING = ("w=1.15u l=1.15u", 2e-15)
+SPLIT_SETTLE = 5 * SPLIT_RESISTOR * (SPLIT_FILTER[1] + SPLIT_COUPLING[1])
+SPLIT_GAIN = 0.07
+
+# Searches
+# Both brackets end within 0.1 mV after a whole number of halvings: 10 trials trimmed, 12 untrimmed.
+# The untrimmed one covers the trim range (about 45 mV each way at tt).
+RESOLUTION = 0.1 * MV
+TRIMMED_BRACKET = (-12.7 * MV, 12.7 * MV)
+UNTRIMMED_BRACKET = (-51.1 * MV, 51.1 * MV)
+UNTRIMMED_CODE = 16
+
+# Circuit
+ROWS = 16
+LEAF_CELLS = ["bitcell", "precharge", "column_mux", "write_driver", "sense_amp", "output_latch",
+              "delay_chain", "inverter", "inverter_x4", "nand2", "nor2", "input_latch", "predecoder"]
+LEVELS = {"control": "spice/control.sp", "column_slice": "spice/column_slice.sp"}
+ENGINE_BUFFERS = ["cal", "done", "trim0", "trim1", "trim2", "trim3", "trim4"]
+OUTPUT_LOAD = "w=3.65u l=3.65u"     # 20 fF of cap_cmim
+BITLINE_WIRE = "5.6f"
+# The macro's other seven slices load the control's outputs. Their input charge over the swing,
+# simulated for one slice at tt and multiplied by seven.
+OTHER_SLICES = {"precharge_b": "58f", "select0": "16f", "select0_b": "16f", "select1": "16f",
+                "select1_b": "16f", "write_enable": "45f", "fire": "37f", "latch": "15f",
+                "calibrate": "6f"}
+
+TIMEOUT = 900
+MARKER = "@@offset"
+
+
+class SimulationError(RuntimeError):
+    """ngspice stopped, failed or gave no usable reply."""
+
+
+@dataclass
+class Trial:
+    edge: int
+    request: float
+    source: float
+    split: float
+    decision: bool
+
+
+def edge_time(k):
+    return FIRST_EDGE + k * PERIOD
+
+
+def trials_needed(low, high, resolution=RESOLUTION):
+    width = abs(high - low)
+    count = 2
+    while width > resolution:
+        width /= 2
+        count += 1
+    return count
+
+
+def last_edge():
+    return (DONE_EDGE + trials_needed(*TRIMMED_BRACKET) + 1 + trials_needed(*UNTRIMMED_BRACKET))
+
+
+# Deck
+
+def deck(env, engine_path, cells):
+    stdcells = pathlib.Path(env["pdk_root"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    cen_on = edge_time(DONE_EDGE) - SETUP
+    lines = ["* BUKCAL offset bench: control, one column slice on two 16-cell columns, engine in d_cosim",
+             f".include {env['header']}",
+             f".include {env['netlist']}"]
+    lines += [f".include {path}" for path in cells]
+    lines += [f".include {stdcells}", f".include {engine_path}", ""]
+
+    lines += ["* supplies: the circuit on vdd, bench drivers and engine buffers on vbench",
+              "vmacro vdd 0 pwl(0 0 1n {vdd})",
+              "vbench vbench 0 pwl(0 0 1n {vdd})", ""]
+
+    lines += ["* bench drivers",
+              f"vsource_clk source_clk 0 pulse(0 {{vdd}} {nano(FIRST_EDGE - EDGE / 2)} {nano(EDGE)} "
+              f"{nano(EDGE)} {nano(PERIOD / 2 - EDGE)} {nano(PERIOD)})",
+              "rsource_clk source_clk in_clk 1k",
+              "xdrive_clk clk in_clk vbench 0 sg13g2_buf_4",
+              f"vsource_cen source_cen 0 pwl(0 0 {nano(cen_on)} 0 {nano(cen_on + EDGE)} {{vdd}})",
+              "rsource_cen source_cen in_cen 1k",
+              "xdrive_cen cen in_cen vbench 0 sg13g2_buf_2",
+              "vsource_rst_n source_rst_n 0 dc 0",
+              "rsource_rst_n source_rst_n in_rst_n 1k",
+              "xdrive_rst_n rst_n in_rst_n vbench 0 sg13g2_buf_2",
+              "* we, addr[4:0] and din[7:0] stay low, so one driver holds them all",
+              "vsource_low source_low 0 dc 0",
+              "rsource_low source_low in_low 1k",
+              "xdrive_low low in_low vbench 0 sg13g2_buf_2", ""]
+
+    lines += ["* control and the slice of bit 0, column 0 selected",
+              "xcontrol clk cen low cal low low low low low low low low low low low low low",
+              "+ precharge_b select0 select0_b select1 select1_b write_enable fire latch calibrate",
+              "+ data0 data1 data2 data3 data4 data5 data6 data7 x0 x1 x2 x3 y0 y1 y2 y3 wl_enable vdd 0 control",
+              "xslice bl0 blb0 bl1 blb1 precharge_b select0 select0_b select1 select1_b data0",
+              "+ write_enable fire latch calibrate trim4 trim3 trim2 trim1 trim0 dout0 vdd 0 column_slice", ""]
+    lines += ["* the other seven slices' inputs"]
+    lines += [f"xother_{node} {node} 0 cparasitic c={load}" for node, load in OTHER_SLICES.items()]
+
+    lines += ["", "* two columns of 16 cells, word lines held low"]
+    for column in (0, 1):
+        for row in range(ROWS):
+            lines.append(f"xcell_r{row}_c{column} bl{column} blb{column} 0 vdd 0 bitcell")
+    for column in (0, 1):
+        lines.append(f"xwire_bl{column} bl{column} 0 cparasitic c={BITLINE_WIRE}")
+        lines.append(f"xwire_blb{column} blb{column} 0 cparasitic c={BITLINE_WIRE}")
+    lines += ["", "* dout load: 20 fF and the next stage's input",
+              f"xload_cap dout0 0 cap_cmim {OUTPUT_LOAD}",
+              "xload_gate next0 dout0 vbench 0 sg13g2_inv_1", ""]
+
+    lines += ["* engine, the other seven amplifiers' dout held low",
+              "xtie_low engine_low_tie vbench 0 sg13g2_tielo",
+              "xdrive_dout_low dout_low engine_low_tie vbench 0 sg13g2_buf_1",
+              "xengine clk rst_n dout0 dout_low dout_low dout_low dout_low dout_low dout_low dout_low cal done",
+              "+ " + " ".join(f"trim{k}" for k in range(40)),
+              "+ vbench 0 engine_cosim", ""]
+
+    lines += ["* split: one node steps up and the other down, each onto its bitline through a small cap"]
+    for side, bitline in (("p", "bl0"), ("n", "blb0")):
+        lines += [f"vsplit_{side} split_source_{side} 0 pulse({split_vector(0.0, STEP_MARGIN)})",
+                  f"rsplit_{side} split_source_{side} split_{side} {SPLIT_RESISTOR:g}",
+                  f"xsplit_filter_{side} split_{side} 0 cap_cmim {SPLIT_FILTER[0]}",
+                  f"xsplit_coupling_{side} split_{side} {bitline} cap_cmim {SPLIT_COUPLING[0]}"]
+
+    stop = edge_time(last_edge()) + PERIOD
+    lines += ["", f".tran 0.5n {nano(stop)}",
+              ".save v(clk) v(precharge_b) v(fire) v(latch) v(dout0) v(cal) v(done) v(split_p)",
+              "+ v(xslice.dl) v(xslice.dlb) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def nano(seconds):
+    return f"{seconds / NS:.4f}n"
+
+
+def split_vector(level, delay):
+    """PULSE parameters of a split source: a step of level every cycle, delay after the clock source."""
+    return (f"0 {level:.6g} {nano(FIRST_EDGE + delay)} {nano(EDGE)} {nano(EDGE)} "
+            f"{nano(STEP_WIDTH)} {nano(PERIOD)}")
+
+
+def engine_text(text, root):
+    """engine.inc for this bench, with the project root filled in."""
+    if "$ROOT" not in text:
+        raise SimulationError("engine.inc does not name the engine binary under $ROOT")
+
+    # The other amplifiers' trim buffers drive nothing here, so they are left out to save CPU time.
+    kept, buffers = [], set()
+    for line in text.splitlines():
+        match = re.match(r"^\s*xbuffer_(\w+)\s", line, re.IGNORECASE)
+        if match:
+            if match.group(1).lower() not in ENGINE_BUFFERS:
+                continue
+            buffers.add(match.group(1).lower())
+        kept.append(line)
+    absent = [name for name in ENGINE_BUFFERS if name not in buffers]
+    if absent:
+        raise SimulationError(f"engine.inc has no buffer for {', '.join(absent)}")
+    return "\n".join(kept).replace("$ROOT", str(root)) + "\n"
+
+
+# Replies
+
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_FAILURES = re.compile(r"timestep too small|singular matrix|aborted|^\s*error\b|fatal|can't find|not found",
+                       re.IGNORECASE | re.MULTILINE)
+
+
+def parse_measures(reply, names):
+    """Values of ngspice's 'name = number' lines for each name, from one reply."""
+    wanted = {name.lower() for name in names}
+    found = {}
+    for line in reply.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
+        if not match or match.group(1).lower() not in wanted:
+            continue
+        name, text = match.group(1).lower(), match.group(2)
+        if not re.fullmatch(_NUMBER, text):
+            raise MeasurementError(f"ngspice gave {name} as {text!r}, not a number")
+        if name in found:
+            raise MeasurementError(f"ngspice gave {name} twice")
+        found[name] = float(text)
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        failed = [line.strip() for line in reply.splitlines() if re.search(r"fail|error", line, re.I)]
+        detail = f" ({'; '.join(failed[:3])})" if failed else ""
+        raise MeasurementError(f"ngspice gave no value for {', '.join(missing)}{detail}")
+    return {name: found[name.lower()] for name in names}
+
+
+def check_reply(reply, what):
+    failure = _FAILURES.search(reply)
+    if failure:
+        start = reply.rfind("\n", 0, failure.start()) + 1
+        end = reply.find("\n", failure.end())
+        line = reply[start:end if end >= 0 else None].strip()
+        raise SimulationError(f"ngspice failed while {what}: {line}")
+
+
+def check_stopped(reply, when):
+    check_reply(reply, f"running to {when / NS:.2f} ns")
+    if "condition met" not in reply:
+        raise SimulationError(f"the transient did not stop at {when / NS:.2f} ns")
+
+
+def logic_level(voltage, vdd, name):
+    """1 above 80% of vdd, 0 below 20%, otherwise an error."""
+    if voltage >= 0.8 * vdd:
+        return 1
+    if voltage <= 0.2 * vdd:
+        return 0
+    raise MeasurementError(f"{name} sits at {voltage:.4g} V, between the logic levels of a {vdd:g} V supply")
+
+
+def code_of(voltages, vdd):
+    """Trim code from the voltages of trim[0] to trim[4]."""
+    if len(voltages) != 5:
+        raise MeasurementError(f"a trim code needs five bits, got {len(voltages)}")
+    return sum(logic_level(v, vdd, f"trim[{bit}]") << bit for bit, v in enumerate(voltages))
+
+
+def offset_of(trials, resolution):
+    """Split at the flip, from the last trial on each side, and the width of that bracket."""
+    ones = [trial for trial in trials if trial.decision]
+    zeros = [trial for trial in trials if not trial.decision]
+    if not ones or not zeros:
+        raise MeasurementError("the trials never decided both ways")
+    highest_zero = max(trial.split for trial in zeros)
+    lowest_one = min(trial.split for trial in ones)
+    if highest_zero - lowest_one > resolution:
+        raise MeasurementError(
+            f"dout is not monotonic in the split: 0 at {highest_zero / MV:+.3f} mV, "
+            f"1 at {lowest_one / MV:+.3f} mV")
+    one, zero = ones[-1], zeros[-1]
+    return 0.5 * (one.split + zero.split), abs(one.split - zero.split)
+
+
+def fit_gain(trials, guess):
+    """Split per source volt and split at zero source, a straight line through the trials so far."""
+    points = [(trial.source, trial.split) for trial in trials]
+    if len({u for u, _ in points}) < 2:
+        if points and points[-1][0]:
+            gain, offset = points[-1][1] / points[-1][0], 0.0
+        else:
+            gain, offset = guess, 0.0
+    else:
+        mean_u = sum(u for u, _ in points) / len(points)
+        mean_s = sum(s for _, s in points) / len(points)
+        spread = sum((u - mean_u) ** 2 for u, _ in points)
+        gain = sum((u - mean_u) * (s - mean_s) for u, s in points) / spread
+        offset = mean_s - gain * mean_u
+    if not gain > 0:
+        raise MeasurementError(f"the split does not follow the source (gain {gain:.4g})")
+    return gain, offset
+
+
+# ngspice in pipe mode
+
+class Ngspice:
+    def __init__(self, folder, deck_name, log):
+        environment = dict(os.environ)
+        environment["PDK"] = "ihp-sg13g2"
+        command = ["ngspice", "-p"]
+        if shutil.which("stdbuf"):
+            command = ["stdbuf", "-oL"] + command
+        self.log = log
+        self.count = 0
+        self.buffer = b""
+        self.process = subprocess.Popen(command, cwd=folder, env=environment, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        check_reply(self.send(f"source {deck_name}"), "loading the deck")
+
+    def send(self, commands, timeout=TIMEOUT):
+        self.count += 1
+        marker = f"{MARKER}{self.count}"
+        text = commands.strip() + f"\necho {marker}\n"
+        self.log.write(text)
+        try:
+            self.process.stdin.write(text.encode())
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError("ngspice closed its input") from None
+        reply = self._read_until(marker, timeout)
+        self.log.write(reply)
+        self.log.flush()
+        return reply
+
+    def _read_until(self, marker, timeout):
+        deadline = time.monotonic() + timeout
+        pattern = re.compile(rb"^" + re.escape(marker.encode()) + rb"\s*$", re.MULTILINE)
+        stream = self.process.stdout.fileno()
+        while True:
+            found = pattern.search(self.buffer)
+            if found:
+                reply = self.buffer[:found.start()].decode(errors="replace")
+                self.buffer = self.buffer[found.end():]
+                return reply
+            left = deadline - time.monotonic()
+            if left <= 0:
+                raise SimulationError(f"ngspice did not answer within {timeout} s")
+            ready, _, _ = select.select([stream], [], [], left)
+            if not ready:
+                continue
+            chunk = os.read(stream, 65536)
+            if not chunk:
+                tail = self.buffer.decode(errors="replace")[-2000:]
+                raise SimulationError(f"ngspice ended early:\n{tail}")
+            self.buffer += chunk
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write(b"quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            try:
+                self.process.wait(timeout=30)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+
+
+# The bench
+
+class Bench:
+    def __init__(self, spice, vdd):
+        self.spice = spice
+        self.vdd = vdd
+        self.started = False
+        self.measures = 0
+        self.step_delay = STEP_MARGIN
+        self.next_edge = DONE_EDGE + 1
+        self.trials = []
+
+    def run_to(self, when, changes=()):
+        commands = ["delete all"] + list(changes) + [f"stop when time > {nano(when)}"]
+        if not self.started:
+            # With any XSPICE device ngspice cuts trtol from 7 to 1, which nearly doubles the time
+            # points here. Every trimmed trial at tt split within 2 uV and decided alike under
+            # both, so we keep the usual 7.
+            commands += ["set xtrtol=7", "run"]
+        else:
+            commands.append("resume")
+        reply = self.spice.send("\n".join(commands))
+        check_stopped(reply, when)
+        self.started = True
+
+    def measure(self, requests):
+        """requests: name -> text after 'meas tran NAME'; values by name."""
+        self.measures += 1
+        unique = {name: f"{name}_{self.measures}" for name in requests}
+        reply = self.spice.send("\n".join(f"meas tran {unique[name]} {text}" for name, text in requests.items()))
+        values = parse_measures(reply, list(unique.values()))
+        return {name: values[unique[name]] for name in requests}
+
+    def code(self, when):
+        """The trim code at an instant, with a check that cal is low for the next edge."""
+        requests = {f"trim{bit}": f"find v(trim{bit}) at={nano(when)}" for bit in range(5)}
+        requests["cal"] = f"find v(cal) at={nano(when)}"
+        values = self.measure(requests)
+        self.check_cal(values["cal"], when)
+        return code_of([values[f"trim{bit}"] for bit in range(5)], self.vdd)
+
+    def check_cal(self, voltage, when):
+        if logic_level(voltage, self.vdd, "cal"):
+            raise MeasurementError(f"cal is high at {when / NS:.2f} ns, outside calibration")
+
+    def events(self, edge, events):
+        """Times of events in one cycle after the clock pin's rising edge, and that edge's own time."""
+        window = f"from={nano(edge_time(edge) - 0.5 * NS)} to={nano(edge_time(edge) + READ_DELAY)}"
+        requests = {name: f"when v({node})={level:.6g} {sense}=1 {window}"
+                    for name, (node, level, sense) in events.items()}
+        requests["clk"] = f"when v(clk)={0.5 * self.vdd:.6g} rise=1 {window}"
+        values = self.measure(requests)
+        return {name: values[name] - values["clk"] for name in events}, values["clk"]
+
+    def calibrate(self):
+        """Reset, release, and the code that the engine leaves."""
+        self.run_to(edge_time(RESET_EDGES - 1) + READ_DELAY)
+        read = edge_time(DONE_EDGE) + READ_DELAY
+        self.run_to(read, [f"alter vsource_rst_n dc = {self.vdd:.6g}"])
+        done = self.measure({"done": f"find v(done) at={nano(read)}"})["done"]
+        if not logic_level(done, self.vdd, "done"):
+            raise MeasurementError(f"done is low {READ_DELAY / NS:g} ns after the engine's edge 10")
+        return self.code(read)
+
+    def place_split(self):
+        """Time the split step from the last calibration fire, and check that it settles before fire."""
+        edge = DONE_EDGE - 1
+        try:
+            times, clock_pin = self.events(edge, {"released": ("precharge_b", 0.9 * self.vdd, "rise"),
+                                                  "fire": ("fire", 0.5 * self.vdd, "rise")})
+        except MeasurementError as error:
+            raise MeasurementError(f"no precharge release or no fire in the calibration cycle of edge {edge}: "
+                                   f"{error}") from None
+        print(f"calibration fire at edge {edge}: precharge_b at 90% {times['released'] / NS:.3f} ns "
+              f"and fire {times['fire'] / NS:.3f} ns after the clock pin", flush=True)
+
+        # The split sources count from the clock source, which leads the pin by the driver's delay.
+        lead = clock_pin - edge_time(edge)
+        self.step_delay = lead + times["released"] + STEP_MARGIN
+        settled = times["released"] + STEP_MARGIN + EDGE + SPLIT_SETTLE
+        if settled >= times["fire"]:
+            raise MeasurementError(
+                f"the split step can't settle between precharge release and fire "
+                f"({settled / NS:.3f} ns against {times['fire'] / NS:.3f} ns after the clock pin)")
+
+    def trial(self, request, gain, offset):
+        edge = self.next_edge
+        self.next_edge += 1
+        source = (request - offset) / gain
+        read = edge_time(edge) + READ_DELAY
+        self.run_to(read, [f"alter @vsplit_p[pulse] = [ {split_vector(source / 2, self.step_delay)} ]",
+                           f"alter @vsplit_n[pulse] = [ {split_vector(-source / 2, self.step_delay)} ]"])
+        half = 0.5 * self.vdd
+        fire = f"when v(fire)={half:.6g} rise=1 from={nano(edge_time(edge))} to={nano(read)}"
+        values = self.measure({"dl": f"find v(xslice.dl) {fire}", "dlb": f"find v(xslice.dlb) {fire}",
+                               "dout": f"find v(dout0) at={nano(read)}", "cal": f"find v(cal) at={nano(read)}"})
+        self.check_cal(values["cal"], read)
+        decision = bool(logic_level(values["dout"], self.vdd, "dout[0]"))
+        trial = Trial(edge, request, source, values["dl"] - values["dlb"], decision)
+        self.trials.append(trial)
+        return trial
+
+    def hold_reset(self):
+        """Hold the engine in reset from the next edge on, and check the code it then drives."""
+        edge = self.next_edge
+        self.next_edge += 1
+        read = edge_time(edge) + READ_DELAY
+        self.run_to(read, ["alter vsource_rst_n dc = 0",
+                           f"alter @vsplit_p[pulse] = [ {split_vector(0.0, self.step_delay)} ]",
+                           f"alter @vsplit_n[pulse] = [ {split_vector(0.0, self.step_delay)} ]"])
+        code = self.code(read)
+        if code != UNTRIMMED_CODE:
+            raise MeasurementError(f"the engine in reset drives code {code}, not {UNTRIMMED_CODE}")
+
+    def timing(self, trial):
+        half = 0.5 * self.vdd
+        step = "rise" if trial.source > 0 else "fall"
+        events = {"precharge_b": ("precharge_b", half, "rise"), "split": ("split_p", trial.source / 4, step),
+                  "fire_rise": ("fire", half, "rise"), "fire_fall": ("fire", half, "fall"),
+                  "latch": ("latch", half, "rise")}
+        times, _ = self.events(trial.edge, events)
+        print(f"edge {trial.edge}, after the clock pin: precharge_b rises {times['precharge_b'] / NS:.3f} ns, "
+              f"split steps {times['split'] / NS:.3f} ns, fire rises {times['fire_rise'] / NS:.3f} ns "
+              f"and falls {times['fire_fall'] / NS:.3f} ns, latch rises {times['latch'] / NS:.3f} ns", flush=True)
+
+
+def search(bench, name, bracket, guess):
+    """Bisect the split at fire to RESOLUTION; the offset, or None if the bracket holds no flip."""
+    print(f"{name} search from {bracket[0] / MV:+.1f} to {bracket[1] / MV:+.1f} mV of split at fire", flush=True)
+    start = len(bench.trials)
+
+    def decide(request):
+        gain, offset = fit_gain(bench.trials, guess)
+        trial = bench.trial(request, gain, offset)
+        print(f"  edge {trial.edge}: source {trial.source / MV:+9.3f} mV, split at fire "
+              f"{trial.split / MV:+8.3f} mV, dout {int(trial.decision)}", flush=True)
+        return trial.decision
+
+    try:
+        bisect(decide, bracket[0], bracket[1], RESOLUTION)
+    except BracketError as error:
+        print(f"{name}: no figure, {error}", flush=True)
+        return None
+    trials = bench.trials[start:]
+    if trials[0].decision or not trials[1].decision:
+        raise MeasurementError(f"{name}: dout falls as the split rises, so the amplifier's sense is inverted")
+    offset, width = offset_of(trials, RESOLUTION)
+    if width > 1.5 * RESOLUTION:
+        raise MeasurementError(f"{name}: the last bracket spans {width / MV:.3f} mV of split at fire")
+    print(f"{name}: dout flips between {(offset - width / 2) / MV:+.3f} and {(offset + width / 2) / MV:+.3f} mV",
+          flush=True)
+    return offset
+
+
+def environment():
+    names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_HEADER",
+             "SIGNOFF_NETLIST", "PDK_ROOT"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} not set; signoff sets them for a command bench")
+    env = {name.removeprefix("SIGNOFF_").lower(): os.environ[name] for name in names}
+    env["sample"] = f"seed {os.environ['SIGNOFF_SEED']}" if os.environ.get("SIGNOFF_SEED") else "no mismatch"
+    try:
+        env["vdd"] = float(env["vdd"])
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_VDD is {env['vdd']!r}, not a number") from None
+    for name in ("header", "netlist", "dir"):
+        if not pathlib.Path(env[name]).exists():
+            raise SimulationError(f"{env[name]} ({name}) does not exist")
+    return env
+
+
+def cell_sources(netlist_text):
+    """Leaf netlists and SPICE levels, relative to the project, that signoff's netlist does not define."""
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text,
+                                                    re.IGNORECASE | re.MULTILINE)}
+    sources = [f"build/cells/{cell}.spice" for cell in LEAF_CELLS if cell not in defined]
+    return sources + [path for cell, path in LEVELS.items() if cell not in defined]
+
+
+def cell_files(netlist):
+    files = [ROOT / source for source in cell_sources(pathlib.Path(netlist).read_text())]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        raise SimulationError(f"missing {', '.join(missing)}; run make netlists")
+    for path in files:
+        if path.suffix == ".spice":
+            check_built(path, [ROOT / "cells" / f"{path.stem}.sch", ROOT / "cells" / f"{path.stem}.sym"])
+    return files
+
+
+def check_built(product, sources):
+    """A build product that is missing or older than one of its sources would simulate old circuits."""
+    if not product.is_file():
+        raise SimulationError(f"{product} does not exist; run make")
+    stale = [str(source) for source in sources if source.is_file()
+             and source.stat().st_mtime > product.stat().st_mtime]
+    if stale:
+        raise SimulationError(f"{product} is older than {', '.join(stale)}; run make")
+
+
+def write_run_files(env):
+    folder = pathlib.Path(env["dir"])
+    check_built(ROOT / "build/rtl/bukcal_calibration.vvp", [ROOT / "rtl/bukcal_calibration.sv"])
+    engine = folder / "engine.inc"
+    engine.write_text(engine_text((ROOT / "benches/engine.inc").read_text(), ROOT))
+
+    # The kit's .spiceinit reads $PDK, which may name another kit in this shell.
+    init = pathlib.Path(env["pdk_root"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    text = init.read_text().replace("$PDK/", "ihp-sg13g2/")
+    (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+    (folder / "offset.sp").write_text(deck(env, engine, cell_files(env["netlist"])))
+
+
+def main():
+    env = environment()
+    write_run_files(env)
+    vdd = env["vdd"]
+    print(f"offset bench at {env['corner']} ({vdd:g} V, {env['temp']} C), {env['sample']}: control, "
+          f"column slice of bit 0 on two 16-cell columns, engine RTL in d_cosim", flush=True)
+
+    started = time.monotonic()
+    missing = []
+    with open(pathlib.Path(env["dir"]) / "ngspice.log", "w") as log:
+        spice = Ngspice(env["dir"], "offset.sp", log)
+        try:
+            bench = Bench(spice, vdd)
+            code = bench.calibrate()
+            print(f"code = {code}", flush=True)
+            bench.place_split()
+
+            trimmed = search(bench, "trimmed", TRIMMED_BRACKET, SPLIT_GAIN)
+            bench.timing(bench.trials[0])
+            if trimmed is None:
+                missing.append("trimmed_mv")
+            else:
+                print(f"trimmed_mv = {abs(trimmed) / MV:.3f}", flush=True)
+
+            # untrimmed, with the engine held in reset
+            bench.hold_reset()
+            untrimmed = search(bench, "untrimmed", UNTRIMMED_BRACKET, fit_gain(bench.trials, SPLIT_GAIN)[0])
+            if untrimmed is None:
+                missing.append("untrimmed_mv")
+            else:
+                print(f"untrimmed_mv = {untrimmed / MV:.3f}", flush=True)
+        finally:
+            spice.close()
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"simulated {bench.next_edge} clock cycles in {used.ru_utime + used.ru_stime:.1f} s of CPU "
+          f"({time.monotonic() - started:.1f} s of wall time)", flush=True)
+    if missing:
+        print(f"offset bench: no {' and no '.join(missing)} in this sample", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, MeasurementError, OSError) as error:
+        print(f"offset bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,96 @@
+Design notes
+============
+
+Each note records a design failure met while building the macro, with its cause and the fix.
+Figures are from plain ngspice runs of the block on the schematic at tt unless a corner is named.
+
+Sense amplifier
+---------------
+
+Shared source shorted the integration nodes
+   The first preamplifier had one tail under both input devices. After fire fell, the two input
+   devices (gates at the precharged data lines) still joined d and d_b through the common source,
+   so the latch sat at 0.59 and 0.49 V and never resolved. Fix: PMOS isolation switches between
+   the input drains and d, d_b, open outside precharge and fire.
+
+Separate sources lost the differential gain
+   With one current-limited tail per side, each input device became a source follower and the
+   split hardly changed the currents. The gate-drain coupling of the split then set the decision,
+   with the wrong sign. Fix: one common tail, so the split steers the tail current, with the
+   isolation on the drain side.
+
+Charge sharing at the start of fire
+   The input drains sat low before fire, and d dropped about 0.2 V when the isolation switch
+   closed, before any signal was integrated. Fix: the isolation switches are also on while
+   precharging, so the drains are precharged with d.
+
+Trim legs starved by their switches
+   Legs with an NMOS switch between the leg and the side node could only pass vdd minus a
+   threshold, which left the leg device with almost no drain-source voltage. Codes 0 and 31 moved
+   the offset by under 2 mV. Fix: gate-switched legs.
+
+Kickback cancelled the trim
+   Legs with their gates on dl and dlb coupled the falling common source back into the floating
+   data lines, and the coupling grew with the number of legs on, so it worked against the trim and
+   reversed its sign near code 16. Fix: the legs' gates are driven from the trim bits, not from
+   the data lines.
+
+MSB leg weaker than the sum of the others
+   Minimum-size trim buffers could not hold the 16-unit leg's gate while the common source fell
+   0.5 V, so code 15 to 16 moved the offset 23 mV the wrong way. Fix: each leg's gate driver is
+   sized with the leg.
+
+Code-dependent drain capacitance
+   With PMOS switches between the legs and the side nodes, an enabled leg added its drain
+   capacitance to that side. For the 1-unit leg the capacitance outweighed the current, so bit 0
+   moved the offset 1 mV the wrong way. Fix: every leg's drain sits on its side node at all codes,
+   and two dummy units on side dlb give both sides 33 units of drain.
+
+Latch offset
+   With 0.4 and 0.6 um latch devices at minimum length, ten mismatch samples at tt gave a sigma of
+   8.8 mV, because the preamplifier gain is only about 1.5. Fix: 0.6 and 1 um latch devices at
+   0.2 um length, which gave 6.4 mV over ten samples.
+
+Cells and periphery
+-------------------
+
+Bitcell read margin
+   Pull-down 0.3 um and pass gate 0.15 um gave a read SNM of 168 mV at fs_hot, under the plan's
+   180 mV budget, because the narrow pass gate is relatively strong. Fix: 0.45 and 0.2 um, which
+   gives 199.5 mV.
+
+Delay chain too slow
+   Four skewed inverters took 470 ps, because strong PMOS fought the weak NMOS on slow ramps. Fix:
+   a small PMOS on the first stage, early-switching gates after each slow node and a NAND stage
+   whose reset PMOS is driven by the input.
+
+Output latch edges
+   The first output inverter gave 143 ps edges into 20 fF. Fix: a 2 and 1 um output inverter.
+
+Input hold against the engine
+   The input latches closed four gate delays after the clock pin rose, later than the engine's
+   outputs change after the same edge, so cal could be caught a cycle early. Fix: the latch hold
+   is taken from the clock pin through two gates, and the engine's registers are modelled with a
+   clock-to-output time of 0.1 ns.
+
+Calibration engine and benches
+------------------------------
+
+d_cosim carries at most 32 bits a port
+   With the 40-bit trim port, ngspice hung at the first reset edge. Fix: a wrapper module passes
+   trim out as eight 5-bit ports, highest first.
+
+Time step capped by the print step
+   The access bench's `.tran 10p` capped ngspice's time step at 10 ps, about 1,000 points a cycle,
+   and a 110 ns run took 12.8 CPU minutes. Fix: `.tran 0.5n`, which gave about 260 points a cycle.
+
+Fire too soon after the word line
+   With the delay chain at 200 ps, fire rose 52 ps after the word line's 50% point at tt and the
+   split on the data lines was 43.5 mV, too little for a weak cell at sf_cold. Fix: the chain's
+   first load grew from 2.2 to 22 fF, and a 4-sigma-weak cell now shows 234 mV at tt and 195 mV at
+   sf_cold when fire rises (access bench).
+
+Tie cells in the access bench
+   The kit's tie-high cell stopped the access bench at sf_cold with "timestep too small" at its
+   internal node during the supply ramp. Fix: the trim pins are driven from two bench drivers
+   like every other input.

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the
+plan. Each finding below was worked through as a concrete failing case, and the plan was
+changed. The last column names the test or run that covers the fix in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The engine raised cal one edge after the macro latched it, so each decision read the
+       previous fire and the first one read the unknown power-up dout. An amplifier at -9 mV
+       ended at code 15 or 24 instead of 20.
+     - serious
+     - Trial bit and cal are launched together on even edges, the macro fires on odd edges and
+       the decision is taken on the next even edge. done rises after edge 10.
+     - tests/rtl/engine_testbench.sv (stand-in amplifiers that latch cal and keep dout unknown
+       until the first fire); the offset bench with the engine in d_cosim
+   * - R2
+     - No transistor row saw the engine's codes, so an inverted keep rule or an unknown trim bus
+       passed every row.
+     - serious
+     - The offset bench bisects at the code the engine left on the slice. The march prints the
+       eight final codes and the count of unknown engine outputs.
+     - offset.trimmed_mv at 5 corners x 12 samples; march codes, held at tt without mismatch
+       within 2 of 16 by the project row codes_nominal
+   * - R3
+     - Complementary banks gave c against 31 - c units, so code 16 was half a step off, and the
+       cold corners covered only 2.9 sigma.
+     - serious
+     - One fixed unit on side dl balances code 16. The step and sigma are budgeted per corner.
+     - offset.untrimmed_mv sigma at 5 corners; trim_cover (model, not built yet)
+   * - R4
+     - A comparator search stops on the last code below the flip, so the residual could reach a
+       whole step.
+     - serious
+     - A half-step leg, on only while cal is high, shifts the offset by minus half a step during
+       the search.
+     - offset.trimmed_mv and its 2 mV stretch row
+   * - R5
+     - If cal gated the enable that also starts the delay chain, calibration cycles would never
+       fire and every code would end at 00000 or 11111.
+     - serious
+     - cal gates only the row drivers' copy of the word-line enable.
+     - offset bench (engine in the loop) and the march's printed codes
+   * - R6
+     - The march costs tens of minutes a corner and would time out at signoff's default 30.
+     - serious
+     - The march bench has minutes = 60 and is measured. The delay chain uses few loaded stages.
+     - CPU time of each march run, recorded in the README
+   * - R7
+     - The first write of the far cell starts from a symmetric operating point, where any write
+       looks fast, and the first read has no true crossing.
+     - serious
+     - The far cell is first written to the opposite value, write_ns is printed only if its nodes
+       sit beyond 10% and 90% of vdd when the word line rises, and the first read is not timed.
+     - access bench; tests/test_measure.py (a cell starting at mid-rail gives no figure)
+   * - R8
+     - A bisection whose decision never flips converges on a bracket end and prints a number.
+     - minor
+     - A bisection prints nothing unless its bracket ends decide opposite ways.
+     - tests/test_measure.py (both bracket cases)
+   * - R9
+     - Faults aimed at the march would add five marches to CI.
+     - minor
+     - Circuit faults aim at the offset, access, snm or model rows.
+     - the fault entries (not built yet)
+   * - R10
+     - At clock fall the sense latch resets while the output latch closes, so dout could capture
+       the reset level.
+     - minor
+     - The output latch is a set/reset latch that holds while q and q_b sit at their reset level.
+     - march and access benches
+   * - R11
+     - A write's word line and the next row's predecode race at clock fall.
+     - minor
+     - The input latches reopen four gate delays after the clock falls.
+     - access bench, which writes row 15 and then reads row 0
+   * - R12
+     - The word line stayed up until the latch resolved, so all 16 columns swung far.
+     - minor
+     - The word line falls as fire rises.
+     - read_energy
+   * - R13
+     - The last comparison of the search sees noise that the transient does not show.
+     - minor
+     - The residual's noise spread is estimated from .noise and stated beside offset.trimmed_mv.
+     - datasheet (not written yet)

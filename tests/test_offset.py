@@ -1,0 +1,278 @@
+"""Tests of the offset bench's reply parsing, trim code, bisection figures and run files."""
+
+import contextlib
+import io
+import os
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+from unittest import mock
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import offset  # noqa: E402
+from benches.offset import MeasurementError, SimulationError, Trial  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+MV = 1e-3
+VDD = 1.2
+
+
+def reply(name):
+    return (CASES / name).read_text()
+
+
+class FakeBench:
+    """Stands in for the transistors: dout is 1 above a flip split, seen through a source gain."""
+
+    def __init__(self, flip, gain=0.072, split_at_zero=0.2 * MV, inverted=False):
+        self.flip = flip
+        self.gain = gain
+        self.split_at_zero = split_at_zero
+        self.inverted = inverted
+        self.trials = []
+        self.next_edge = 13
+
+    def trial(self, request, gain, offset_guess):
+        source = (request - offset_guess) / gain
+        split = self.gain * source + self.split_at_zero
+        decision = (split > self.flip) != self.inverted
+        trial = Trial(self.next_edge, request, source, split, decision)
+        self.next_edge += 1
+        self.trials.append(trial)
+        return trial
+
+
+def quiet_search(bench, bracket, guess=offset.SPLIT_GAIN):
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        result = offset.search(bench, "trimmed", bracket, guess)
+    return result, printed.getvalue()
+
+
+# Replies of ngspice in pipe mode
+
+class ParseMeasuresTest(unittest.TestCase):
+    def test_trial_reply(self):
+        values = offset.parse_measures(reply("offset_reply_trial.txt"), ["dl_9", "dlb_9", "dout_9"])
+        self.assertAlmostEqual(values["dl_9"], 1.267312, places=9)
+        self.assertAlmostEqual(values["dlb_9"], 1.264112, places=9)
+        self.assertAlmostEqual(values["dout_9"], 1.199874, places=9)
+        self.assertAlmostEqual((values["dl_9"] - values["dlb_9"]) / MV, 3.2, places=6)
+
+    def test_names_in_other_case(self):
+        values = offset.parse_measures("DONE_2             =  1.19e+00\n", ["done_2"])
+        self.assertAlmostEqual(values["done_2"], 1.19)
+
+    def test_failed_measure(self):
+        with self.assertRaisesRegex(MeasurementError, "no value for dl_9.*fail"):
+            offset.parse_measures(reply("offset_reply_failed.txt"), ["dl_9", "dlb_9", "dout_9"])
+
+    def test_garbled_number(self):
+        with self.assertRaisesRegex(MeasurementError, "dl_9 as '1.26x7e-01', not a number"):
+            offset.parse_measures(reply("offset_reply_garbled.txt"), ["dl_9", "dlb_9", "dout_9"])
+
+    def test_empty_reply(self):
+        with self.assertRaisesRegex(MeasurementError, "no value for dout_9"):
+            offset.parse_measures("", ["dout_9"])
+
+    def test_value_given_twice(self):
+        with self.assertRaisesRegex(MeasurementError, "twice"):
+            offset.parse_measures("dout_9 = 1.2\ndout_9 = 0.0\n", ["dout_9"])
+
+    def test_a_stop_reply(self):
+        offset.check_stopped(reply("offset_reply_stop.txt"), 133e-9)
+
+    def test_timestep_too_small(self):
+        with self.assertRaisesRegex(SimulationError, "Timestep too small; time = 1.25032e-07"):
+            offset.check_stopped(reply("offset_reply_timestep.txt"), 133e-9)
+
+    def test_run_that_never_stopped(self):
+        with self.assertRaisesRegex(SimulationError, "did not stop at 133.00 ns"):
+            offset.check_stopped("doAnalyses: ...\nngspice 5 -> echo\n", 133e-9)
+
+    def test_deck_error(self):
+        with self.assertRaisesRegex(SimulationError, "loading the deck: Error on line 12"):
+            offset.check_reply("Circuit: offset\nError on line 12 or its substitute:\n", "loading the deck")
+
+
+# Levels and codes
+
+class LevelTest(unittest.TestCase):
+    def test_levels(self):
+        self.assertEqual(offset.logic_level(1.15, VDD, "dout"), 1)
+        self.assertEqual(offset.logic_level(0.96, VDD, "dout"), 1)
+        self.assertEqual(offset.logic_level(0.02, VDD, "dout"), 0)
+        self.assertEqual(offset.logic_level(0.24, VDD, "dout"), 0)
+
+    def test_between_levels(self):
+        with self.assertRaisesRegex(MeasurementError, "dout sits at 0.6 V"):
+            offset.logic_level(0.6, VDD, "dout")
+
+    def test_code_bit_order(self):
+        self.assertEqual(offset.code_of([VDD, VDD, 0.0, 0.0, 0.0], VDD), 3)
+        self.assertEqual(offset.code_of([0.0, 0.0, 0.0, 0.0, VDD], VDD), 16)
+        self.assertEqual(offset.code_of([0.0, VDD, 0.0, VDD, VDD], VDD), 26)
+
+    def test_code_with_an_undefined_bit(self):
+        with self.assertRaisesRegex(MeasurementError, r"trim\[2\] sits at 0.55"):
+            offset.code_of([0.0, 0.0, 0.55, 0.0, VDD], VDD)
+
+    def test_code_needs_five_bits(self):
+        with self.assertRaisesRegex(MeasurementError, "five bits, got 4"):
+            offset.code_of([0.0] * 4, VDD)
+
+
+# Figures from trials
+
+def trials(pairs):
+    return [Trial(13 + k, split, split, split, decision) for k, (split, decision) in enumerate(pairs)]
+
+
+class OffsetOfTest(unittest.TestCase):
+    def test_positive_offset(self):
+        value, width = offset.offset_of(
+            trials([(-10 * MV, False), (10 * MV, True), (2.95 * MV, False), (3.05 * MV, True)]), 0.1 * MV)
+        self.assertAlmostEqual(value / MV, 3.0, places=9)
+        self.assertAlmostEqual(width / MV, 0.1, places=9)
+
+    def test_negative_offset(self):
+        value, _ = offset.offset_of(
+            trials([(-10 * MV, False), (10 * MV, True), (-2.95 * MV, True), (-3.05 * MV, False)]), 0.1 * MV)
+        self.assertAlmostEqual(value / MV, -3.0, places=9)
+
+    def test_last_trial_on_each_side_wins(self):
+        ones_last = trials([(-5 * MV, False), (5 * MV, True), (1.0 * MV, False), (1.2 * MV, True)])
+        zeros_last = trials([(-5 * MV, False), (5 * MV, True), (1.2 * MV, True), (1.0 * MV, False)])
+        self.assertAlmostEqual(offset.offset_of(ones_last, 0.1 * MV)[0] / MV, 1.1, places=9)
+        self.assertAlmostEqual(offset.offset_of(zeros_last, 0.1 * MV)[0] / MV, 1.1, places=9)
+
+    def test_one_sided_trials(self):
+        with self.assertRaisesRegex(MeasurementError, "never decided both ways"):
+            offset.offset_of(trials([(-5 * MV, True), (5 * MV, True)]), 0.1 * MV)
+
+    def test_not_monotonic(self):
+        with self.assertRaisesRegex(MeasurementError, r"not monotonic.*0 at \+2.000 mV, 1 at \+1.000 mV"):
+            offset.offset_of(trials([(-5 * MV, False), (5 * MV, True), (1 * MV, True), (2 * MV, False)]),
+                             0.1 * MV)
+
+
+class FitGainTest(unittest.TestCase):
+    def test_guess_before_any_trial(self):
+        self.assertEqual(offset.fit_gain([], 0.07), (0.07, 0.0))
+
+    def test_one_trial(self):
+        gain, split_at_zero = offset.fit_gain([Trial(13, 0, 0.2, 0.015, False)], 0.07)
+        self.assertAlmostEqual(gain, 0.075)
+        self.assertEqual(split_at_zero, 0.0)
+
+    def test_line_through_trials(self):
+        points = [Trial(13 + k, 0, u, 0.072 * u - 0.3 * MV, False) for k, u in enumerate([-0.2, 0.2, 0.05])]
+        gain, split_at_zero = offset.fit_gain(points, 0.07)
+        self.assertAlmostEqual(gain, 0.072, places=12)
+        self.assertAlmostEqual(split_at_zero / MV, -0.3, places=9)
+
+    def test_split_against_the_source(self):
+        points = [Trial(13, 0, -0.2, 0.01, False), Trial(14, 0, 0.2, -0.01, True)]
+        with self.assertRaisesRegex(MeasurementError, "does not follow the source"):
+            offset.fit_gain(points, 0.07)
+
+
+class SearchTest(unittest.TestCase):
+    def test_positive_offset(self):
+        bench = FakeBench(flip=3.0 * MV)
+        value, printed = quiet_search(bench, (-12.7 * MV, 12.7 * MV))
+        self.assertAlmostEqual(value / MV, 3.0, delta=0.1)
+        self.assertEqual(len(bench.trials), offset.trials_needed(-12.7 * MV, 12.7 * MV))
+        self.assertIn("edge 13: source", printed)
+
+    def test_negative_offset(self):
+        value, _ = quiet_search(FakeBench(flip=-3.0 * MV), (-12.7 * MV, 12.7 * MV))
+        self.assertAlmostEqual(value / MV, -3.0, delta=0.1)
+
+    def test_splits_not_requests(self):
+        # The first trials use a guessed gain half the true one, so requests and splits differ.
+        value, _ = quiet_search(FakeBench(flip=-21.4 * MV, gain=0.035, split_at_zero=-1 * MV),
+                                (-51.1 * MV, 51.1 * MV), guess=0.07)
+        self.assertAlmostEqual(value / MV, -21.4, delta=0.1)
+
+    def test_bracket_without_flip(self):
+        bench = FakeBench(flip=20 * MV)
+        value, printed = quiet_search(bench, (-12.7 * MV, 12.7 * MV))
+        self.assertIsNone(value)
+        self.assertIn("trimmed: no figure, both bracket ends decide False", printed)
+        self.assertEqual(len(bench.trials), 2)
+
+    def test_inverted_sense(self):
+        with self.assertRaisesRegex(MeasurementError, "sense is inverted"):
+            quiet_search(FakeBench(flip=1 * MV, inverted=True), (-12.7 * MV, 12.7 * MV))
+
+    def test_trial_counts(self):
+        self.assertEqual(offset.trials_needed(*offset.TRIMMED_BRACKET), 10)
+        self.assertEqual(offset.trials_needed(*offset.UNTRIMMED_BRACKET), 12)
+        self.assertEqual(offset.last_edge(), 35)
+
+
+# Run files
+
+class EngineTextTest(unittest.TestCase):
+    def test_keeps_the_loaded_buffers(self):
+        text = offset.engine_text(reply("offset_engine.inc"), Path("/project"))
+        self.assertIn('sim_args=["/project/build/rtl/bukcal_calibration.vvp"]', text)
+        for name in offset.ENGINE_BUFFERS:
+            self.assertIn(f"xbuffer_{name} ", text)
+        self.assertNotIn("xbuffer_trim5 ", text)
+        self.assertNotIn("xbuffer_trim39 ", text)
+        self.assertIn("aoutputs", text)
+
+    def test_missing_buffer(self):
+        text = reply("offset_engine.inc").replace("xbuffer_trim3 ", "xbuffer_spare ")
+        with self.assertRaisesRegex(SimulationError, "no buffer for trim3"):
+            offset.engine_text(text, Path("/project"))
+
+
+class EnvironmentTest(unittest.TestCase):
+    def test_missing_variables(self):
+        with mock.patch.dict(os.environ, {"SIGNOFF_CORNER": "tt"}, clear=True):
+            with self.assertRaisesRegex(SimulationError, "SIGNOFF_VDD, .*SIGNOFF_HEADER.* not set"):
+                offset.environment()
+
+    def test_supply_not_a_number(self):
+        variables = {name: "x" for name in ["SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_HEADER",
+                                             "SIGNOFF_NETLIST", "PDK_ROOT"]}
+        variables["SIGNOFF_VDD"] = "1.2V"
+        with mock.patch.dict(os.environ, variables, clear=True):
+            with self.assertRaisesRegex(SimulationError, "SIGNOFF_VDD is '1.2V', not a number"):
+                offset.environment()
+
+    def test_netlist_cells_are_not_included_twice(self):
+        sources = offset.cell_sources(reply("offset_netlist.spice"))
+        self.assertNotIn("build/cells/sense_amp.spice", sources)
+        self.assertNotIn("spice/column_slice.sp", sources)
+        self.assertIn("build/cells/bitcell.spice", sources)
+        self.assertIn("spice/control.sp", sources)
+        self.assertEqual(len(sources), len(offset.LEAF_CELLS))
+
+
+class BuiltTest(unittest.TestCase):
+    def test_product_older_than_source(self):
+        with tempfile.TemporaryDirectory() as folder:
+            product, source = Path(folder) / "cell.spice", Path(folder) / "cell.sch"
+            product.write_text("")
+            source.write_text("")
+            os.utime(product, (1000, 1000))
+            os.utime(source, (2000, 2000))
+            with self.assertRaisesRegex(SimulationError, "cell.spice is older than .*cell.sch; run make"):
+                offset.check_built(product, [source])
+            os.utime(product, (3000, 3000))
+            offset.check_built(product, [source])
+
+    def test_missing_product(self):
+        with self.assertRaisesRegex(SimulationError, "does not exist; run make"):
+            offset.check_built(CASES / "offset_absent.vvp", [])
+
+
+if __name__ == "__main__":
+    unittest.main()
