@@ -35,13 +35,11 @@ def figures(path, vdd):
     errors = 0
     for edge, expected in sorted(plan.ACCESS_CHECKED_READS.items()):
         when = plan.edge_time(edge) + 0.9 * plan.PERIOD
+        wrong, _ = measure.count_errors(t, douts, [(when, expected)], vdd)
         word, undefined = measure.sample_word(t, douts, when, vdd)
-        if word is None:
-            errors += len(undefined)
-            print(f"read at edge {edge}: bits {undefined} undefined")
-        else:
-            errors += bin(word ^ expected).count("1")
-            print(f"read at edge {edge}: {word:#04x}, expected {expected:#04x}")
+        shown = f"{word:#04x}" if word is not None else f"bits {undefined} undefined"
+        print(f"read at edge {edge}: {shown}, expected {expected:#04x}")
+        errors += wrong
     result["read_errors"] = errors
 
     # split of the 4-sigma-weak cell when fire rises
@@ -95,8 +93,12 @@ def figures(path, vdd):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"access: SIGNOFF_DIR and SIGNOFF_VDD must name the run folder and the supply ({error})")
+        return 1
     try:
         result = figures(folder / "access.dat", vdd)
     except (measure.MeasurementError, waveform.WaveformError) as error:

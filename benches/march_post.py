@@ -39,6 +39,9 @@ def figures(path, vdd):
     if done is None:
         raise measure.MeasurementError(
             f"done did not rise before the march started at {first_write * 1e9:.1f} ns")
+    if waveform.value_at(t, wave["v(done)"], first_write) <= 0.5 * vdd:
+        raise measure.MeasurementError(
+            f"done rose at {done * 1e9:.3f} ns but is low again when the march starts")
     print(f"done rose at {done * 1e9:.3f} ns")
     result = {}
 
@@ -62,8 +65,12 @@ def figures(path, vdd):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"march: SIGNOFF_DIR and SIGNOFF_VDD must name the run folder and the supply ({error})")
+        return 1
     print(f"march at {os.environ.get('SIGNOFF_CORNER', '?')}: whole macro on transistors, "
           "engine RTL through d_cosim")
     try:
