@@ -134,9 +134,7 @@ def march():
               "xengine clk rst_n " + " ".join(f"dout{i}" for i in range(plan.BITS)) + " cal done "
               + " ".join(f"trim{i}" for i in range(5 * plan.BITS)) + " vbench 0 engine_cosim", ""]
     lines += macro_and_loads() + [""]
-    # The march judges function only, so it runs with ngspice's default relative tolerance and
-    # the KLU solver, about 40% less CPU than the access bench's settings.
-    lines += [".options method=gear reltol=1e-3 klu",
+    lines += [".options method=gear reltol=1e-4",
               f".tran 0.5n {stop * NS:.1f}n",
               f".save {vectors}",
               ".control",
