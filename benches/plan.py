@@ -57,7 +57,8 @@ ACCESS_FAR_WORDLINE = "xmacro.wl15"
 ACCESS_TIMED_READS = [4, 5, 6, 7]
 
 # A 4-sigma-weak cell in row 0 of column 14 (bit 7): both pass gates sit 106 mV high, which gives
-# the mean read current less four sigma at sf_cold (400 mismatch samples of one cell). Its split
+# the mean read current less four sigma at sf_cold (39.5 uA mean and 2.63 uA sigma over 400
+# mismatch samples of one cell, a design run outside CI). Its split
 # on bit 7's data lines when fire rises is checked on the reads of row 0.
 ACCESS_WEAK_CELL = "xmacro.xarray.xcell_r0_c14"
 ACCESS_WEAK_SHIFT = 0.106

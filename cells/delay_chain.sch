@@ -11,9 +11,7 @@ like the bitcell's} -100 140 0 0 0.2 0.2 {}
 T {small PMOS, so the NMOS hardly
 fights it on the input ramp} -100 -200 0 0 0.2 0.2 {}
 T {main delay knob, about 6 ps per fF
-at tt, the reset path never sees it.
-22 fF puts fire about 150 ps after
-the word line's 50% point at tt} 60 120 0 0 0.2 0.2 {}
+at tt, the reset path never sees it} 60 120 0 0 0.2 0.2 {}
 T {skewed high, so it switches early
 on the slow fall and gives a sharp edge} 300 -200 0 0 0.2 0.2 {}
 T {reset PMOS, third is back above
@@ -40,7 +38,7 @@ C {lab_pin.sym} -120 40 0 0 {name=l5 lab=in}
 C {lab_pin.sym} -80 10 0 1 {name=l6 lab=first}
 C {lab_pin.sym} -80 70 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -80 40 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 100 40 0 0 {name=Cfirst model=cap_cmim w=3.8u l=3.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 40 0 0 {name=Cfirst model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 10 0 1 {name=l9 lab=first}
 C {lab_pin.sym} 100 70 0 1 {name=l10 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 -80 0 0 {name=Msecond_p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

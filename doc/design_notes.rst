@@ -85,10 +85,24 @@ Time step capped by the print step
    and a 110 ns run took 12.8 CPU minutes. Fix: `.tran 0.5n`, which gave about 260 points a cycle.
 
 Fire too soon after the word line
-   With the delay chain at 200 ps, fire rose 52 ps after the word line's 50% point at tt and the
-   split on the data lines was 43.5 mV, too little for a weak cell at sf_cold. Fix: the chain's
-   first load grew from 2.2 to 22 fF, and a 4-sigma-weak cell now shows 234 mV at tt and 195 mV at
-   sf_cold when fire rises (access bench).
+   With one delay chain of 200 ps, fire rose 52 ps after the word line's 50% point at tt and the
+   split on the data lines was 43.5 mV, too little for a weak cell at sf_cold. A first fix grew the
+   chain's load from 2.2 to 22 fF, which gave a 4-sigma-weak cell 234 mV at tt and 195 mV at
+   sf_cold when fire rose (access bench), but see the next note.
+
+Fire pulse too long at ss_cold
+   The same cell also sets the fire pulse, and with the 22 fF load the pulse grew to 0.69 ns at
+   ss_cold. The offset bench then gave an untrimmed sigma near 19 mV at ss_cold and trimmed
+   residuals of 5.6 and 6.4 mV in two of twelve samples, against about 5.6 mV and at most 2.4 mV
+   at tt. A standalone amplifier at ss_cold showed why: six mismatch samples gave a sigma of 5.8 mV
+   with a 0.45 ns pulse and 27 mV with 0.69 ns, because a long pulse drives the input pair into
+   its linear region and leaves the decision to the latch's own offset. Fix: the chain's load is
+   back at 2.2 fF, two chains in series time fire and one sets the pulse.
+
+Latch overlapping fire
+   The latch enable came one gate earlier than the fall of fire, so it rose 63 to 132 ps before
+   fire fell, depending on the corner (offset bench). Fix: the latch enable is gated by fire
+   itself.
 
 Tie cells in the access bench
    The kit's tie-high cell stopped the access bench at sf_cold with "timestep too small" at its

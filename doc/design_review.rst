@@ -93,3 +93,28 @@ changed. The last column names the test or run that covers the fix in this proje
      - minor
      - The residual's noise spread is estimated from .noise and stated beside offset.trimmed_mv.
      - datasheet (not written yet)
+
+A second reading of the plan found one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The plan asks for a 40 mV split at fire from the 4-sigma-weak cell at sf_cold, where slow
+       NMOS and fast PMOS let the delay chain run early against the cell, but no bench measured
+       it. The march and access benches used only nominal cells, and the yield model's draws
+       covered only the sense amplifier.
+     - serious
+     - The access bench holds a 4-sigma-weak cell (both pass gates 106 mV high) in row 0 of bit 7
+       and measures bit 7's data-line split when fire rises on its reads. read_access_ns is not
+       printed unless that split is at least 40 mV. The first design fired only 52 ps after the
+       word line's 50% point and gave 43.5 mV at tt for a nominal cell, so the delay chain was
+       lengthened.
+     - the project row weak_cell_split at every corner; the model's yield estimate must also draw
+       the cell's read current (pending with the model)

@@ -50,21 +50,24 @@ xwe1 enable write write_enable_b vdd vss nand2
 xwe2 write_enable_b write_enable vdd vss inverter_x4
 
 * sense timing
-* The chain starts from the ungated enable, so calibration fires with the same timing as a read.
-* A second chain sets the fire pulse, so the pulse also tracks the cell and the preamplifier.
-xchain enable chain vdd vss delay_chain
+* Two chains from the ungated enable time fire, so calibration fires with the same timing as a
+* read. A third sets the fire pulse, so the pulse also tracks the cell and the preamplifier. A
+* pulse much longer than about 0.4 ns drives the preamplifier into its linear region, where the
+* latch's own offset decides.
+xchain1 enable chain_half vdd vss delay_chain
+xchain chain_half chain vdd vss delay_chain
 xchain2 chain chain2 vdd vss delay_chain
 xchain3 chain2 chain2_b vdd vss inverter
 xfire1 chain chain2_b fire_window_b vdd vss nand2
 xfire2 fire_window_b write fire_b vdd vss nor2
 xfire3 fire_b fire_n vdd vss inverter
 xfire4 fire_n fire vdd vss inverter_x4
-* Two more stages than the fire path, so the latch turns on after fire has fallen.
-xlatch1 chain2_b write latch_b vdd vss nor2
-xlatch2 latch_b latch_n vdd vss inverter
-xlatch3 latch_n latch_d1 vdd vss inverter
-xlatch4 latch_d1 latch_d2 vdd vss inverter
-xlatch5 latch_d2 latch vdd vss inverter_x4
+* The latch waits for fire itself to fall, so the two never overlap at any corner.
+xlatch1 chain2_b write latch_window vdd vss nor2
+xlatch2 latch_window latch_window_b vdd vss inverter
+xlatch3 latch_window_b fire latch_ready vdd vss nor2
+xlatch4 latch_ready latch_ready_b vdd vss inverter
+xlatch5 latch_ready_b latch vdd vss inverter_x4
 
 * word-line enable
 * A read's word line falls as fire rises, which freezes the split. A write's stays up until
