@@ -41,9 +41,13 @@ SPLIT_SETTLE = 5 * SPLIT_RESISTOR * (SPLIT_FILTER[1] + SPLIT_COUPLING[1])
 SPLIT_GAIN = 0.07
 
 # Searches
-# Both brackets end within 0.1 mV after a whole number of halvings: 10 trials trimmed, 12 untrimmed.
+# Both brackets end within 0.05 mV after a whole number of halvings: 11 trials trimmed, 13 untrimmed.
 # The untrimmed one covers the trim range (about 45 mV each way at tt).
 RESOLUTION = 0.1 * MV
+# The search halves the requested split to half the resolution, because the split that reaches
+# the data lines differs from the request by a few tens of uV; the measured bracket must still end
+# within RESOLUTION.
+SEARCH_RESOLUTION = RESOLUTION / 2
 TRIMMED_BRACKET = (-12.7 * MV, 12.7 * MV)
 UNTRIMMED_BRACKET = (-51.1 * MV, 51.1 * MV)
 UNTRIMMED_CODE = 16
@@ -83,7 +87,7 @@ def edge_time(k):
     return FIRST_EDGE + k * PERIOD
 
 
-def trials_needed(low, high, resolution=RESOLUTION):
+def trials_needed(low, high, resolution=SEARCH_RESOLUTION):
     width = abs(high - low)
     count = 2
     while width > resolution:
@@ -377,9 +381,9 @@ class Bench:
         commands = ["delete all"] + list(changes) + [f"stop when time > {nano(when)}"]
         if not self.started:
             # With any XSPICE device ngspice cuts trtol from 7 to 1, which nearly doubles the time
-            # points here. Every trimmed trial at tt split within 2 uV and decided alike under
-            # both, so we keep the usual 7.
-            commands += ["set xtrtol=7", "run"]
+            # points here. Every trimmed trial at tt split within 2 uV and decided alike under 1
+            # and 7, but 7 stopped some runs with "timestep too small", so we take 3.
+            commands += ["set xtrtol=3", "run"]
         else:
             commands.append("resume")
         reply = self.spice.send("\n".join(commands))
@@ -500,7 +504,7 @@ def search(bench, name, bracket, guess):
         return trial.decision
 
     try:
-        bisect(decide, bracket[0], bracket[1], RESOLUTION)
+        bisect(decide, bracket[0], bracket[1], SEARCH_RESOLUTION)
     except BracketError as error:
         print(f"{name}: no figure, {error}", flush=True)
         return None
@@ -508,7 +512,7 @@ def search(bench, name, bracket, guess):
     if trials[0].decision or not trials[1].decision:
         raise MeasurementError(f"{name}: dout falls as the split rises, so the amplifier's sense is inverted")
     offset, width = offset_of(trials, RESOLUTION)
-    if width > 1.5 * RESOLUTION:
+    if width > RESOLUTION:
         raise MeasurementError(f"{name}: the last bracket spans {width / MV:.3f} mV of split at fire")
     print(f"{name}: dout flips between {(offset - width / 2) / MV:+.3f} and {(offset + width / 2) / MV:+.3f} mV",
           flush=True)

@@ -210,9 +210,9 @@ class SearchTest(unittest.TestCase):
             quiet_search(FakeBench(flip=1 * MV, inverted=True), (-12.7 * MV, 12.7 * MV))
 
     def test_trial_counts(self):
-        self.assertEqual(offset.trials_needed(*offset.TRIMMED_BRACKET), 10)
-        self.assertEqual(offset.trials_needed(*offset.UNTRIMMED_BRACKET), 12)
-        self.assertEqual(offset.last_edge(), 35)
+        self.assertEqual(offset.trials_needed(*offset.TRIMMED_BRACKET), 11)
+        self.assertEqual(offset.trials_needed(*offset.UNTRIMMED_BRACKET), 13)
+        self.assertEqual(offset.last_edge(), 37)
 
 
 # Run files
