@@ -9,7 +9,7 @@ vmacro vdd 0 pwl(0 0 1n {vdd})
 vbench vbench 0 pwl(0 0 1n {vdd})
 
 * trim code 16 from two bench drivers
-vsource_trim_high source_trim_high 0 pwl(0 0 1n {vdd})
+vsource_trim_high source_trim_high 0 pwl(0 0 1.5n 0 1.55n {vdd})
 rsource_trim_high source_trim_high in_trim_high 1k
 xdrive_trim_high trim_high in_trim_high vbench 0 sg13g2_buf_2
 vsource_trim_low source_trim_low 0 0

@@ -88,7 +88,9 @@ def access():
              ".include $ROOT/spice/array.sp", ""]
     lines += supplies() + [""]
     lines += ["* trim code 16 from two bench drivers"]
-    lines += driver("trim_high", "pwl(0 0 1n {vdd})")
+    # The high trim level rises after the supplies have settled: a ramp together with them stopped
+    # fs_hot with "timestep too small" at the driver input.
+    lines += driver("trim_high", "pwl(0 0 1.5n 0 1.55n {vdd})")
     lines += driver("trim_low", "0")
     for bit in range(plan.BITS):
         for k in range(5):

@@ -104,6 +104,18 @@ Latch overlapping fire
    fire fell, depending on the corner (offset bench). Fix: the latch enable is gated by fire
    itself.
 
+Bitline fall coupled into the integration nodes
+   At ff_hot and fs_hot two reads of the access bench returned 1 on bit 7 where the cell held 0.
+   A fast cell pulls its bitline down by up to 0.6 V before fire, while the input drains and d
+   floated between the precharge release and fire. Through the input pair's gate-drain
+   capacitance the falling data line dragged its own side's nodes down, which favours the wrong
+   decision, and a short fire pulse at ff_hot could not undo it. Stopping the word line from the
+   first fire chain alone did not cure it. Fix: the integration nodes and the input drains stay
+   precharged until fire rises, through a small set/reset latch in each amplifier that fire sets
+   and the precharge clears. A first version released them only while fire or latch was high and
+   so precharged d again in the gap between them, which inverted every read at sf_cold. With the
+   latch, every read at tt, ff_hot, sf_cold and fs_hot was right (access bench, one run a corner).
+
 Tie cells in the access bench
    The kit's tie-high cell stopped the access bench at sf_cold with "timestep too small" at its
    internal node during the supply ramp. Fix: the trim pins are driven from two bench drivers

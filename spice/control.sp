@@ -70,9 +70,10 @@ xlatch4 latch_ready latch_ready_b vdd vss inverter
 xlatch5 latch_ready_b latch vdd vss inverter_x4
 
 * word-line enable
-* A read's word line falls as fire rises, which freezes the split. A write's stays up until
-* the clock falls. cal gates only this copy of the enable.
-xstop1 chain write_b stop_b vdd vss nand2
+* A read's word line is stopped by the first fire chain, so it falls as fire rises and the split
+* is frozen while the pair integrates. A write's word line stays up until the clock falls. cal
+* gates only this copy of the enable.
+xstop1 chain_half write_b stop_b vdd vss nand2
 xwordline1 enable stop_b wordline_b vdd vss nand2
 xwordline2 wordline_b cal_l wordline vdd vss nor2
 xwordline3 wordline wordline_n vdd vss inverter
