@@ -58,10 +58,10 @@ def inputs(cycles, with_cal, with_reset=False):
     return lines
 
 
-def supplies():
+def supplies(ramp="1n"):
     return ["* supplies: the macro alone on vmacro, bench drivers and engine on vbench",
-            "vmacro vdd 0 pwl(0 0 1n {vdd})",
-            "vbench vbench 0 pwl(0 0 1n {vdd})"]
+            f"vmacro vdd 0 pwl(0 0 {ramp} {{vdd}})",
+            f"vbench vbench 0 pwl(0 0 {ramp} {{vdd}})"]
 
 
 def macro_and_loads():
@@ -130,13 +130,16 @@ def march():
              ".include $ROOT/spice/column_slice.sp",
              ".include $ROOT/spice/array.sp",
              ".include $ROOT/benches/engine.inc", ""]
-    lines += supplies() + [""]
+    lines += supplies("3n") + [""]
     lines += inputs(cycles, with_cal=False, with_reset=True) + [""]
     lines += ["* calibration engine, clocked from the macro's clock pin",
               "xengine clk rst_n " + " ".join(f"dout{i}" for i in range(plan.BITS)) + " cal done "
               + " ".join(f"trim{i}" for i in range(5 * plan.BITS)) + " vbench 0 engine_cosim", ""]
     lines += macro_and_loads() + [""]
-    lines += [".options method=gear reltol=1e-4",
+    # The march judges function, so it takes ngspice's default relative tolerance, which halves
+    # its CPU time. With that tolerance a 1 ns supply ramp stopped it with "timestep too small",
+    # and a 3 ns ramp does not.
+    lines += [".options method=gear reltol=1e-3",
               f".tran 0.5n {stop * NS:.1f}n",
               f".save {vectors}",
               ".control",
