@@ -1,4 +1,5 @@
 * BUKCAL access bench: whole macro, writes and reads at 100 MHz, code 16 on every amplifier
+* typed out by benches/make_decks.py from the cycle plans of benches/plan.py
 .include $ROOT/spice/bukcal_macro.sp
 .include $ROOT/spice/control.sp
 .include $ROOT/spice/column_slice.sp

@@ -82,6 +82,7 @@ def access():
     far = plan.ACCESS_FAR_CELL
     dout = " ".join(f"v(dout{i})" for i in range(plan.BITS))
     lines = ["* BUKCAL access bench: whole macro, writes and reads at 100 MHz, code 16 on every amplifier",
+             "* typed out by benches/make_decks.py from the cycle plans of benches/plan.py",
              ".include $ROOT/spice/bukcal_macro.sp",
              ".include $ROOT/spice/control.sp",
              ".include $ROOT/spice/column_slice.sp",
@@ -125,6 +126,7 @@ def march():
     logic = " ".join(f"v(xengine.trim_logic{i})" for i in range(5 * plan.BITS))
     vectors = f"v(clk) v(done) {dout} {trim} v(xengine.cal_logic) v(xengine.done_logic) {logic}"
     lines = ["* BUKCAL march bench: reset, calibration by the engine in d_cosim, checkerboard in all words",
+             "* typed out by benches/make_decks.py from the cycle plans of benches/plan.py",
              ".include $ROOT/spice/bukcal_macro.sp",
              ".include $ROOT/spice/control.sp",
              ".include $ROOT/spice/column_slice.sp",
@@ -137,10 +139,11 @@ def march():
               + " ".join(f"trim{i}" for i in range(5 * plan.BITS)) + " vbench 0 engine_cosim", ""]
     lines += macro_and_loads() + [""]
     # The march judges function, so it takes ngspice's default relative tolerance, which halves
-    # its CPU time. With that tolerance a 1 ns supply ramp stopped it with "timestep too small",
-    # and a 3 ns ramp does not.
+    # its CPU time. With that tolerance and ngspice's own largest step (0.5 ns) the supply ramp
+    # stopped it with "timestep too small" (1 ns ramp at tt, 3 ns ramp at ff_hot at 1.2 ns); a
+    # largest step of 0.1 ns lets Newton start close enough at every corner.
     lines += [".options method=gear reltol=1e-3",
-              f".tran 0.5n {stop * NS:.1f}n",
+              f".tran 0.5n {stop * NS:.1f}n 0 0.1n",
               f".save {vectors}",
               ".control",
               "* ngspice cuts trtol to 1 where XSPICE devices are present, which doubles the time points; 5 and 7 stopped at the supply ramp",

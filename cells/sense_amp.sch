@@ -460,3 +460,4 @@ C {lab_pin.sym} 2920 360 0 0 {name=l333 lab=d_b}
 C {lab_pin.sym} 2960 390 0 1 {name=l334 lab=q_b}
 C {lab_pin.sym} 2960 330 0 1 {name=l335 lab=vdd}
 C {lab_pin.sym} 2960 360 0 1 {name=l336 lab=vdd}
+T {typed out by cells/gen/sense_amp.py: edit the device lists there, not this file} -300 -450 0 0 0.25 0.25 {}
