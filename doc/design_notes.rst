@@ -120,3 +120,17 @@ Tie cells in the access bench
    The kit's tie-high cell stopped the access bench at sf_cold with "timestep too small" at its
    internal node during the supply ramp. Fix: the trim pins are driven from two bench drivers
    like every other input.
+
+Read energy over the limit (open)
+   The access bench gave 2.69 pJ per read at tt against the 2.0 pJ limit at first cut. Attempt 1:
+   smaller precharge, column-mux, amplifier-precharge and select drivers, 2.58 pJ. The later
+   timing and coupling fixes (third fire chain, hold latch in each amplifier) raised it to
+   2.70 pJ (signoff run of commit 994ffd3, schematic). The row stays in the pending list. How the
+   charge splits between control, row drivers, bitlines and amplifiers has not been measured
+   yet; that split comes before the next attempt.
+
+March stopped at the supply ramp at ff_hot
+   With ngspice's default relative tolerance and its own largest step of 0.5 ns, the march at
+   ff_hot stopped with "timestep too small" 1.2 ns into the 3 ns supply ramp (signoff run of
+   commit 994ffd3). Fix: a largest time step of 0.1 ns; the first 4 ns then ran at ff_hot, and a
+   10 ns ramp with the old step ran too (hand runs of the signoff deck).
