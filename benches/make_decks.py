@@ -141,7 +141,7 @@ def march():
     # The march judges function, so it takes ngspice's default relative tolerance, which halves
     # its CPU time. With that tolerance and ngspice's own largest step (0.5 ns) the supply ramp
     # stopped it with "timestep too small" (1 ns ramp at tt, 3 ns ramp at ff_hot at 1.2 ns); a
-    # largest step of 0.1 ns lets Newton start close enough at every corner.
+    # largest step of 0.1 ns ran through the ramp at ff_hot.
     lines += [".options method=gear reltol=1e-3",
               f".tran 0.5n {stop * NS:.1f}n 0 0.1n",
               f".save {vectors}",
@@ -149,6 +149,8 @@ def march():
               "* ngspice cuts trtol to 1 where XSPICE devices are present, which doubles the time points; 5 and 7 stopped at the supply ramp",
               "set xtrtol=3",
               "run",
+              "* the run's time, for the CPU times recorded in the README",
+              "rusage time",
               "set wr_singlescale",
               "set wr_vecnames",
               f"wrdata march.dat {vectors}",
