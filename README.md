@@ -24,7 +24,63 @@ trimmed bitline split.
  bukcal_calibration (RTL): clk rst_n dout[7:0] -> cal trim[39:0] done
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic: the leaf cells' xschem netlists with estimated wire
+loads, no layout drawn or extracted. Runs named:
+
+- **CI 994ffd3**: `signoff run signoff/bukcal.toml` on a clean clone of commit 994ffd3 (CI set-up,
+  HOME empty). Its access, offset and snm benches ran to the end; it was stopped during the march.
+- **march tt 994ffd3**: `signoff sim signoff/bukcal.toml march --corner tt --samples 0` on commit
+  994ffd3 (largest time step 0.5 ns).
+- **march ff_hot 6fdb2d7**: the march deck of commit 6fdb2d7 (largest time step 0.1 ns) at ff_hot,
+  as signoff writes it, run by hand with ngspice.
+
+The march rows at ss_cold, sf_cold and fs_hot come only from the CI run of the newest commit,
+whose figures are in `build/signoff/bukcal/report.json` after `make check`; none is quoted here.
+
+| Row | Limit | Value | Corner | Status | Run |
+|---|---|---|---|---|---|
+| read_access | at most 3.2 ns | 2.657 ns (worst) | ss_cold | met on the schematic; the specification asks for the extracted slice | CI 994ffd3 |
+| read_access_stretch | at most 2.5 ns | 2.657 ns | ss_cold | stretch, not met | CI 994ffd3 |
+| write_time | at most 1.0 ns | 0.221 ns (worst) | ss_cold | met | CI 994ffd3 |
+| read_energy | at most 2.0 pJ | 2.70 pJ | tt | pending | CI 994ffd3 |
+| offset_trimmed | at most 4.0 mV, 12 samples a corner | 3.897 mV (worst of 60) | tt sample 10 | met on the schematic; the specification asks for the extracted slice | CI 994ffd3 |
+| offset_trimmed_stretch | at most 2.0 mV | 3.897 mV | tt sample 10 | stretch, not met | CI 994ffd3 |
+| offset_untrimmed_sigma | reported | 6.7 (ss_cold) to 13.2 mV (ff_hot) | all | reported | CI 994ffd3 |
+| trim_cover | at least 4 sigma | none | - | pending: the model is not built | - |
+| read_snm | at least 140 mV | 199.5 mV (worst) | fs_hot | met | CI 994ffd3 |
+| read_snm_mismatch | reported, 30 samples a corner | 172.0 mV (worst of 150) | fs_hot sample 3 | reported | CI 994ffd3 |
+| function_typical | 0 errors | 0 | tt | met | march tt 994ffd3 |
+| function | 0 errors | 0 at tt and ff_hot | tt, ff_hot | met at those two; other corners in CI | march tt 994ffd3, march ff_hot 6fdb2d7 |
+| function_words | at least 36 | 36 | tt, ff_hot | met at those two; other corners in CI | march tt 994ffd3, march ff_hot 6fdb2d7 |
+| model_agreement | at most 10 % | none | - | pending: the model is not built | - |
+| calibrated_yield | reported | none | - | pending: the model is not built | - |
+| calibration_cycles | at most 16 | none | - | pending: the logic bench is not built | - |
+| logic_bench | 0 failures | none | - | pending: the logic bench is not built | - |
+| reset_unknowns | 0 | none | - | pending: the reset test is not built | - |
+| route_violations | 0 | none | - | pending: the engine's flow is not built | - |
+| setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | none | - | pending: the engine's flow is not built | - |
+| slice_area | reported | none | - | stretch: the column slice is not drawn | - |
+
+Rows of the project's own (signoff/bukcal.toml):
+
+| Row | Limit | Value | Corner | Status | Run |
+|---|---|---|---|---|---|
+| access_read_errors | 0 | 0 at every corner | all | met | CI 994ffd3 |
+| weak_cell_split | at least 40 mV | 256.7 mV (worst) | ss_cold | met | CI 994ffd3 |
+| codes_nominal | codes within 2 of 16 | all eight at 16 | tt | met | march tt 994ffd3 |
+| engine_unknowns | 0 | 0 | tt, ff_hot | met at those two; other corners in CI | march tt 994ffd3, march ff_hot 6fdb2d7 |
+
+Access figures at each corner (CI 994ffd3, access bench, no mismatch):
+
+| Corner | read_access_ns | write_ns | read_energy_pj | weak_split_mv |
+|---|---|---|---|---|
+| tt | 1.615 | 0.139 | 2.70 | 323 |
+| ss_cold | 2.657 | 0.221 | 2.16 | 257 |
+| ff_hot | 1.133 | 0.105 | 3.38 | 376 |
+| sf_cold | 2.079 | 0.187 | 2.22 | 268 |
+| fs_hot | 2.068 | 0.173 | 2.15 | 292 |
 
 ## Getting started
 
@@ -59,7 +115,18 @@ configuration in `signoff/` and prints the pending list):
 | doc/ | design review, design notes |
 
 `spice/array.sp` and `spice/bukcal_macro.sp` are typed out by `spice/make_netlists.py`, and
-`benches/access.sp` and `benches/march.sp` by `benches/make_decks.py`; rerun those scripts after
-changing them.
+`benches/access.sp` and `benches/march.sp` by `benches/make_decks.py`, and `cells/sense_amp.sch`
+with its symbol by `cells/gen/sense_amp.py`; rerun those scripts after changing them.
 
-CPU_TIMES
+## March CPU time
+
+One march run (reset, calibration, checkerboard and its inverse, 860 ns) on one ngspice thread:
+
+| Corner | CPU time | Run |
+|---|---|---|
+| tt | about 27 min | march tt 994ffd3 (largest time step 0.5 ns) |
+| ff_hot | 33.7 min | march ff_hot 6fdb2d7 (largest time step 0.1 ns) |
+| ss_cold, sf_cold, fs_hot | printed as "Total analysis time" in each march run.log of CI | not quoted here |
+
+A whole `.ci/run` on a clean clone took 4545 s (76 min) for commit 994ffd3, on this machine's 8
+workers; that run failed at the ff_hot march, which the 0.1 ns largest step has since fixed.
