@@ -134,3 +134,11 @@ March stopped at the supply ramp at ff_hot
    ff_hot stopped with "timestep too small" 1.2 ns into the 3 ns supply ramp (signoff run of
    commit 994ffd3). Fix: a largest time step of 0.1 ns; the first 4 ns then ran at ff_hot, and a
    10 ns ramp with the old step ran too (hand runs of the signoff deck).
+
+March stopped after the supply ramp at ss_cold
+   With the 0.1 ns largest step, the march at ss_cold stopped with "timestep too small" 6.7 ns
+   in, after the ramp and before the first clock edge, with no saved signal moving (signoff run
+   of commit 4e6c1a0). Smaller abstol and vntol stopped at the same point; trtol 1 for the XSPICE
+   devices or 1 Tohm from every node to ground (rshunt) ran through the first 20 ns (hand runs
+   of the signoff deck). Fix: rshunt = 1e12, which costs no time points; 1 pA at 1 V is far
+   below the cells' leakage.
