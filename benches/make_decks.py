@@ -142,8 +142,8 @@ def march():
     # its CPU time. With that tolerance and ngspice's own largest step (0.5 ns) the supply ramp
     # stopped it with "timestep too small" (1 ns ramp at tt, 3 ns ramp at ff_hot at 1.2 ns); a
     # largest step of 0.1 ns ran through the ramp at ff_hot. At ss_cold it then stopped 6.7 ns in,
-    # after the ramp, with nothing switching; 1 Tohm from every node to ground (1 pA at 1 V, far
-    # below the cells' leakage) let it run on, where smaller abstol and vntol did not.
+    # after the ramp, with nothing switching; 1 Tohm from every node to ground let it run on, where
+    # smaller abstol and vntol did not. At 1 pA it moves a 1 fF node by 10 uV in a 10 ns cycle.
     lines += [".options method=gear reltol=1e-3 rshunt=1e12",
               f".tran 0.5n {stop * NS:.1f}n 0 0.1n",
               f".save {vectors}",

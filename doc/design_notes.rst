@@ -140,5 +140,5 @@ March stopped after the supply ramp at ss_cold
    in, after the ramp and before the first clock edge, with no saved signal moving (signoff run
    of commit 4e6c1a0). Smaller abstol and vntol stopped at the same point; trtol 1 for the XSPICE
    devices or 1 Tohm from every node to ground (rshunt) ran through the first 20 ns (hand runs
-   of the signoff deck). Fix: rshunt = 1e12, which costs no time points; 1 pA at 1 V is far
-   below the cells' leakage.
+   of the signoff deck). Fix: rshunt = 1e12, which costs no time points; its 1 pA at 1 V moves a
+   1 fF node by 10 uV in a 10 ns cycle.
