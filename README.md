@@ -129,4 +129,7 @@ One march run (reset, calibration, checkerboard and its inverse, 860 ns) on one 
 | ss_cold, sf_cold, fs_hot | printed as "Total analysis time" in each march run.log of CI | not quoted here |
 
 A whole `.ci/run` on a clean clone took 4545 s (76 min) for commit 994ffd3, on this machine's 8
-workers; that run failed at the ff_hot march, which the 0.1 ns largest step has since fixed.
+workers; that run failed at the ff_hot march, which a 0.1 ns largest step fixed. The clean-clone
+run of commit 4e6c1a0 then stopped at the ss_cold march 6.7 ns in, which 1 Tohm from every node
+to ground (rshunt) fixed in the first 20 ns of a hand run; no whole CI run of the newest commit is
+recorded here.
