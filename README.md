@@ -35,11 +35,13 @@ loads, no layout drawn or extracted. Runs named:
   994ffd3 (largest time step 0.5 ns).
 - **march ff_hot 6fdb2d7**: the march deck of commit 6fdb2d7 (largest time step 0.1 ns) at ff_hot,
   as signoff writes it, run by hand with ngspice.
+- **march ss_cold e4b88aa**: the signoff ss_cold march deck with rshunt = 1e12 (commit e4b88aa),
+  run by hand with ngspice: 0 errors, 36 words, all codes 16, no unknown outputs.
 - **CI 4e6c1a0**: `.ci/run` on a clean clone of commit 4e6c1a0 (largest time step 0.1 ns, no
   rshunt), HOME empty: 83 min, SIGNOFF FAIL because the ss_cold march stopped 6.7 ns in; the
   marches at tt, ff_hot, sf_cold and fs_hot ran to the end, read by benches/march_post.py.
 
-The march at ss_cold with rshunt (the newest commit) has no whole CI run recorded here.
+The march at ss_cold with rshunt ran whole only by hand (march ss_cold e4b88aa); no whole CI run of the newest commit is recorded here.
 
 | Row | Limit | Value | Corner | Status | Run |
 |---|---|---|---|---|---|
@@ -54,8 +56,8 @@ The march at ss_cold with rshunt (the newest commit) has no whole CI run recorde
 | read_snm | at least 140 mV | 199.5 mV (worst) | fs_hot | met | CI 994ffd3 |
 | read_snm_mismatch | reported, 30 samples a corner | 172.0 mV (worst of 150) | fs_hot sample 3 | reported | CI 994ffd3 |
 | function_typical | 0 errors | 0 | tt | met | CI 4e6c1a0; march tt 994ffd3 |
-| function | 0 errors | 0 at tt, ff_hot, sf_cold, fs_hot | all but ss_cold | met at four corners; ss_cold stopped 6.7 ns in | CI 4e6c1a0 |
-| function_words | at least 36 | 36 at tt, ff_hot, sf_cold, fs_hot | all but ss_cold | met at four corners; ss_cold stopped 6.7 ns in | CI 4e6c1a0 |
+| function | 0 errors | 0 at tt, ff_hot, sf_cold, fs_hot | all but ss_cold | met at four corners in CI; at ss_cold met by hand with rshunt | CI 4e6c1a0; march ss_cold e4b88aa |
+| function_words | at least 36 | 36 at tt, ff_hot, sf_cold, fs_hot | all but ss_cold | met at four corners in CI; at ss_cold met by hand with rshunt | CI 4e6c1a0; march ss_cold e4b88aa |
 | model_agreement | at most 10 % | none | - | pending: the model is not built | - |
 | calibrated_yield | reported | none | - | pending: the model is not built | - |
 | calibration_cycles | at most 16 | none | - | pending: the logic bench is not built | - |
@@ -72,7 +74,7 @@ Rows of the project's own (signoff/bukcal.toml):
 | access_read_errors | 0 | 0 at every corner | all | met | CI 994ffd3 |
 | weak_cell_split | at least 40 mV | 256.7 mV (worst) | ss_cold | met | CI 994ffd3 |
 | codes_nominal | codes within 2 of 16 | all eight at 16 | tt | met | CI 4e6c1a0; march tt 994ffd3 |
-| engine_unknowns | 0 | 0 at tt, ff_hot, sf_cold, fs_hot | all but ss_cold | met at four corners; ss_cold stopped 6.7 ns in | CI 4e6c1a0 |
+| engine_unknowns | 0 | 0 at tt, ff_hot, sf_cold, fs_hot | all but ss_cold | met at four corners in CI; at ss_cold met by hand with rshunt | CI 4e6c1a0; march ss_cold e4b88aa |
 
 Access figures at each corner (CI 994ffd3, access bench, no mismatch):
 
@@ -130,7 +132,7 @@ One march run (reset, calibration, checkerboard and its inverse, 860 ns) on one 
 | ff_hot | 32.8 min (1965 s); 33.7 min by hand | CI 4e6c1a0; march ff_hot 6fdb2d7 |
 | sf_cold | 35.2 min (2115 s) | CI 4e6c1a0 |
 | fs_hot | 32.0 min (1921 s) | CI 4e6c1a0 |
-| ss_cold | no whole run recorded yet | the CI run of commit 4e6c1a0 stopped 6.7 ns in |
+| ss_cold | 34.0 min (2040 s) | march ss_cold e4b88aa |
 
 A whole `.ci/run` on a clean clone took 4545 s (76 min) for commit 994ffd3, on this machine's 8
 workers; that run failed at the ff_hot march, which a 0.1 ns largest step fixed. The clean-clone
