@@ -132,8 +132,8 @@ Read energy over the limit (open)
 March stopped at the supply ramp at ff_hot
    With ngspice's default relative tolerance and its own largest step of 0.5 ns, the march at
    ff_hot stopped with "timestep too small" 1.2 ns into the 3 ns supply ramp (signoff run of
-   commit 994ffd3). Fix: a largest time step of 0.1 ns; the first 4 ns then ran at ff_hot, and a
-   10 ns ramp with the old step ran too (hand runs of the signoff deck).
+   commit 994ffd3). Fix: a largest time step of 0.1 ns; the whole ff_hot march then met (hand run
+   of the signoff deck of commit 6fdb2d7), as it did in the clean-clone CI run of commit 4e6c1a0.
 
 March stopped after the supply ramp at ss_cold
    With the 0.1 ns largest step, the march at ss_cold stopped with "timestep too small" 6.7 ns
@@ -141,4 +141,6 @@ March stopped after the supply ramp at ss_cold
    of commit 4e6c1a0). Smaller abstol and vntol stopped at the same point; trtol 1 for the XSPICE
    devices or 1 Tohm from every node to ground (rshunt) ran through the first 20 ns (hand runs
    of the signoff deck). Fix: rshunt = 1e12, which costs no time points; its 1 pA at 1 V moves a
-   1 fF node by 10 uV in a 10 ns cycle.
+   1 fF node by 10 uV in a 10 ns cycle. The whole ss_cold march then met (hand run of the signoff
+   deck of commit e4b88aa). The node that lost convergence has not been found; rshunt works round
+   it in the simulator rather than at its cause.
