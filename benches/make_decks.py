@@ -59,9 +59,25 @@ def inputs(cycles, with_cal, with_reset=False):
 
 
 def supplies(ramp="1n"):
+    """Supplies that ramp from 0 V, or stand at vdd from the start when ramp is None."""
+    level = "{vdd}" if ramp is None else f"pwl(0 0 {ramp} {{vdd}})"
     return ["* supplies: the macro alone on vmacro, bench drivers and engine on vbench",
-            f"vmacro vdd 0 pwl(0 0 {ramp} {{vdd}})",
-            f"vbench vbench 0 pwl(0 0 {ramp} {{vdd}})"]
+            f"vmacro vdd 0 {level}", f"vbench vbench 0 {level}"]
+
+
+def cell_start():
+    """.ic lines that start every bit cell at the inverse of the checkerboard bit it is written to
+    first, so that each first write must flip its cell. Cell (r, c) holds bit c // 2 of word
+    2r + c % 2, since a slice takes columns 2b and 2b + 1 and address bit 0 picks between them."""
+    lines = []
+    for r in range(16):
+        for c in range(16):
+            word = 2 * r + c % 2
+            high = (plan.checkerboard(word, inverse=True) >> (c // 2)) & 1
+            cell = f"xmacro.xarray.xcell_r{r}_c{c}"
+            q, q_b = ("{vdd}", "0") if high else ("0", "{vdd}")
+            lines.append(f".ic v({cell}.q)={q} v({cell}.q_b)={q_b}")
+    return lines
 
 
 def macro_and_loads():
@@ -132,7 +148,13 @@ def march():
              ".include $ROOT/spice/column_slice.sp",
              ".include $ROOT/spice/array.sp",
              ".include $ROOT/benches/engine.inc", ""]
-    lines += supplies("3n") + [""]
+    # An .ic start: the supplies stand at vdd from the start and every bit cell starts resolved.
+    # With a 3 ns supply ramp every cell powered up at its balance point, since nothing tells
+    # identical cells apart, and the cells tipped over together a few ns after the ramp: at
+    # ss_cold and sf_cold the storage nodes rang and the run stopped with "timestep too small"
+    # (6.7 ns and 4.0 ns in). The macro has no power-up state to check, since the march writes
+    # every word before it reads it.
+    lines += supplies(None) + [""] + ["* bit cells start resolved"] + cell_start() + [""]
     lines += inputs(cycles, with_cal=False, with_reset=True) + [""]
     lines += ["* calibration engine, clocked from the macro's clock pin",
               "xengine clk rst_n " + " ".join(f"dout{i}" for i in range(plan.BITS)) + " cal done "
@@ -141,10 +163,8 @@ def march():
     # The march judges function, so it takes ngspice's default relative tolerance, which halves
     # its CPU time. With that tolerance and ngspice's own largest step (0.5 ns) the supply ramp
     # stopped it with "timestep too small" (1 ns ramp at tt, 3 ns ramp at ff_hot at 1.2 ns); a
-    # largest step of 0.1 ns ran through the ramp at ff_hot. At ss_cold it then stopped 6.7 ns in,
-    # after the ramp, with nothing switching; 1 Tohm from every node to ground let it run on, where
-    # smaller abstol and vntol did not. At 1 pA it moves a 1 fF node by 10 uV in a 10 ns cycle.
-    lines += [".options method=gear reltol=1e-3 rshunt=1e12",
+    # largest step of 0.1 ns ran through the ramp at ff_hot, and is kept.
+    lines += [".options method=gear reltol=1e-3",
               f".tran 0.5n {stop * NS:.1f}n 0 0.1n",
               f".save {vectors}",
               ".control",

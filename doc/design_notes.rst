@@ -135,12 +135,20 @@ March stopped at the supply ramp at ff_hot
    commit 994ffd3). Fix: a largest time step of 0.1 ns; the whole ff_hot march then met (hand run
    of the signoff deck of commit 6fdb2d7), as it did in the clean-clone CI run of commit 4e6c1a0.
 
-March stopped after the supply ramp at ss_cold
+March stopped after the supply ramp at ss_cold, then at sf_cold
    With the 0.1 ns largest step, the march at ss_cold stopped with "timestep too small" 6.7 ns
    in, after the ramp and before the first clock edge, with no saved signal moving (signoff run
-   of commit 4e6c1a0). Smaller abstol and vntol stopped at the same point; trtol 1 for the XSPICE
-   devices or 1 Tohm from every node to ground (rshunt) ran through the first 20 ns (hand runs
-   of the signoff deck). Fix: rshunt = 1e12, which costs no time points; its 1 pA at 1 V moves a
-   1 fF node by 10 uV in a 10 ns cycle. The whole ss_cold march then met (hand run of the signoff
-   deck of commit e4b88aa). The node that lost convergence has not been found; rshunt works round
-   it in the simulator rather than at its cause.
+   of commit 4e6c1a0). Smaller abstol and vntol stopped at the same point. 1 Tohm from every node
+   to ground (rshunt = 1e12) let the whole ss_cold march run and meet (hand run of the signoff
+   deck of commit e4b88aa), but the clean-clone CI run of commit 567e30e, which had rshunt at
+   every corner, failed; the march at sf_cold with rshunt then stopped the same way 4.0 ns in
+   (hand run of the first 60 ns of the signoff deck; tt, ff_hot and fs_hot ran through them).
+   Cause: every node saved in a run of the first 4 ns at sf_cold showed that the bit cells
+   powered up at their balance point (q_b at 0.56 V of 1.08 V), since nothing tells 256
+   identical cells apart without mismatch, and tipped over together after the ramp; their
+   storage nodes rang (0.53, 0.63, 0.31 V on successive points) until the step collapsed.
+   rshunt only moved that moment. Fix: an .ic start. The supplies stand at vdd from the start
+   and every cell starts at the inverse of the checkerboard bit it is written to first, so each
+   first write must flip its cell; rshunt is gone. The operating point of that start had no
+   node between 20 % and 80 % of vdd but the series nodes of three NAND3 stacks, and the run
+   went through its first 60 ns at sf_cold (hand run).

@@ -1,0 +1,75 @@
+"""Tests of the march deck's start: supplies at vdd and every bit cell resolved against its first write."""
+
+import re
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import make_decks, plan  # noqa: E402
+
+IC = re.compile(r"^\.ic v\(xmacro\.xarray\.xcell_r(\d+)_c(\d+)\.q\)=(\S+) "
+                r"v\(xmacro\.xarray\.xcell_r\1_c\2\.q_b\)=(\S+)$")
+
+
+def starts():
+    """Start level of q (1 high, 0 low) for each cell (row, column), read from the .ic lines."""
+    found = {}
+    for line in make_decks.cell_start():
+        match = IC.match(line)
+        if not match:
+            raise AssertionError(f"unparsed .ic line: {line}")
+        row, column, q, q_b = match.groups()
+        if {q, q_b} != {"0", "{vdd}"}:
+            raise AssertionError(f"cell r{row}_c{column} does not start resolved: {line}")
+        found[int(row), int(column)] = int(q == "{vdd}")
+    return found
+
+
+class CellStartTest(unittest.TestCase):
+    def test_every_cell_once(self):
+        self.assertEqual(len(make_decks.cell_start()), 256)
+        self.assertEqual(set(starts()), {(r, c) for r in range(16) for c in range(16)})
+
+    def test_known_cells(self):
+        # Word 0 is written 0x00 first, so its cells start high; word 1 (odd columns of row 0)
+        # is written 0xFF first, so they start low; row 1 is the other way round.
+        found = starts()
+        self.assertEqual(found[0, 0], 1)
+        self.assertEqual(found[0, 1], 0)
+        self.assertEqual(found[1, 0], 0)
+        self.assertEqual(found[15, 14], 0)
+
+    def test_first_write_flips_every_cell(self):
+        found = starts()
+        first = {}
+        for cycle in plan.march():
+            if cycle.cen and cycle.we and cycle.addr not in first:
+                first[cycle.addr] = cycle.din
+        self.assertEqual(len(first), plan.WORDS)
+        for (row, column), q in found.items():
+            word = 2 * row + column % 2
+            bit = (first[word] >> (column // 2)) & 1
+            self.assertNotEqual(q, bit, f"cell r{row}_c{column}")
+
+    def test_march_deck_starts_at_vdd(self):
+        deck = make_decks.march()
+        self.assertIn("vmacro vdd 0 {vdd}\n", deck)
+        self.assertIn("vbench vbench 0 {vdd}\n", deck)
+        self.assertEqual(deck.count("\n.ic "), 256)
+        self.assertNotIn("rshunt", deck)
+
+    def test_access_deck_still_ramps(self):
+        deck = make_decks.access()
+        self.assertIn("vmacro vdd 0 pwl(0 0 1n {vdd})", deck)
+        self.assertNotIn(".ic ", deck)
+
+    def test_committed_decks_are_current(self):
+        self.assertEqual((ROOT / "benches" / "march.sp").read_text(), make_decks.march())
+        self.assertEqual((ROOT / "benches" / "access.sp").read_text(), make_decks.access())
+
+
+if __name__ == "__main__":
+    unittest.main()
