@@ -125,9 +125,40 @@ Read energy over the limit (open)
    The access bench gave 2.69 pJ per read at tt against the 2.0 pJ limit at first cut. Attempt 1:
    smaller precharge, column-mux, amplifier-precharge and select drivers, 2.58 pJ. The later
    timing and coupling fixes (third fire chain, hold latch in each amplifier) raised it to
-   2.70 pJ (signoff run of commit 994ffd3, schematic). The row stays in the pending list. How the
-   charge splits between control, row drivers, bitlines and amplifiers has not been measured
-   yet; that split comes before the next attempt.
+   2.70 pJ (signoff run of commit 994ffd3, schematic). The row stays in the pending list.
+
+   Split, measured before the next attempt: the signoff access deck at tt of commit 4e6c1a0 (the
+   circuit of commit ec0a257), run by hand with a 0 V source in each block's supply, mean of the
+   four timed reads, schematic; total 2.697 pJ as in the signoff run.
+
+   ================================================  ========
+   Part                                              pJ
+   ================================================  ========
+   control                                           1.037
+   - precharge, fire, hold and word-line drivers     0.313
+   - three delay chains                              0.134
+   - select drivers and gates                        0.092
+   - predecoders                                     0.060
+   - the rest (clock, input latches, gates)          0.437
+   eight sense amplifiers                            1.144
+   - precharge of na, nb, d, d_b (and src through    0.646
+     the pair)
+   - hold, set, precharge and isolate gates          0.288
+   - latch, output inverters, data-line precharge    0.209
+   eight output latches with their 20 fF loads       0.261
+   bitline precharge                                 0.198
+   row drivers                                       0.059
+   array, column mux, write drivers                  0.000
+   ================================================  ========
+
+   In the amplifier of slice 0 at the read of edge 5, fire is high for 0.22 ns; na and nb fall
+   from 1.2 to 0.8 V, src from 0.96 to 0.66 V, and the losing latch node d_b to 0 V. The 81 fJ
+   per amplifier that the node precharge takes is the charge that the tail and the latch foot
+   drew, times vdd; the tail's share is set by its current and the pulse width, which were not
+   saved apart. Both bear on the preamplifier's gain and so on the trimmed offset, which stands
+   0.1 mV inside its limit.
+   About 0.26 pJ of the total drives the output loads that the bench prescribes, with every bit
+   toggling at each timed read.
 
 March stopped at the supply ramp at ff_hot
    With ngspice's default relative tolerance and its own largest step of 0.5 ns, the march at
