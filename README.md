@@ -29,35 +29,31 @@ trimmed bitline split.
 Every figure below comes from the schematic: the leaf cells' xschem netlists with estimated wire
 loads, no layout drawn or extracted. Runs named:
 
+- **CI ec0a257**: `.ci/run` on a clean clone of commit ec0a257 (march from an .ic start), HOME
+  empty: SIGNOFF OPEN, exit 0, 89 min; every failure was on the pending list. Its access, offset
+  and snm figures, read from its table.md and values.csv, are the ones this README quotes from
+  CI 994ffd3; the march met at
+  all five corners (0 errors, 36 words, all eight codes 16, no unknown engine outputs).
 - **CI 994ffd3**: `signoff run signoff/bukcal.toml` on a clean clone of commit 994ffd3 (CI set-up,
   HOME empty). Its access, offset and snm benches ran to the end; it was stopped during the march.
 - **march tt 994ffd3**: `signoff sim signoff/bukcal.toml march --corner tt --samples 0` on commit
   994ffd3 (largest time step 0.5 ns).
-- **march ff_hot 6fdb2d7**: the march deck of commit 6fdb2d7 (largest time step 0.1 ns) at ff_hot,
-  as signoff writes it, run by hand with ngspice.
-- **march ss_cold e4b88aa**: the signoff ss_cold march deck with rshunt = 1e12 (commit e4b88aa),
-  run by hand with ngspice: 0 errors, 36 words, all codes 16, no unknown outputs.
-- **CI 4e6c1a0**: `.ci/run` on a clean clone of commit 4e6c1a0 (largest time step 0.1 ns, no
-  rshunt), HOME empty: 83 min, SIGNOFF FAIL because the ss_cold march stopped 6.7 ns in; the
-  marches at tt, ff_hot, sf_cold and fs_hot ran to the end, read by benches/march_post.py.
-
-The march at ss_cold with rshunt ran whole only by hand (march ss_cold e4b88aa); no whole CI run of the newest commit is recorded here.
 
 | Row | Limit | Value | Corner | Status | Run |
 |---|---|---|---|---|---|
 | read_access | at most 3.2 ns | 2.657 ns (worst) | ss_cold | met on the schematic; the specification asks for the extracted slice | CI 994ffd3 |
 | read_access_stretch | at most 2.5 ns | 2.657 ns | ss_cold | stretch, not met | CI 994ffd3 |
 | write_time | at most 1.0 ns | 0.221 ns (worst) | ss_cold | met | CI 994ffd3 |
-| read_energy | at most 2.0 pJ | 2.70 pJ | tt | pending | CI 994ffd3 |
+| read_energy | at most 2.0 pJ | 2.70 pJ | tt | pending (split by block in the design notes) | CI 994ffd3; CI ec0a257 |
 | offset_trimmed | at most 4.0 mV, 12 samples a corner | 3.897 mV (worst of 60) | tt sample 10 | met on the schematic; the specification asks for the extracted slice | CI 994ffd3 |
 | offset_trimmed_stretch | at most 2.0 mV | 3.897 mV | tt sample 10 | stretch, not met | CI 994ffd3 |
 | offset_untrimmed_sigma | reported | 6.7 (ss_cold) to 13.2 mV (ff_hot) | all | reported | CI 994ffd3 |
 | trim_cover | at least 4 sigma | none | - | pending: the model is not built | - |
 | read_snm | at least 140 mV | 199.5 mV (worst) | fs_hot | met | CI 994ffd3 |
 | read_snm_mismatch | reported, 30 samples a corner | 172.0 mV (worst of 150) | fs_hot sample 3 | reported | CI 994ffd3 |
-| function_typical | 0 errors | 0 | tt | met | CI 4e6c1a0; march tt 994ffd3 |
-| function | 0 errors | 0 at tt, ff_hot, sf_cold, fs_hot | all but ss_cold | met at four corners in CI; at ss_cold met by hand with rshunt | CI 4e6c1a0; march ss_cold e4b88aa |
-| function_words | at least 36 | 36 at tt, ff_hot, sf_cold, fs_hot | all but ss_cold | met at four corners in CI; at ss_cold met by hand with rshunt | CI 4e6c1a0; march ss_cold e4b88aa |
+| function_typical | 0 errors | 0 | tt | met | CI ec0a257 |
+| function | 0 errors | 0 at every corner | all | met | CI ec0a257 |
+| function_words | at least 36 | 36 at every corner | all | met | CI ec0a257 |
 | model_agreement | at most 10 % | none | - | pending: the model is not built | - |
 | calibrated_yield | reported | none | - | pending: the model is not built | - |
 | calibration_cycles | at most 16 | none | - | pending: the logic bench is not built | - |
@@ -71,10 +67,10 @@ Rows of the project's own (signoff/bukcal.toml):
 
 | Row | Limit | Value | Corner | Status | Run |
 |---|---|---|---|---|---|
-| access_read_errors | 0 | 0 at every corner | all | met | CI 994ffd3 |
+| access_read_errors | 0 | 0 at every corner | all | met | CI 994ffd3; CI ec0a257 |
 | weak_cell_split | at least 40 mV | 256.7 mV (worst) | ss_cold | met | CI 994ffd3 |
-| codes_nominal | codes within 2 of 16 | all eight at 16 | tt | met | CI 4e6c1a0; march tt 994ffd3 |
-| engine_unknowns | 0 | 0 at tt, ff_hot, sf_cold, fs_hot | all but ss_cold | met at four corners in CI; at ss_cold met by hand with rshunt | CI 4e6c1a0; march ss_cold e4b88aa |
+| codes_nominal | codes within 2 of 16 | all eight at 16 | tt | met | CI ec0a257 |
+| engine_unknowns | 0 | 0 at every corner | all | met | CI ec0a257 |
 
 Access figures at each corner (CI 994ffd3, access bench, no mismatch):
 
@@ -124,18 +120,22 @@ with its symbol by `cells/gen/sense_amp.py`; rerun those scripts after changing 
 
 ## March CPU time
 
-One march run (reset, calibration, checkerboard and its inverse, 860 ns) on one ngspice thread:
+One march run (reset, calibration, checkerboard and its inverse, 860 ns) on one ngspice thread,
+from "Total analysis time" in each run's log of CI ec0a257 (five marches side by side on the
+machine's 8 workers):
 
-| Corner | CPU time | Run |
-|---|---|---|
-| tt | 34.8 min (2085 s) | CI 4e6c1a0 ("Total analysis time" in the run's log) |
-| ff_hot | 32.8 min (1965 s); 33.7 min by hand | CI 4e6c1a0; march ff_hot 6fdb2d7 |
-| sf_cold | 35.2 min (2115 s) | CI 4e6c1a0 |
-| fs_hot | 32.0 min (1921 s) | CI 4e6c1a0 |
-| ss_cold | 34.0 min (2040 s) | march ss_cold e4b88aa |
+| Corner | CPU time |
+|---|---|
+| tt | 39.5 min (2373 s) |
+| ff_hot | 37.2 min (2231 s) |
+| sf_cold | 39.6 min (2376 s) |
+| fs_hot | 37.0 min (2221 s) |
+| ss_cold | 39.5 min (2372 s) |
 
-A whole `.ci/run` on a clean clone took 4545 s (76 min) for commit 994ffd3, on this machine's 8
-workers; that run failed at the ff_hot march, which a 0.1 ns largest step fixed. The clean-clone
-run of commit 4e6c1a0 then stopped at the ss_cold march 6.7 ns in, which 1 Tohm from every node
-to ground (rshunt) fixed in the first 20 ns of a hand run; no whole CI run of the newest commit is
-recorded here.
+The same sf_cold deck, run by hand alone, took 36.6 min (2198 s).
+
+A whole `.ci/run` on a clean clone of commit ec0a257 took 89 min (19:29:40 to 20:58:48) on this
+machine's 8 workers, with one other ngspice run of the access bench beside it for about 9 of
+those minutes. The plan estimated about 45 minutes and the specification aims at 30: the 60
+offset samples take about 5.9 CPU min each (354 CPU min in all, from the "simulated ... of CPU" line of each sample) and the five marches then run
+side by side for about 40 min. Bringing CI time down is open work.
