@@ -182,4 +182,6 @@ March stopped after the supply ramp at ss_cold, then at sf_cold
    and every cell starts at the inverse of the checkerboard bit it is written to first, so each
    first write must flip its cell; rshunt is gone. The operating point of that start had no
    node between 20 % and 80 % of vdd but the series nodes of three NAND3 stacks, and the run
-   went through its first 60 ns at sf_cold (hand run).
+   went through its first 60 ns at sf_cold (hand run). The whole sf_cold march then met by hand
+   (36.6 CPU min), and the clean-clone CI run of commit ec0a257 met the march at all five
+   corners.
