@@ -163,7 +163,8 @@ def march():
     # The march judges function, so it takes ngspice's default relative tolerance, which halves
     # its CPU time. With that tolerance and ngspice's own largest step (0.5 ns) the supply ramp
     # stopped it with "timestep too small" (1 ns ramp at tt, 3 ns ramp at ff_hot at 1.2 ns); a
-    # largest step of 0.1 ns ran through the ramp at ff_hot, and is kept.
+    # largest step of 0.1 ns ran through the ramp at ff_hot. The march has no ramp now; the 0.1 ns
+    # step is kept, since no march has been run without it since.
     lines += [".options method=gear reltol=1e-3",
               f".tran 0.5n {stop * NS:.1f}n 0 0.1n",
               f".save {vectors}",
