@@ -32,8 +32,8 @@ loads, no layout drawn or extracted. Runs named:
 - **CI ec0a257**: `.ci/run` on a clean clone of commit ec0a257 (march from an .ic start), HOME
   empty: SIGNOFF OPEN, exit 0, 89 min; every failure was on the pending list. Its access, offset
   and snm figures, read from its table.md and values.csv, are the ones this README quotes from
-  CI 994ffd3; the march met at
-  all five corners (0 errors, 36 words, all eight codes 16, no unknown engine outputs).
+  CI 994ffd3; the march met at all five corners (0 errors, 36 words, all eight codes 16, no
+  unknown engine outputs).
 - **CI 994ffd3**: `signoff run signoff/bukcal.toml` on a clean clone of commit 994ffd3 (CI set-up,
   HOME empty). Its access, offset and snm benches ran to the end; it was stopped during the march.
 - **march tt 994ffd3**: `signoff sim signoff/bukcal.toml march --corner tt --samples 0` on commit
@@ -132,10 +132,11 @@ machine's 8 workers):
 | fs_hot | 37.0 min (2221 s) |
 | ss_cold | 39.5 min (2372 s) |
 
-The same sf_cold deck, run by hand alone, took 36.6 min (2198 s).
+The sf_cold march deck that signoff wrote for commit 4e6c1a0, with the supplies and .ic lines of
+commit ec0a257 put in and run by hand alone with ngspice, took 36.6 min (2198 s).
 
 A whole `.ci/run` on a clean clone of commit ec0a257 took 89 min (19:29:40 to 20:58:48) on this
 machine's 8 workers, with one other ngspice run of the access bench beside it for about 9 of
 those minutes. The plan estimated about 45 minutes and the specification aims at 30: the 60
-offset samples take about 5.9 CPU min each (354 CPU min in all, from the "simulated ... of CPU" line of each sample) and the five marches then run
-side by side for about 40 min. Bringing CI time down is open work.
+offset samples take about 5.9 CPU min each (354 CPU min in all, from the "simulated ... of CPU"
+line of each sample's log) and the five marches then run side by side for about 40 min. Bringing CI time down is open work.
