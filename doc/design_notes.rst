@@ -152,9 +152,9 @@ Read energy over the limit (open)
    ================================================  ========
 
    A rerun of the same deck with the amplifier's nodes saved: in the amplifier of slice 0 at the
-   read of edge 5, fire is high for 0.22 ns; na and nb fall from 1.2 to 0.8 V, src from 0.96 to 0.66 V, and the losing latch node d_b to 0 V. The 81 fJ
-   per amplifier that the node precharge takes is the charge that the tail and the latch foot
-   drew, times vdd; the tail's share is set by its current and the pulse width, which were not
+   read of edge 5, fire is high for 0.22 ns; na and nb fall from 1.2 to 0.8 V, src from 0.96
+   to 0.66 V, and the losing latch node d_b to 0 V. The 81 fJ per amplifier that the node
+   precharge takes is the charge that the tail and the latch foot drew, times vdd; the tail's share is set by its current and the pulse width, which were not
    saved apart. Both bear on the preamplifier's gain and so on the trimmed offset, which stands
    0.1 mV inside its limit.
    About 0.26 pJ of the total drives the output loads that the bench prescribes, with every bit
