@@ -429,9 +429,8 @@ class Bench:
             raise MeasurementError(f"done is low {READ_DELAY / NS:g} ns after the engine's edge 10")
         return self.code(read)
 
-    def place_split(self):
-        """Time the split step from the last calibration fire, and check that it settles before fire."""
-        edge = DONE_EDGE - 1
+    def place_split(self, edge=DONE_EDGE - 1):
+        """Time the split step from a calibration fire, and check that it settles before fire."""
         try:
             times, clock_pin = self.events(edge, {"released": ("precharge_b", 0.9 * self.vdd, "rise"),
                                                   "fire": ("fire", 0.5 * self.vdd, "rise")})
