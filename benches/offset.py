@@ -56,7 +56,7 @@ UNTRIMMED_CODE = 16
 ROWS = 16
 LEAF_CELLS = ["bitcell", "precharge", "column_mux", "write_driver", "sense_amp", "output_latch",
               "delay_chain", "inverter", "inverter_x4", "nand2", "nor2", "input_latch", "predecoder"]
-LEVELS = {"control": "spice/control.sp", "column_slice": "spice/column_slice.sp"}
+LEVELS = {"control_timing": "spice/control.sp", "column_slice": "spice/column_slice.sp"}
 ENGINE_BUFFERS = ["cal", "done", "trim0", "trim1", "trim2", "trim3", "trim4"]
 OUTPUT_LOAD = "w=3.65u l=3.65u"     # 20 fF of cap_cmim
 BITLINE_WIRE = "5.6f"
@@ -65,6 +65,9 @@ BITLINE_WIRE = "5.6f"
 OTHER_SLICES = {"precharge_b": "58f", "select0": "16f", "select0_b": "16f", "select1": "16f",
                 "select1_b": "16f", "write_enable": "45f", "fire": "37f", "latch": "15f",
                 "calibrate": "6f"}
+# The bench leaves out the control's address and data latches, which sit idle here, and puts
+# their load on hold in their place: 2.9 fC per latch over the swing at tt, thirteen latches.
+ADDRESS_LATCHES = "32f"
 
 TIMEOUT = 900
 MARKER = "@@offset"
@@ -105,7 +108,7 @@ def last_edge():
 def deck(env, engine_path, cells):
     stdcells = pathlib.Path(env["pdk_root"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     cen_on = edge_time(DONE_EDGE) - SETUP
-    lines = ["* BUKCAL offset bench: control, one column slice on two 16-cell columns, engine in d_cosim",
+    lines = ["* BUKCAL offset bench: access timing, one column slice on two 16-cell columns, engine in d_cosim",
              f".include {env['header']}",
              f".include {env['netlist']}"]
     lines += [f".include {path}" for path in cells]
@@ -131,11 +134,11 @@ def deck(env, engine_path, cells):
               "rsource_low source_low in_low 1k",
               "xdrive_low low in_low vbench 0 sg13g2_buf_2", ""]
 
-    lines += ["* control and the slice of bit 0, column 0 selected",
-              "xcontrol clk cen low cal low low low low low low low low low low low low low",
-              "+ precharge_b select0 select0_b select1 select1_b write_enable fire latch calibrate",
-              "+ data0 data1 data2 data3 data4 data5 data6 data7 x0 x1 x2 x3 y0 y1 y2 y3 wl_enable vdd 0 control",
-              "xslice bl0 blb0 bl1 blb1 precharge_b select0 select0_b select1 select1_b data0",
+    lines += ["* access timing and the slice of bit 0, column 0 selected",
+              "xcontrol clk cen low cal low precharge_b select0 select0_b select1 select1_b write_enable fire",
+              "+ latch calibrate hold wl_enable vdd 0 control_timing",
+              f"xother_latches hold 0 cparasitic c={ADDRESS_LATCHES}",
+              "xslice bl0 blb0 bl1 blb1 precharge_b select0 select0_b select1 select1_b low",
               "+ write_enable fire latch calibrate trim4 trim3 trim2 trim1 trim0 dout0 vdd 0 column_slice", ""]
     lines += ["* the other seven slices' inputs"]
     lines += [f"xother_{node} {node} 0 cparasitic c={load}" for node, load in OTHER_SLICES.items()]
@@ -582,7 +585,7 @@ def main():
     env = environment()
     write_run_files(env)
     vdd = env["vdd"]
-    print(f"offset bench at {env['corner']} ({vdd:g} V, {env['temp']} C), {env['sample']}: control, "
+    print(f"offset bench at {env['corner']} ({vdd:g} V, {env['temp']} C), {env['sample']}: access timing, "
           f"column slice of bit 0 on two 16-cell columns, engine RTL in d_cosim", flush=True)
 
     started = time.monotonic()

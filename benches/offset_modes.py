@@ -38,10 +38,10 @@ def deck(env, cells):
                   f"rsource_{name} source_{name} in_{name} 1k",
                   f"xdrive_{name} {name} in_{name} vbench 0 sg13g2_buf_2"]
 
-    lines += ["", "xcontrol clk cen low cal low low low low low low low low low low low low low",
-              "+ precharge_b select0 select0_b select1 select1_b write_enable fire latch calibrate",
-              "+ data0 data1 data2 data3 data4 data5 data6 data7 x0 x1 x2 x3 y0 y1 y2 y3 wl_enable vdd 0 control",
-              "xslice bl0 blb0 bl1 blb1 precharge_b select0 select0_b select1 select1_b data0",
+    lines += ["", "xcontrol clk cen low cal low precharge_b select0 select0_b select1 select1_b write_enable fire",
+              "+ latch calibrate hold wl_enable vdd 0 control_timing",
+              f"xother_latches hold 0 cparasitic c={offset.ADDRESS_LATCHES}",
+              "xslice bl0 blb0 bl1 blb1 precharge_b select0 select0_b select1 select1_b low",
               "+ write_enable fire latch calibrate trim4 trim3 trim2 trim1 trim0 dout0 vdd 0 column_slice"]
     lines += [f"xother_{node} {node} 0 cparasitic c={load}" for node, load in offset.OTHER_SLICES.items()]
     for column in (0, 1):

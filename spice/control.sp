@@ -1,7 +1,17 @@
 * BUKCAL control: clock buffers, input latches, access timing, column select and predecode
+
 .subckt control clk cen we cal addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7
 + precharge_b select0 select0_b select1 select1_b write_enable fire latch calibrate
 + data0 data1 data2 data3 data4 data5 data6 data7 x0 x1 x2 x3 y0 y1 y2 y3 wl_enable vdd vss
+xtiming clk cen we cal a0 precharge_b select0 select0_b select1 select1_b write_enable fire latch
++ calibrate hold wl_enable vdd vss control_timing
+xinputs addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 hold a0
++ data0 data1 data2 data3 data4 data5 data6 data7 x0 x1 x2 x3 y0 y1 y2 y3 vdd vss control_inputs
+.ends control
+
+* clock, access timing and column select
+.subckt control_timing clk cen we cal a0 precharge_b select0 select0_b select1 select1_b write_enable
++ fire latch calibrate hold wl_enable vdd vss
 
 * clock buffers
 xclock1 clk clock_b vdd vss inverter
@@ -19,23 +29,10 @@ xlate4 late3 late4 vdd vss inverter
 xhold1 clk late4 hold_b vdd vss nor2
 xhold2 hold_b hold vdd vss inverter_x4
 
-* input latches
+* control input latches
 xlatch_cen cen hold cen_l vdd vss input_latch
 xlatch_we we hold we_l vdd vss input_latch
 xlatch_cal cal hold cal_l vdd vss input_latch
-xlatch_a0 addr0 hold a0 vdd vss input_latch
-xlatch_a1 addr1 hold a1 vdd vss input_latch
-xlatch_a2 addr2 hold a2 vdd vss input_latch
-xlatch_a3 addr3 hold a3 vdd vss input_latch
-xlatch_a4 addr4 hold a4 vdd vss input_latch
-xlatch_d0 din0 hold data0 vdd vss input_latch
-xlatch_d1 din1 hold data1 vdd vss input_latch
-xlatch_d2 din2 hold data2 vdd vss input_latch
-xlatch_d3 din3 hold data3 vdd vss input_latch
-xlatch_d4 din4 hold data4 vdd vss input_latch
-xlatch_d5 din5 hold data5 vdd vss input_latch
-xlatch_d6 din6 hold data6 vdd vss input_latch
-xlatch_d7 din7 hold data7 vdd vss input_latch
 
 * access enable, on a rising clock with cen or cal
 xaccess cen_l cal_l access_b vdd vss nor2
@@ -96,14 +93,6 @@ xselect1_3 select1 select1_b vdd vss inverter
 xcalibrate1 cal_l calibrate_n vdd vss inverter
 xcalibrate2 calibrate_n calibrate vdd vss inverter
 
-* row predecode, x from addr[2:1] and y from addr[4:3]
-xa1_b a1 a1_b vdd vss inverter
-xa2_b a2 a2_b vdd vss inverter
-xa3_b a3 a3_b vdd vss inverter
-xa4_b a4 a4_b vdd vss inverter
-xpredecode_x a2 a2_b a1 a1_b x3 x2 x1 x0 vdd vss predecoder
-xpredecode_y a4 a4_b a3 a3_b y3 y2 y1 y0 vdd vss predecoder
-
 * wire loads
 xwire_precharge precharge_b vss cparasitic c=20f
 xwire_select0 select0 vss cparasitic c=10f
@@ -114,6 +103,36 @@ xwire_write write_enable vss cparasitic c=10f
 xwire_fire fire vss cparasitic c=10f
 xwire_latch latch vss cparasitic c=10f
 xwire_wordline wl_enable vss cparasitic c=10f
+.ends control_timing
+
+* address and data latches, row predecode
+.subckt control_inputs addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 hold a0
++ data0 data1 data2 data3 data4 data5 data6 data7 x0 x1 x2 x3 y0 y1 y2 y3 vdd vss
+
+* input latches
+xlatch_a0 addr0 hold a0 vdd vss input_latch
+xlatch_a1 addr1 hold a1 vdd vss input_latch
+xlatch_a2 addr2 hold a2 vdd vss input_latch
+xlatch_a3 addr3 hold a3 vdd vss input_latch
+xlatch_a4 addr4 hold a4 vdd vss input_latch
+xlatch_d0 din0 hold data0 vdd vss input_latch
+xlatch_d1 din1 hold data1 vdd vss input_latch
+xlatch_d2 din2 hold data2 vdd vss input_latch
+xlatch_d3 din3 hold data3 vdd vss input_latch
+xlatch_d4 din4 hold data4 vdd vss input_latch
+xlatch_d5 din5 hold data5 vdd vss input_latch
+xlatch_d6 din6 hold data6 vdd vss input_latch
+xlatch_d7 din7 hold data7 vdd vss input_latch
+
+* row predecode, x from addr[2:1] and y from addr[4:3]
+xa1_b a1 a1_b vdd vss inverter
+xa2_b a2 a2_b vdd vss inverter
+xa3_b a3 a3_b vdd vss inverter
+xa4_b a4 a4_b vdd vss inverter
+xpredecode_x a2 a2_b a1 a1_b x3 x2 x1 x0 vdd vss predecoder
+xpredecode_y a4 a4_b a3 a3_b y3 y2 y1 y0 vdd vss predecoder
+
+* wire loads
 xwire_x0 x0 vss cparasitic c=5f
 xwire_x1 x1 vss cparasitic c=5f
 xwire_x2 x2 vss cparasitic c=5f
@@ -122,4 +141,4 @@ xwire_y0 y0 vss cparasitic c=5f
 xwire_y1 y1 vss cparasitic c=5f
 xwire_y2 y2 vss cparasitic c=5f
 xwire_y3 y3 vss cparasitic c=5f
-.ends control
+.ends control_inputs
