@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists rtl test test-python test-rtl signoff check clean
+.PHONY: all netlists rtl test test-python test-rtl rules signoff check clean
 
 all: netlists rtl
 
@@ -39,6 +39,20 @@ test-rtl: rtl
 	@command -v iverilog >/dev/null && command -v vvp >/dev/null || { echo "test-rtl needs iverilog and vvp from Icarus Verilog" >&2; exit 1; }
 	iverilog -g2012 -s engine_testbench -o build/rtl/engine_testbench.vvp tests/rtl/engine_testbench.sv rtl/bukcal_calibration.sv
 	vvp -N build/rtl/engine_testbench.vvp
+
+# Own measurement of LU.b and the wide-line space rules on the drawn slice
+#
+# tools/rules.py needs KLayout's Python module, which python3 can lack, so take the first of
+# $(PYTHON) and $(PYTHON_EXE) that has it. The script exits 1 on a broken rule and 2 where it
+# can't run.
+SLICE_GDS := build/layout/column_slice.gds
+KLAYOUT_PYTHON = $(firstword $(foreach python,$(PYTHON) $(PYTHON_EXE),$(shell $(python) -c 'import klayout.db, numpy' 2>/dev/null && echo $(python))))
+
+rules:
+	@python="$(KLAYOUT_PYTHON)"; \
+	if [ -z "$$python" ]; then echo "make rules needs a Python with klayout and numpy, and neither $(PYTHON) nor PYTHON_EXE ($(PYTHON_EXE)) has them" >&2; exit 2; fi; \
+	echo "$$python tools/rules.py $(SLICE_GDS)"; \
+	$$python tools/rules.py $(SLICE_GDS)
 
 # Sign-off, every configuration in signoff/ (the limits files are included by them)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

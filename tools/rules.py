@@ -7,8 +7,14 @@ import os
 import sys
 import xml.etree.ElementTree as ElementTree
 
-import klayout.db as db
-import numpy as np
+# The script must say why it can't run, with its own status, when an interpreter without
+# KLayout's module or NumPy starts it.
+try:
+    import klayout.db as db
+    import numpy as np
+except ImportError as error:
+    db = np = None
+    IMPORT_ERROR = error
 
 GRID_UM = 0.001
 DISC_POINTS = 512
@@ -17,6 +23,8 @@ DISC_POINTS = 512
 MET = 0
 BROKEN = 1
 CANNOT_RUN = 2
+
+NOT_MEASURED = "not measured"
 
 LU_B_LIMIT_UM = 20.0
 
@@ -43,7 +51,9 @@ for metal in range(2, 6):
         WideLineRule(f"m{metal}_f_um", f"M{metal}.f", f"Metal{metal}", 10.0, 10.0, 0.6)]
 WIDE_LINE_RULES.append(WideLineRule("tm2_br_um", "TM2.bR", "TopMetal2", 5.0, 50.0, 5.0))
 
-# Names in the kit's layer map (SG13G2 Layout Rules, section 2, Layer Table)
+# Names in the kit's layer map. Their GDS numbers agree with the SG13G2 Layout Rules, section 2
+# (Layer Table): Activ 1/0, pSD 14/0, nSD:block 7/21, NWell 31/0, PWell:block 46/21, Metal1 8/0,
+# Metal2 10/0, Metal3 30/0, Metal4 50/0, Metal5 67/0, TopMetal2 134/0 and IND 27/0.
 LAYER_NAMES = {
     "Activ": "Activ.drawing",
     "pSD": "pSD.drawing",
@@ -62,6 +72,14 @@ LAYER_NAMES = {
 
 class RuleError(Exception):
     """The rules can't be measured on this input."""
+
+
+class Result:
+    def __init__(self, name, rule, status, lines):
+        self.name = name
+        self.rule = rule
+        self.status = status
+        self.lines = lines
 
 
 def kit_layer_map():
@@ -124,15 +142,20 @@ def read_layout(path, top_name, layer_map):
             regions[layer] = db.Region(top.begin_shapes_rec(index), scale).merged()
         except RuntimeError as error:
             raise RuleError(f"can't read {layer} ({number}/{datatype}) from {path}: {error}")
+
+    # A layout with none of our layers is more likely read with the wrong map than clean
+    if all(region.is_empty() for region in regions.values()):
+        raise RuleError(f"cell {top.name} in {path} has no shapes on any layer measured")
     return top.name, regions
 
 
 def to_um(value):
-    return value * GRID_UM
+    return round(value * GRID_UM, 3)
 
 
-def centre(box):
-    return (to_um(box.center().x), to_um(box.center().y))
+def place_lines(name, x, y):
+    stem = name[:-3]
+    return [f"{stem}_x_um = {to_um(x):.3f}", f"{stem}_y_um = {to_um(y):.3f}"]
 
 
 # LU.b
@@ -152,28 +175,64 @@ def substrate_layers(regions):
 
 
 def disc(radius):
-    # Inscribed polygon, so a dilation falls short of the true one by under 0.4 nm at 20 um and
-    # the distance found errs long by no more than that.
-    return db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * k / DISC_POINTS)),
-                                round(radius * math.sin(2 * math.pi * k / DISC_POINTS)))
+    # The polygon is inscribed and its corners are rounded to the grid, which keeps the distance
+    # found within about 1 nm of the true one at 20 um.
+    step = 2 * math.pi / DISC_POINTS
+    return db.Polygon([db.Point(round(radius * math.cos(step * (k + 0.5))),
+                                round(radius * math.sin(step * (k + 0.5))))
                        for k in range(DISC_POINTS)])
+
+
+def dilated(ties, radius):
+    """The ties grown by a disc of the radius (grid units).
+
+    KLayout's own Minkowski sum of a region is slow with a 512-point disc, so we sum the disc
+    with each box or trapezoid of the ties and merge.
+    """
+    shape = disc(radius)
+    grown = db.Region()
+    for polygon in ties.each():
+        for piece in polygon.decompose_trapezoids():
+            if piece.is_box():
+                grown.insert(shape.minkowski_sum(piece.bbox(), False))
+            else:
+                grown.insert(shape.minkowski_sum(db.Polygon(piece), False))
+    return grown
 
 
 def farthest_from_ties(n_plus, ties):
     """Largest distance (grid units) from any point of n_plus to the nearest tie, and the box there.
 
     We bisect on the radius of a disc: n_plus left uncovered by the ties grown by that disc is
-    empty exactly when the radius reaches the distance sought.
+    empty exactly when the radius reaches the distance sought. A square grown by a lies between
+    the discs of radius a and a times root 2, so a cheap bisection on squares brackets the answer
+    first, and only the ties near the part still uncovered are grown.
     """
     extent = n_plus.bbox() + ties.bbox()
-    low, high = 0.0, math.hypot(extent.width(), extent.height()) + 2
-    uncovered = n_plus
-    if not (n_plus - ties.minkowski_sum(disc(high))).is_empty():
-        raise RuleError("LU.b search did not converge")
+    low, high = 0, max(extent.width(), extent.height()) + 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if (n_plus - ties.sized(middle)).is_empty():
+            high = middle
+        else:
+            low = middle
+    low, high = float(low), high * math.sqrt(2) + 2
+
+    uncovered = n_plus - ties.sized(math.floor(low / math.sqrt(2)))
+
+    # The inscribed disc falls short of the square's corners on a large layout, so widen until covered
+    for _ in range(20):
+        near = ties.interacting(uncovered.sized(math.ceil(high) + 1))
+        if (uncovered - dilated(near, high)).is_empty():
+            break
+        high = 1.01 * high + 2
+    else:
+        raise RuleError("LU.b search found no radius that covers every N+ area")
 
     while high - low > 0.5:
         middle = 0.5 * (low + high)
-        left = n_plus - ties.minkowski_sum(disc(middle))
+        near = ties.interacting(uncovered.sized(math.ceil(middle) + 1))
+        left = uncovered - dilated(near, middle)
         if left.is_empty():
             high = middle
         else:
@@ -184,26 +243,35 @@ def farthest_from_ties(n_plus, ties):
 def measure_lu_b(regions):
     n_plus, ties = substrate_layers(regions)
     if n_plus.is_empty():
-        return MET, "lu_b_um: no N+ Activ outside a well"
+        return Result("lu_b_um", "LU.b", NOT_MEASURED,
+                      [f"lu_b_um: no N+ Activ outside a well, {NOT_MEASURED}"])
     if ties.is_empty():
-        x, y = centre(n_plus.bbox())
-        return BROKEN, (f"lu_b_um: N+ Activ outside a well around ({x:.3f}, {y:.3f}) "
-                        f"and no substrate tie at all, LU.b broken")
+        centre = n_plus.bbox().center()
+        return Result("lu_b_um", "LU.b", BROKEN,
+                      [f"lu_b_um: no substrate tie for the N+ Activ outside a well",
+                       *place_lines("lu_b_um", centre.x, centre.y),
+                       "LU.b broken (no substrate tie at all)"])
 
     distance, place = farthest_from_ties(n_plus, ties)
     distance_um = to_um(distance)
     status = MET if distance_um <= LU_B_LIMIT_UM else BROKEN
-    x, y = centre(place)
     verdict = "met" if status == MET else "broken"
-    return status, (f"lu_b_um = {distance_um:.3f} at ({x:.3f}, {y:.3f}), "
-                    f"LU.b allows {LU_B_LIMIT_UM:g}, {verdict}")
+    return Result("lu_b_um", "LU.b", status,
+                  [f"lu_b_um = {distance_um:.3f}",
+                   *place_lines("lu_b_um", place.center().x, place.center().y),
+                   f"LU.b {verdict} (at most {LU_B_LIMIT_UM:g} um)"])
 
 
 # Space beside a wide line
 
 def edge_array(edges):
     return np.array([[edge.p1.x, edge.p1.y, edge.p2.x, edge.p2.y] for edge in edges.each()],
-                    dtype=float).reshape(-1, 4)
+                    dtype=np.int64).reshape(-1, 4)
+
+
+def direction_key(vector):
+    divisor = math.gcd(int(vector[0]), int(vector[1]))
+    return (int(vector[0]) // divisor, int(vector[1]) // divisor)
 
 
 def closest_facing(wide_sides, outlines, run):
@@ -215,38 +283,52 @@ def closest_facing(wide_sides, outlines, run):
     """
     sides = edge_array(wide_sides)
     others = edge_array(outlines)
+    groups = {}
+    for index, key in enumerate(direction_key(edge[2:4] - edge[0:2]) for edge in others):
+        groups.setdefault(key, []).append(index)
+
+    # Facing edges sorted by their offset along the side's left normal, per direction
+    prepared = {}
     best = None
-    step = max(1, 1_000_000 // max(1, len(others)))
-    for start in range(0, len(sides), step):
-        chunk = sides[start:start + step]
-        origin = chunk[:, None, 0:2]
-        along = chunk[:, 2:4] - chunk[:, 0:2]
-        length = np.hypot(along[:, 0], along[:, 1])
-        unit = along / length[:, None]
-        normal = np.stack([-unit[:, 1], unit[:, 0]], axis=1)
-
-        first = others[None, :, 0:2] - origin
-        second = others[None, :, 2:4] - origin
-        other_along = others[:, 2:4] - others[:, 0:2]
-        cross = along[:, None, 0] * other_along[None, :, 1] - along[:, None, 1] * other_along[None, :, 0]
-        dot = along[:, None, 0] * other_along[None, :, 0] + along[:, None, 1] * other_along[None, :, 1]
-
-        space = np.einsum("kmi,ki->km", first, normal)
-        t_first = np.einsum("kmi,ki->km", first, unit)
-        t_second = np.einsum("kmi,ki->km", second, unit)
-        overlap_low = np.maximum(0.0, np.minimum(t_first, t_second))
-        overlap_high = np.minimum(length[:, None], np.maximum(t_first, t_second))
-
-        facing = (cross == 0) & (dot < 0) & (space > 0.5)
-        facing &= overlap_high - overlap_low > run + 1e-6
-        if not facing.any():
+    for side in sides:
+        key = direction_key(side[2:4] - side[0:2])
+        facing_key = (-key[0], -key[1])
+        if facing_key not in groups:
             continue
-        candidates = np.where(facing, space, np.inf)
-        side, other = np.unravel_index(np.argmin(candidates), candidates.shape)
-        if best is None or candidates[side, other] < best[0]:
-            middle = 0.5 * (overlap_low[side, other] + overlap_high[side, other])
-            point = chunk[side, 0:2] + unit[side] * middle + normal[side] * 0.5 * space[side, other]
-            best = (space[side, other], point)
+        if key not in prepared:
+            unit = np.array(key, dtype=float) / math.hypot(*key)
+            normal = np.array([-unit[1], unit[0]])
+            chosen = others[groups[facing_key]].astype(float)
+            offset = chosen[:, 0:2] @ normal
+            order = np.argsort(offset, kind="stable")
+            along = np.sort(np.stack([chosen[:, 0:2] @ unit, chosen[:, 2:4] @ unit], axis=1), axis=1)
+            prepared[key] = (unit, normal, offset[order], along[order])
+        unit, normal, offset, along = prepared[key]
+
+        start = side[0:2].astype(float)
+        side_offset = start @ normal
+        side_low = start @ unit
+        side_high = side[2:4].astype(float) @ unit
+
+        # Scan outwards in growing blocks, so the first qualifying edge is the nearest
+        first = int(np.searchsorted(offset, side_offset + 0.5))
+        block = 64
+        while first < len(offset):
+            last = min(len(offset), first + block)
+            low = np.maximum(side_low, along[first:last, 0])
+            high = np.minimum(side_high, along[first:last, 1])
+            qualifying = np.flatnonzero(high - low > run + 1e-6)
+            if qualifying.size:
+                hit = first + qualifying[0]
+                space = offset[hit] - side_offset
+                if best is None or space < best[0]:
+                    middle = 0.5 * (low[qualifying[0]] + high[qualifying[0]])
+                    point = unit * middle + normal * (side_offset + 0.5 * space)
+                    best = (space, point)
+                break
+            if best is not None and offset[last - 1] - side_offset >= best[0]:
+                break
+            first, block = last, 4 * block
     return best
 
 
@@ -259,20 +341,32 @@ def measure_wide_line(rule, regions):
     source = metal - regions["IND"] if rule.layer == "TopMetal2" else metal
     wide = source.sized(-half_width).sized(half_width) & metal
     if wide.is_empty():
-        return MET, f"{rule.name}: no wide line on {rule.layer}"
+        return Result(rule.name, rule.rule, NOT_MEASURED,
+                      [f"{rule.name}: no line on {rule.layer} wider than {rule.width_um:g} um, "
+                       f"{NOT_MEASURED}"])
 
     sides = wide.edges() & metal.edges()
     found = closest_facing(sides, metal.edges(), rule.run_um / GRID_UM)
     if found is None:
-        return MET, (f"{rule.name}: nothing beside a wide line on {rule.layer} "
-                     f"over a run above {rule.run_um:g} um")
+        return Result(rule.name, rule.rule, NOT_MEASURED,
+                      [f"{rule.name}: nothing beside a line on {rule.layer} wider than "
+                       f"{rule.width_um:g} um over a run above {rule.run_um:g} um, {NOT_MEASURED}"])
 
     space, point = found
-    space_um = round(to_um(space), 6)
+    space_um = to_um(space)
     status = MET if space_um >= rule.space_um else BROKEN
     verdict = "met" if status == MET else "broken"
-    return status, (f"{rule.name} = {space_um:.3f} at ({to_um(point[0]):.3f}, {to_um(point[1]):.3f}), "
-                    f"{rule.rule} needs {rule.space_um:g}, {verdict}")
+    return Result(rule.name, rule.rule, status,
+                  [f"{rule.name} = {space_um:.3f}", *place_lines(rule.name, point[0], point[1]),
+                   f"{rule.rule} {verdict} (at least {rule.space_um:g} um)"])
+
+
+def measure(path, top_name, layer_map_path):
+    layer_map = read_layer_map(layer_map_path)
+    top, regions = read_layout(path, top_name, layer_map)
+    results = [measure_lu_b(regions)]
+    results += [measure_wide_line(rule, regions) for rule in WIDE_LINE_RULES]
+    return top, results
 
 
 def main(argv):
@@ -283,26 +377,34 @@ def main(argv):
     parser.add_argument("--layers", help="KLayout layer properties file (default: the kit's)")
     arguments = parser.parse_args(argv[1:])
 
+    if db is None:
+        print(f"rules.py: {sys.executable} lacks a module it needs ({IMPORT_ERROR}), "
+              f"so run it with a Python that has klayout and numpy, such as $PYTHON_EXE", file=sys.stderr)
+        return CANNOT_RUN
+
     try:
-        layer_map = read_layer_map(arguments.layers or kit_layer_map())
-        top, regions = read_layout(arguments.layout, arguments.top, layer_map)
-        results = [("lu_b_um",) + measure_lu_b(regions)]
-        for rule in WIDE_LINE_RULES:
-            results.append((rule.name,) + measure_wide_line(rule, regions))
+        top, results = measure(arguments.layout, arguments.top, arguments.layers or kit_layer_map())
     except RuleError as error:
         print(f"rules.py: {error}", file=sys.stderr)
         return CANNOT_RUN
 
     print(f"cell {top} in {arguments.layout}, flattened, places in um")
-    for _, _, line in results:
-        print(line)
-    broken = [name for name, status, _ in results if status == BROKEN]
-    if broken:
-        print(f"summary: {len(broken)} of {len(results)} rules broken ({', '.join(broken)})")
-        return BROKEN
-    print(f"summary: all {len(results)} rules met")
-    return MET
+    for result in results:
+        print("\n".join(result.lines))
+
+    broken = [result.rule for result in results if result.status == BROKEN]
+    met = [result.rule for result in results if result.status == MET]
+    unmeasured = [result.rule for result in results if result.status == NOT_MEASURED]
+    print(f"summary: {len(broken)} broken ({', '.join(broken) or 'none'}), {len(met)} met, "
+          f"{len(unmeasured)} not measured for want of a wide line or N+ Activ "
+          f"({', '.join(unmeasured) or 'none'})")
+    return BROKEN if broken else MET
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    # A crash must not exit 1, which means a broken rule
+    try:
+        sys.exit(main(sys.argv))
+    except Exception as error:
+        print(f"rules.py: failed with {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(CANNOT_RUN)
