@@ -19,6 +19,8 @@ try:
 except ImportError:
     db = None
 
+from tools import rules
+
 
 def klayout_python():
     """$PYTHON_EXE where it has klayout and numpy, else None."""
@@ -30,9 +32,6 @@ def klayout_python():
     except OSError:
         return None
     return candidate if check.returncode == 0 else None
-
-
-from tools import rules
 
 TOLERANCE_UM = 0.002
 PLACE_TOLERANCE_UM = 0.01

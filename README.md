@@ -101,6 +101,11 @@ configuration in `signoff/` and prints the pending list):
 
 `.ci/run` installs what the build needs and then calls `make check`.
 
+Our own measurement of LU.b and of the space beside wide metal lines runs on the drawn slice
+(`build/layout/column_slice.gds`) with `make rules`. It prints the worst figure of each rule with
+its place in um, and exits 1 where a rule is broken and 2 where it can't run. It needs KLayout's
+Python module, so the Makefile takes python3 or `$PYTHON_EXE`, whichever has it.
+
 ## Layout of the repository
 
 | Folder | Contents |
