@@ -14,7 +14,8 @@ from benches import offset  # noqa: E402
 from benches.offset import MV, NS, PERIOD, READ_DELAY, edge_time, nano  # noqa: E402
 from tools.measure import BracketError, MeasurementError, bisect  # noqa: E402
 
-BRACKET = (-12.7 * MV, 12.7 * MV)
+BRACKET_MV = float(os.environ.get("MODES_BRACKET_MV", "12.7"))
+BRACKET = (-BRACKET_MV * MV, BRACKET_MV * MV)
 RESOLUTION = 0.1 * MV
 
 
@@ -134,7 +135,7 @@ def main():
     codes = [int(code) for code in os.environ.get("MODES_CODES", "15 16 17").split()]
     modes = os.environ.get("MODES", "read cal spaced").split()
     print(f"offset modes at {env['corner']} ({env['vdd']} V, {env['temp']} C), {env['sample']}, "
-          f"codes {codes}, modes {modes}", flush=True)
+          f"codes {codes}, modes {modes}, bracket +-{BRACKET_MV:g} mV", flush=True)
     started = time.monotonic()
     with open(folder / "ngspice.log", "w") as log:
         spice = offset.Ngspice(folder, "modes.sp", log)
