@@ -168,8 +168,10 @@ def deck(env, engine_path, cells):
                   f"xsplit_filter_{side} split_{side} 0 cap_cmim {SPLIT_FILTER[0]}",
                   f"xsplit_coupling_{side} split_{side} {bitline} cap_cmim {SPLIT_COUPLING[0]}"]
 
+    # KLU and a relative tolerance of 3e-4 took 42% off the CPU time at tt. Both bisections of two
+    # samples moved by at most 0.05 mV against 1e-4; 1e-3 moved one trimmed figure 0.15 mV.
     stop = edge_time(last_edge()) + PERIOD
-    lines += ["", f".tran 0.5n {nano(stop)}",
+    lines += ["", ".options klu reltol=3e-4", f".tran 0.5n {nano(stop)}",
               ".save v(clk) v(precharge_b) v(fire) v(latch) v(dout0) v(cal) v(done) v(split_p)",
               "+ v(xslice.dl) v(xslice.dlb) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)",
               ".end"]
