@@ -14,6 +14,15 @@ from benches import offset  # noqa: E402
 from benches.offset import MV, NS, PERIOD, READ_DELAY, edge_time, nano  # noqa: E402
 from tools.measure import BracketError, MeasurementError, bisect  # noqa: E402
 
+# the code of the fire before a switched trial: the LSB trial of a search that ends on code
+# c follows the trial of c with bit 1 flipped and bit 0 cleared, or a larger jump
+SWITCH = int(os.environ.get("MODES_SWITCH", "1"))
+
+
+def previous_code(code):
+    return code ^ SWITCH
+
+
 BRACKET_MV = float(os.environ.get("MODES_BRACKET_MV", "12.7"))
 BRACKET = (-BRACKET_MV * MV, BRACKET_MV * MV)
 RESOLUTION = 0.1 * MV
@@ -86,7 +95,12 @@ class ModeBench(offset.Bench):
     def mode_trial(self, mode, code, request, gain, guess_offset):
         if mode == "spaced":
             self.idle(code)
-        cen, cal = (0, 1) if mode == "cal" else (1, 0)
+        if mode == "switched":
+            # As in the engine's search: the last fire used another code, and the trial code
+            # arrives one cycle before its own fire.
+            self.fire_only(previous_code(code))
+            self.idle(code)
+        cen, cal = (0, 1) if mode in ("cal", "switched") else (1, 0)
         edge = self.next_edge
         source = (request - guess_offset) / gain
         changes = self.levels(cen, cal, code)
@@ -106,6 +120,14 @@ class ModeBench(offset.Bench):
         if mode == "cal":
             self.idle(code)
         return trial
+
+    def fire_only(self, code):
+        """One calibration fire on equal data lines at a code, with no decision taken."""
+        edge = self.next_edge
+        self.next_edge = edge + 1
+        self.run_to(edge_time(edge) + READ_DELAY,
+                    self.levels(0, 1, code) + [f"alter @vsplit_p[pulse] = [ {offset.split_vector(0.0, self.step_delay)} ]",
+                                               f"alter @vsplit_n[pulse] = [ {offset.split_vector(0.0, self.step_delay)} ]"])
 
 
 def search(bench, mode, code):

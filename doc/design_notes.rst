@@ -185,3 +185,52 @@ March stopped after the supply ramp at ss_cold, then at sf_cold
    went through its first 60 ns at sf_cold (hand run). The whole sf_cold march then met by hand
    (36.6 CPU min), and the clean-clone CI run of commit ec0a257 met the march at all five
    corners.
+
+Simulation economy
+------------------
+
+Each lever below was tried on one bench at tt, one thread a run, and kept only where the bench's
+figures stayed within its own resolution. CPU times are from the runs' own reports while about
+nine other simulations shared the machine's 8 cores, so they compare only within one line of
+the table.
+
+Offset bench spent a third of its time on idle latches
+   The bench simulated the whole control, whose thirteen address and data latches and two
+   predecoders sit idle in it. The control is now two subcircuits, control_timing (clock, the
+   cen, we and cal latches, sense timing, precharge, select) and control_inputs (address and data
+   latches, predecode), and the offset bench simulates control_timing alone, with the latches'
+   load on hold in their place (2.9 fC per latch over the swing at tt, 32 fF for thirteen).
+   Without mismatch at tt both versions gave code 16, trimmed 1.018 mV and untrimmed -1.023 mV,
+   in 391.9 s of CPU before and 285.4 s after (signoff sim of the offset bench, --samples 0).
+
+Offset bench tolerance
+   With the split control, samples 1 and 2 at tt (signoff sim, --samples 2) gave these figures.
+
+   ==================  ============  ============  ============
+   Setting             sample 1      sample 2      CPU a sample
+   ==================  ============  ============  ============
+   reltol 1e-4         code 16,      code 18,      259 to 268 s
+                       2.059 and     1.860 and
+                       -2.021 mV     -7.312 mV
+   KLU, reltol 3e-4    code 16,      code 17,      151 to 153 s
+                       2.059 and     1.563 and
+                       -2.021 mV     -7.261 mV
+   KLU, reltol 1e-3    code 16,      code 18,      116 to 133 s
+                       1.912 and     1.811 and
+                       -1.971 mV     -7.411 mV
+   ==================  ============  ============  ============
+
+   The figures are the engine's code, trimmed_mv and untrimmed_mv. 1e-3 moved a trimmed figure
+   by 0.15 mV, more than the 0.1 mV resolution, and was dropped. With 3e-4 every bisection
+   stayed within 0.05 mV, but in sample 2 the engine ended on code 17 instead of 18. That sample
+   sits on a near tie: the read offsets at codes 17 and 18 are 1.56 and 1.86 mV on either side
+   of zero, so the calibration decision between them is within about 0.15 mV of its threshold.
+   KLU with 3e-4 is kept.
+
+Access bench tolerance and solver
+   reltol 1e-3 moved read_access_ns from 1.6153 to 1.658 ns, write_ns from 0.1390 to 0.1545 ns
+   and read_energy_pj from 2.6975 to 2.7338 pJ, so the access bench keeps 1e-4. KLU gave every
+   figure unchanged to the printed digit (signoff sim of the access bench at tt, run of commit
+   4f10741 with `.options klu`). Its CPU time, 483.6 s, was taken under load and can't be set
+   against the 457 s of the unloaded run without KLU.
+
