@@ -234,3 +234,13 @@ Access bench tolerance and solver
    4f10741 with `.options klu`). Its CPU time, 483.6 s, was taken under load and can't be set
    against the 457 s of the unloaded run without KLU.
 
+March levers gave nothing clear
+   Three marches at tt ran side by side from commit 4f10741, each with one lever: KLU, xtrtol
+   raised from 3 to 7 (possible now that the march has no supply ramp), and no 0.1 ns cap on
+   the time step. All three met (every code 16, 36 words, 0 errors, no unknown engine output),
+   in 2490, 2333 and 2538 s of CPU, against 2221 to 2376 s for the five unchanged marches of the
+   clean-clone CI run of commit ec0a257, which also shared the machine. None of the three stands
+   out of the noise of a shared machine, so the march deck is unchanged. Its cost is the macro's
+   roughly 3,000 transistors over 86 cycles that the specification's pattern needs, about 28 s
+   of CPU a cycle.
+
