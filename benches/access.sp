@@ -6,11 +6,269 @@
 .include $ROOT/spice/array.sp
 
 * supplies: the macro alone on vmacro, bench drivers and engine on vbench
-vmacro vdd 0 pwl(0 0 1n {vdd})
-vbench vbench 0 pwl(0 0 1n {vdd})
+vmacro vdd 0 {vdd}
+vbench vbench 0 {vdd}
+
+* bit cells start resolved
+.ic v(xmacro.xarray.xcell_r0_c0.q)={vdd} v(xmacro.xarray.xcell_r0_c0.q_b)=0
+.ic v(xmacro.xarray.xcell_r0_c1.q)=0 v(xmacro.xarray.xcell_r0_c1.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r0_c2.q)={vdd} v(xmacro.xarray.xcell_r0_c2.q_b)=0
+.ic v(xmacro.xarray.xcell_r0_c3.q)=0 v(xmacro.xarray.xcell_r0_c3.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r0_c4.q)={vdd} v(xmacro.xarray.xcell_r0_c4.q_b)=0
+.ic v(xmacro.xarray.xcell_r0_c5.q)=0 v(xmacro.xarray.xcell_r0_c5.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r0_c6.q)={vdd} v(xmacro.xarray.xcell_r0_c6.q_b)=0
+.ic v(xmacro.xarray.xcell_r0_c7.q)=0 v(xmacro.xarray.xcell_r0_c7.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r0_c8.q)={vdd} v(xmacro.xarray.xcell_r0_c8.q_b)=0
+.ic v(xmacro.xarray.xcell_r0_c9.q)=0 v(xmacro.xarray.xcell_r0_c9.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r0_c10.q)={vdd} v(xmacro.xarray.xcell_r0_c10.q_b)=0
+.ic v(xmacro.xarray.xcell_r0_c11.q)=0 v(xmacro.xarray.xcell_r0_c11.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r0_c12.q)={vdd} v(xmacro.xarray.xcell_r0_c12.q_b)=0
+.ic v(xmacro.xarray.xcell_r0_c13.q)=0 v(xmacro.xarray.xcell_r0_c13.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r0_c14.q)={vdd} v(xmacro.xarray.xcell_r0_c14.q_b)=0
+.ic v(xmacro.xarray.xcell_r0_c15.q)=0 v(xmacro.xarray.xcell_r0_c15.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r1_c0.q)=0 v(xmacro.xarray.xcell_r1_c0.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r1_c1.q)={vdd} v(xmacro.xarray.xcell_r1_c1.q_b)=0
+.ic v(xmacro.xarray.xcell_r1_c2.q)=0 v(xmacro.xarray.xcell_r1_c2.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r1_c3.q)={vdd} v(xmacro.xarray.xcell_r1_c3.q_b)=0
+.ic v(xmacro.xarray.xcell_r1_c4.q)=0 v(xmacro.xarray.xcell_r1_c4.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r1_c5.q)={vdd} v(xmacro.xarray.xcell_r1_c5.q_b)=0
+.ic v(xmacro.xarray.xcell_r1_c6.q)=0 v(xmacro.xarray.xcell_r1_c6.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r1_c7.q)={vdd} v(xmacro.xarray.xcell_r1_c7.q_b)=0
+.ic v(xmacro.xarray.xcell_r1_c8.q)=0 v(xmacro.xarray.xcell_r1_c8.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r1_c9.q)={vdd} v(xmacro.xarray.xcell_r1_c9.q_b)=0
+.ic v(xmacro.xarray.xcell_r1_c10.q)=0 v(xmacro.xarray.xcell_r1_c10.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r1_c11.q)={vdd} v(xmacro.xarray.xcell_r1_c11.q_b)=0
+.ic v(xmacro.xarray.xcell_r1_c12.q)=0 v(xmacro.xarray.xcell_r1_c12.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r1_c13.q)={vdd} v(xmacro.xarray.xcell_r1_c13.q_b)=0
+.ic v(xmacro.xarray.xcell_r1_c14.q)=0 v(xmacro.xarray.xcell_r1_c14.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r1_c15.q)={vdd} v(xmacro.xarray.xcell_r1_c15.q_b)=0
+.ic v(xmacro.xarray.xcell_r2_c0.q)={vdd} v(xmacro.xarray.xcell_r2_c0.q_b)=0
+.ic v(xmacro.xarray.xcell_r2_c1.q)=0 v(xmacro.xarray.xcell_r2_c1.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r2_c2.q)={vdd} v(xmacro.xarray.xcell_r2_c2.q_b)=0
+.ic v(xmacro.xarray.xcell_r2_c3.q)=0 v(xmacro.xarray.xcell_r2_c3.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r2_c4.q)={vdd} v(xmacro.xarray.xcell_r2_c4.q_b)=0
+.ic v(xmacro.xarray.xcell_r2_c5.q)=0 v(xmacro.xarray.xcell_r2_c5.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r2_c6.q)={vdd} v(xmacro.xarray.xcell_r2_c6.q_b)=0
+.ic v(xmacro.xarray.xcell_r2_c7.q)=0 v(xmacro.xarray.xcell_r2_c7.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r2_c8.q)={vdd} v(xmacro.xarray.xcell_r2_c8.q_b)=0
+.ic v(xmacro.xarray.xcell_r2_c9.q)=0 v(xmacro.xarray.xcell_r2_c9.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r2_c10.q)={vdd} v(xmacro.xarray.xcell_r2_c10.q_b)=0
+.ic v(xmacro.xarray.xcell_r2_c11.q)=0 v(xmacro.xarray.xcell_r2_c11.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r2_c12.q)={vdd} v(xmacro.xarray.xcell_r2_c12.q_b)=0
+.ic v(xmacro.xarray.xcell_r2_c13.q)=0 v(xmacro.xarray.xcell_r2_c13.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r2_c14.q)={vdd} v(xmacro.xarray.xcell_r2_c14.q_b)=0
+.ic v(xmacro.xarray.xcell_r2_c15.q)=0 v(xmacro.xarray.xcell_r2_c15.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r3_c0.q)=0 v(xmacro.xarray.xcell_r3_c0.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r3_c1.q)={vdd} v(xmacro.xarray.xcell_r3_c1.q_b)=0
+.ic v(xmacro.xarray.xcell_r3_c2.q)=0 v(xmacro.xarray.xcell_r3_c2.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r3_c3.q)={vdd} v(xmacro.xarray.xcell_r3_c3.q_b)=0
+.ic v(xmacro.xarray.xcell_r3_c4.q)=0 v(xmacro.xarray.xcell_r3_c4.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r3_c5.q)={vdd} v(xmacro.xarray.xcell_r3_c5.q_b)=0
+.ic v(xmacro.xarray.xcell_r3_c6.q)=0 v(xmacro.xarray.xcell_r3_c6.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r3_c7.q)={vdd} v(xmacro.xarray.xcell_r3_c7.q_b)=0
+.ic v(xmacro.xarray.xcell_r3_c8.q)=0 v(xmacro.xarray.xcell_r3_c8.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r3_c9.q)={vdd} v(xmacro.xarray.xcell_r3_c9.q_b)=0
+.ic v(xmacro.xarray.xcell_r3_c10.q)=0 v(xmacro.xarray.xcell_r3_c10.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r3_c11.q)={vdd} v(xmacro.xarray.xcell_r3_c11.q_b)=0
+.ic v(xmacro.xarray.xcell_r3_c12.q)=0 v(xmacro.xarray.xcell_r3_c12.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r3_c13.q)={vdd} v(xmacro.xarray.xcell_r3_c13.q_b)=0
+.ic v(xmacro.xarray.xcell_r3_c14.q)=0 v(xmacro.xarray.xcell_r3_c14.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r3_c15.q)={vdd} v(xmacro.xarray.xcell_r3_c15.q_b)=0
+.ic v(xmacro.xarray.xcell_r4_c0.q)={vdd} v(xmacro.xarray.xcell_r4_c0.q_b)=0
+.ic v(xmacro.xarray.xcell_r4_c1.q)=0 v(xmacro.xarray.xcell_r4_c1.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r4_c2.q)={vdd} v(xmacro.xarray.xcell_r4_c2.q_b)=0
+.ic v(xmacro.xarray.xcell_r4_c3.q)=0 v(xmacro.xarray.xcell_r4_c3.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r4_c4.q)={vdd} v(xmacro.xarray.xcell_r4_c4.q_b)=0
+.ic v(xmacro.xarray.xcell_r4_c5.q)=0 v(xmacro.xarray.xcell_r4_c5.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r4_c6.q)={vdd} v(xmacro.xarray.xcell_r4_c6.q_b)=0
+.ic v(xmacro.xarray.xcell_r4_c7.q)=0 v(xmacro.xarray.xcell_r4_c7.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r4_c8.q)={vdd} v(xmacro.xarray.xcell_r4_c8.q_b)=0
+.ic v(xmacro.xarray.xcell_r4_c9.q)=0 v(xmacro.xarray.xcell_r4_c9.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r4_c10.q)={vdd} v(xmacro.xarray.xcell_r4_c10.q_b)=0
+.ic v(xmacro.xarray.xcell_r4_c11.q)=0 v(xmacro.xarray.xcell_r4_c11.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r4_c12.q)={vdd} v(xmacro.xarray.xcell_r4_c12.q_b)=0
+.ic v(xmacro.xarray.xcell_r4_c13.q)=0 v(xmacro.xarray.xcell_r4_c13.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r4_c14.q)={vdd} v(xmacro.xarray.xcell_r4_c14.q_b)=0
+.ic v(xmacro.xarray.xcell_r4_c15.q)=0 v(xmacro.xarray.xcell_r4_c15.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r5_c0.q)=0 v(xmacro.xarray.xcell_r5_c0.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r5_c1.q)={vdd} v(xmacro.xarray.xcell_r5_c1.q_b)=0
+.ic v(xmacro.xarray.xcell_r5_c2.q)=0 v(xmacro.xarray.xcell_r5_c2.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r5_c3.q)={vdd} v(xmacro.xarray.xcell_r5_c3.q_b)=0
+.ic v(xmacro.xarray.xcell_r5_c4.q)=0 v(xmacro.xarray.xcell_r5_c4.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r5_c5.q)={vdd} v(xmacro.xarray.xcell_r5_c5.q_b)=0
+.ic v(xmacro.xarray.xcell_r5_c6.q)=0 v(xmacro.xarray.xcell_r5_c6.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r5_c7.q)={vdd} v(xmacro.xarray.xcell_r5_c7.q_b)=0
+.ic v(xmacro.xarray.xcell_r5_c8.q)=0 v(xmacro.xarray.xcell_r5_c8.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r5_c9.q)={vdd} v(xmacro.xarray.xcell_r5_c9.q_b)=0
+.ic v(xmacro.xarray.xcell_r5_c10.q)=0 v(xmacro.xarray.xcell_r5_c10.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r5_c11.q)={vdd} v(xmacro.xarray.xcell_r5_c11.q_b)=0
+.ic v(xmacro.xarray.xcell_r5_c12.q)=0 v(xmacro.xarray.xcell_r5_c12.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r5_c13.q)={vdd} v(xmacro.xarray.xcell_r5_c13.q_b)=0
+.ic v(xmacro.xarray.xcell_r5_c14.q)=0 v(xmacro.xarray.xcell_r5_c14.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r5_c15.q)={vdd} v(xmacro.xarray.xcell_r5_c15.q_b)=0
+.ic v(xmacro.xarray.xcell_r6_c0.q)={vdd} v(xmacro.xarray.xcell_r6_c0.q_b)=0
+.ic v(xmacro.xarray.xcell_r6_c1.q)=0 v(xmacro.xarray.xcell_r6_c1.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r6_c2.q)={vdd} v(xmacro.xarray.xcell_r6_c2.q_b)=0
+.ic v(xmacro.xarray.xcell_r6_c3.q)=0 v(xmacro.xarray.xcell_r6_c3.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r6_c4.q)={vdd} v(xmacro.xarray.xcell_r6_c4.q_b)=0
+.ic v(xmacro.xarray.xcell_r6_c5.q)=0 v(xmacro.xarray.xcell_r6_c5.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r6_c6.q)={vdd} v(xmacro.xarray.xcell_r6_c6.q_b)=0
+.ic v(xmacro.xarray.xcell_r6_c7.q)=0 v(xmacro.xarray.xcell_r6_c7.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r6_c8.q)={vdd} v(xmacro.xarray.xcell_r6_c8.q_b)=0
+.ic v(xmacro.xarray.xcell_r6_c9.q)=0 v(xmacro.xarray.xcell_r6_c9.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r6_c10.q)={vdd} v(xmacro.xarray.xcell_r6_c10.q_b)=0
+.ic v(xmacro.xarray.xcell_r6_c11.q)=0 v(xmacro.xarray.xcell_r6_c11.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r6_c12.q)={vdd} v(xmacro.xarray.xcell_r6_c12.q_b)=0
+.ic v(xmacro.xarray.xcell_r6_c13.q)=0 v(xmacro.xarray.xcell_r6_c13.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r6_c14.q)={vdd} v(xmacro.xarray.xcell_r6_c14.q_b)=0
+.ic v(xmacro.xarray.xcell_r6_c15.q)=0 v(xmacro.xarray.xcell_r6_c15.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r7_c0.q)=0 v(xmacro.xarray.xcell_r7_c0.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r7_c1.q)={vdd} v(xmacro.xarray.xcell_r7_c1.q_b)=0
+.ic v(xmacro.xarray.xcell_r7_c2.q)=0 v(xmacro.xarray.xcell_r7_c2.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r7_c3.q)={vdd} v(xmacro.xarray.xcell_r7_c3.q_b)=0
+.ic v(xmacro.xarray.xcell_r7_c4.q)=0 v(xmacro.xarray.xcell_r7_c4.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r7_c5.q)={vdd} v(xmacro.xarray.xcell_r7_c5.q_b)=0
+.ic v(xmacro.xarray.xcell_r7_c6.q)=0 v(xmacro.xarray.xcell_r7_c6.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r7_c7.q)={vdd} v(xmacro.xarray.xcell_r7_c7.q_b)=0
+.ic v(xmacro.xarray.xcell_r7_c8.q)=0 v(xmacro.xarray.xcell_r7_c8.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r7_c9.q)={vdd} v(xmacro.xarray.xcell_r7_c9.q_b)=0
+.ic v(xmacro.xarray.xcell_r7_c10.q)=0 v(xmacro.xarray.xcell_r7_c10.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r7_c11.q)={vdd} v(xmacro.xarray.xcell_r7_c11.q_b)=0
+.ic v(xmacro.xarray.xcell_r7_c12.q)=0 v(xmacro.xarray.xcell_r7_c12.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r7_c13.q)={vdd} v(xmacro.xarray.xcell_r7_c13.q_b)=0
+.ic v(xmacro.xarray.xcell_r7_c14.q)=0 v(xmacro.xarray.xcell_r7_c14.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r7_c15.q)={vdd} v(xmacro.xarray.xcell_r7_c15.q_b)=0
+.ic v(xmacro.xarray.xcell_r8_c0.q)={vdd} v(xmacro.xarray.xcell_r8_c0.q_b)=0
+.ic v(xmacro.xarray.xcell_r8_c1.q)=0 v(xmacro.xarray.xcell_r8_c1.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r8_c2.q)={vdd} v(xmacro.xarray.xcell_r8_c2.q_b)=0
+.ic v(xmacro.xarray.xcell_r8_c3.q)=0 v(xmacro.xarray.xcell_r8_c3.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r8_c4.q)={vdd} v(xmacro.xarray.xcell_r8_c4.q_b)=0
+.ic v(xmacro.xarray.xcell_r8_c5.q)=0 v(xmacro.xarray.xcell_r8_c5.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r8_c6.q)={vdd} v(xmacro.xarray.xcell_r8_c6.q_b)=0
+.ic v(xmacro.xarray.xcell_r8_c7.q)=0 v(xmacro.xarray.xcell_r8_c7.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r8_c8.q)={vdd} v(xmacro.xarray.xcell_r8_c8.q_b)=0
+.ic v(xmacro.xarray.xcell_r8_c9.q)=0 v(xmacro.xarray.xcell_r8_c9.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r8_c10.q)={vdd} v(xmacro.xarray.xcell_r8_c10.q_b)=0
+.ic v(xmacro.xarray.xcell_r8_c11.q)=0 v(xmacro.xarray.xcell_r8_c11.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r8_c12.q)={vdd} v(xmacro.xarray.xcell_r8_c12.q_b)=0
+.ic v(xmacro.xarray.xcell_r8_c13.q)=0 v(xmacro.xarray.xcell_r8_c13.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r8_c14.q)={vdd} v(xmacro.xarray.xcell_r8_c14.q_b)=0
+.ic v(xmacro.xarray.xcell_r8_c15.q)=0 v(xmacro.xarray.xcell_r8_c15.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r9_c0.q)=0 v(xmacro.xarray.xcell_r9_c0.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r9_c1.q)={vdd} v(xmacro.xarray.xcell_r9_c1.q_b)=0
+.ic v(xmacro.xarray.xcell_r9_c2.q)=0 v(xmacro.xarray.xcell_r9_c2.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r9_c3.q)={vdd} v(xmacro.xarray.xcell_r9_c3.q_b)=0
+.ic v(xmacro.xarray.xcell_r9_c4.q)=0 v(xmacro.xarray.xcell_r9_c4.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r9_c5.q)={vdd} v(xmacro.xarray.xcell_r9_c5.q_b)=0
+.ic v(xmacro.xarray.xcell_r9_c6.q)=0 v(xmacro.xarray.xcell_r9_c6.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r9_c7.q)={vdd} v(xmacro.xarray.xcell_r9_c7.q_b)=0
+.ic v(xmacro.xarray.xcell_r9_c8.q)=0 v(xmacro.xarray.xcell_r9_c8.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r9_c9.q)={vdd} v(xmacro.xarray.xcell_r9_c9.q_b)=0
+.ic v(xmacro.xarray.xcell_r9_c10.q)=0 v(xmacro.xarray.xcell_r9_c10.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r9_c11.q)={vdd} v(xmacro.xarray.xcell_r9_c11.q_b)=0
+.ic v(xmacro.xarray.xcell_r9_c12.q)=0 v(xmacro.xarray.xcell_r9_c12.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r9_c13.q)={vdd} v(xmacro.xarray.xcell_r9_c13.q_b)=0
+.ic v(xmacro.xarray.xcell_r9_c14.q)=0 v(xmacro.xarray.xcell_r9_c14.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r9_c15.q)={vdd} v(xmacro.xarray.xcell_r9_c15.q_b)=0
+.ic v(xmacro.xarray.xcell_r10_c0.q)={vdd} v(xmacro.xarray.xcell_r10_c0.q_b)=0
+.ic v(xmacro.xarray.xcell_r10_c1.q)=0 v(xmacro.xarray.xcell_r10_c1.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r10_c2.q)={vdd} v(xmacro.xarray.xcell_r10_c2.q_b)=0
+.ic v(xmacro.xarray.xcell_r10_c3.q)=0 v(xmacro.xarray.xcell_r10_c3.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r10_c4.q)={vdd} v(xmacro.xarray.xcell_r10_c4.q_b)=0
+.ic v(xmacro.xarray.xcell_r10_c5.q)=0 v(xmacro.xarray.xcell_r10_c5.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r10_c6.q)={vdd} v(xmacro.xarray.xcell_r10_c6.q_b)=0
+.ic v(xmacro.xarray.xcell_r10_c7.q)=0 v(xmacro.xarray.xcell_r10_c7.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r10_c8.q)={vdd} v(xmacro.xarray.xcell_r10_c8.q_b)=0
+.ic v(xmacro.xarray.xcell_r10_c9.q)=0 v(xmacro.xarray.xcell_r10_c9.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r10_c10.q)={vdd} v(xmacro.xarray.xcell_r10_c10.q_b)=0
+.ic v(xmacro.xarray.xcell_r10_c11.q)=0 v(xmacro.xarray.xcell_r10_c11.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r10_c12.q)={vdd} v(xmacro.xarray.xcell_r10_c12.q_b)=0
+.ic v(xmacro.xarray.xcell_r10_c13.q)=0 v(xmacro.xarray.xcell_r10_c13.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r10_c14.q)={vdd} v(xmacro.xarray.xcell_r10_c14.q_b)=0
+.ic v(xmacro.xarray.xcell_r10_c15.q)=0 v(xmacro.xarray.xcell_r10_c15.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r11_c0.q)=0 v(xmacro.xarray.xcell_r11_c0.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r11_c1.q)={vdd} v(xmacro.xarray.xcell_r11_c1.q_b)=0
+.ic v(xmacro.xarray.xcell_r11_c2.q)=0 v(xmacro.xarray.xcell_r11_c2.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r11_c3.q)={vdd} v(xmacro.xarray.xcell_r11_c3.q_b)=0
+.ic v(xmacro.xarray.xcell_r11_c4.q)=0 v(xmacro.xarray.xcell_r11_c4.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r11_c5.q)={vdd} v(xmacro.xarray.xcell_r11_c5.q_b)=0
+.ic v(xmacro.xarray.xcell_r11_c6.q)=0 v(xmacro.xarray.xcell_r11_c6.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r11_c7.q)={vdd} v(xmacro.xarray.xcell_r11_c7.q_b)=0
+.ic v(xmacro.xarray.xcell_r11_c8.q)=0 v(xmacro.xarray.xcell_r11_c8.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r11_c9.q)={vdd} v(xmacro.xarray.xcell_r11_c9.q_b)=0
+.ic v(xmacro.xarray.xcell_r11_c10.q)=0 v(xmacro.xarray.xcell_r11_c10.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r11_c11.q)={vdd} v(xmacro.xarray.xcell_r11_c11.q_b)=0
+.ic v(xmacro.xarray.xcell_r11_c12.q)=0 v(xmacro.xarray.xcell_r11_c12.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r11_c13.q)={vdd} v(xmacro.xarray.xcell_r11_c13.q_b)=0
+.ic v(xmacro.xarray.xcell_r11_c14.q)=0 v(xmacro.xarray.xcell_r11_c14.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r11_c15.q)={vdd} v(xmacro.xarray.xcell_r11_c15.q_b)=0
+.ic v(xmacro.xarray.xcell_r12_c0.q)={vdd} v(xmacro.xarray.xcell_r12_c0.q_b)=0
+.ic v(xmacro.xarray.xcell_r12_c1.q)=0 v(xmacro.xarray.xcell_r12_c1.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r12_c2.q)={vdd} v(xmacro.xarray.xcell_r12_c2.q_b)=0
+.ic v(xmacro.xarray.xcell_r12_c3.q)=0 v(xmacro.xarray.xcell_r12_c3.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r12_c4.q)={vdd} v(xmacro.xarray.xcell_r12_c4.q_b)=0
+.ic v(xmacro.xarray.xcell_r12_c5.q)=0 v(xmacro.xarray.xcell_r12_c5.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r12_c6.q)={vdd} v(xmacro.xarray.xcell_r12_c6.q_b)=0
+.ic v(xmacro.xarray.xcell_r12_c7.q)=0 v(xmacro.xarray.xcell_r12_c7.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r12_c8.q)={vdd} v(xmacro.xarray.xcell_r12_c8.q_b)=0
+.ic v(xmacro.xarray.xcell_r12_c9.q)=0 v(xmacro.xarray.xcell_r12_c9.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r12_c10.q)={vdd} v(xmacro.xarray.xcell_r12_c10.q_b)=0
+.ic v(xmacro.xarray.xcell_r12_c11.q)=0 v(xmacro.xarray.xcell_r12_c11.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r12_c12.q)={vdd} v(xmacro.xarray.xcell_r12_c12.q_b)=0
+.ic v(xmacro.xarray.xcell_r12_c13.q)=0 v(xmacro.xarray.xcell_r12_c13.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r12_c14.q)={vdd} v(xmacro.xarray.xcell_r12_c14.q_b)=0
+.ic v(xmacro.xarray.xcell_r12_c15.q)=0 v(xmacro.xarray.xcell_r12_c15.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r13_c0.q)=0 v(xmacro.xarray.xcell_r13_c0.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r13_c1.q)={vdd} v(xmacro.xarray.xcell_r13_c1.q_b)=0
+.ic v(xmacro.xarray.xcell_r13_c2.q)=0 v(xmacro.xarray.xcell_r13_c2.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r13_c3.q)={vdd} v(xmacro.xarray.xcell_r13_c3.q_b)=0
+.ic v(xmacro.xarray.xcell_r13_c4.q)=0 v(xmacro.xarray.xcell_r13_c4.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r13_c5.q)={vdd} v(xmacro.xarray.xcell_r13_c5.q_b)=0
+.ic v(xmacro.xarray.xcell_r13_c6.q)=0 v(xmacro.xarray.xcell_r13_c6.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r13_c7.q)={vdd} v(xmacro.xarray.xcell_r13_c7.q_b)=0
+.ic v(xmacro.xarray.xcell_r13_c8.q)=0 v(xmacro.xarray.xcell_r13_c8.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r13_c9.q)={vdd} v(xmacro.xarray.xcell_r13_c9.q_b)=0
+.ic v(xmacro.xarray.xcell_r13_c10.q)=0 v(xmacro.xarray.xcell_r13_c10.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r13_c11.q)={vdd} v(xmacro.xarray.xcell_r13_c11.q_b)=0
+.ic v(xmacro.xarray.xcell_r13_c12.q)=0 v(xmacro.xarray.xcell_r13_c12.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r13_c13.q)={vdd} v(xmacro.xarray.xcell_r13_c13.q_b)=0
+.ic v(xmacro.xarray.xcell_r13_c14.q)=0 v(xmacro.xarray.xcell_r13_c14.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r13_c15.q)={vdd} v(xmacro.xarray.xcell_r13_c15.q_b)=0
+.ic v(xmacro.xarray.xcell_r14_c0.q)={vdd} v(xmacro.xarray.xcell_r14_c0.q_b)=0
+.ic v(xmacro.xarray.xcell_r14_c1.q)=0 v(xmacro.xarray.xcell_r14_c1.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r14_c2.q)={vdd} v(xmacro.xarray.xcell_r14_c2.q_b)=0
+.ic v(xmacro.xarray.xcell_r14_c3.q)=0 v(xmacro.xarray.xcell_r14_c3.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r14_c4.q)={vdd} v(xmacro.xarray.xcell_r14_c4.q_b)=0
+.ic v(xmacro.xarray.xcell_r14_c5.q)=0 v(xmacro.xarray.xcell_r14_c5.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r14_c6.q)={vdd} v(xmacro.xarray.xcell_r14_c6.q_b)=0
+.ic v(xmacro.xarray.xcell_r14_c7.q)=0 v(xmacro.xarray.xcell_r14_c7.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r14_c8.q)={vdd} v(xmacro.xarray.xcell_r14_c8.q_b)=0
+.ic v(xmacro.xarray.xcell_r14_c9.q)=0 v(xmacro.xarray.xcell_r14_c9.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r14_c10.q)={vdd} v(xmacro.xarray.xcell_r14_c10.q_b)=0
+.ic v(xmacro.xarray.xcell_r14_c11.q)=0 v(xmacro.xarray.xcell_r14_c11.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r14_c12.q)={vdd} v(xmacro.xarray.xcell_r14_c12.q_b)=0
+.ic v(xmacro.xarray.xcell_r14_c13.q)=0 v(xmacro.xarray.xcell_r14_c13.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r14_c14.q)={vdd} v(xmacro.xarray.xcell_r14_c14.q_b)=0
+.ic v(xmacro.xarray.xcell_r14_c15.q)=0 v(xmacro.xarray.xcell_r14_c15.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r15_c0.q)=0 v(xmacro.xarray.xcell_r15_c0.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r15_c1.q)={vdd} v(xmacro.xarray.xcell_r15_c1.q_b)=0
+.ic v(xmacro.xarray.xcell_r15_c2.q)=0 v(xmacro.xarray.xcell_r15_c2.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r15_c3.q)={vdd} v(xmacro.xarray.xcell_r15_c3.q_b)=0
+.ic v(xmacro.xarray.xcell_r15_c4.q)=0 v(xmacro.xarray.xcell_r15_c4.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r15_c5.q)={vdd} v(xmacro.xarray.xcell_r15_c5.q_b)=0
+.ic v(xmacro.xarray.xcell_r15_c6.q)=0 v(xmacro.xarray.xcell_r15_c6.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r15_c7.q)={vdd} v(xmacro.xarray.xcell_r15_c7.q_b)=0
+.ic v(xmacro.xarray.xcell_r15_c8.q)=0 v(xmacro.xarray.xcell_r15_c8.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r15_c9.q)={vdd} v(xmacro.xarray.xcell_r15_c9.q_b)=0
+.ic v(xmacro.xarray.xcell_r15_c10.q)=0 v(xmacro.xarray.xcell_r15_c10.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r15_c11.q)={vdd} v(xmacro.xarray.xcell_r15_c11.q_b)=0
+.ic v(xmacro.xarray.xcell_r15_c12.q)=0 v(xmacro.xarray.xcell_r15_c12.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r15_c13.q)={vdd} v(xmacro.xarray.xcell_r15_c13.q_b)=0
+.ic v(xmacro.xarray.xcell_r15_c14.q)=0 v(xmacro.xarray.xcell_r15_c14.q_b)={vdd}
+.ic v(xmacro.xarray.xcell_r15_c15.q)={vdd} v(xmacro.xarray.xcell_r15_c15.q_b)=0
 
 * trim code 16 from two bench drivers
-vsource_trim_high source_trim_high 0 pwl(0 0 1.5n 0 1.55n {vdd})
+vsource_trim_high source_trim_high 0 {vdd}
 rsource_trim_high source_trim_high in_trim_high 1k
 xdrive_trim_high trim_high in_trim_high vbench 0 sg13g2_buf_2
 vsource_trim_low source_trim_low 0 0

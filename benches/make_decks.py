@@ -103,11 +103,13 @@ def access():
              ".include $ROOT/spice/control.sp",
              ".include $ROOT/spice/column_slice.sp",
              ".include $ROOT/spice/array.sp", ""]
-    lines += supplies() + [""]
+    # The same .ic start as the march: supplies at vdd from the start, every cell resolved. A 1 ns
+    # supply ramp stopped the access bench at ss_cold and 1.32 V with "timestep too small" 0.32 ns
+    # in, at a bench driver's input. Rows 0 and 15 are written before they are read, and the far
+    # cell is written 0 at edge 1, so the timed writes still start from the opposite value.
+    lines += supplies(None) + [""] + ["* bit cells start resolved"] + cell_start() + [""]
     lines += ["* trim code 16 from two bench drivers"]
-    # The high trim level rises after the supplies have settled: a ramp together with them stopped
-    # fs_hot with "timestep too small" at the driver input.
-    lines += driver("trim_high", "pwl(0 0 1.5n 0 1.55n {vdd})")
+    lines += driver("trim_high", "{vdd}")
     lines += driver("trim_low", "0")
     for bit in range(plan.BITS):
         for k in range(5):

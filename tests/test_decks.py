@@ -1,4 +1,4 @@
-"""Tests of the march deck's start: supplies at vdd and every bit cell resolved against its first write."""
+"""Tests of the macro decks' start: supplies at vdd and every bit cell resolved."""
 
 import re
 import sys
@@ -61,10 +61,28 @@ class CellStartTest(unittest.TestCase):
         self.assertEqual(deck.count("\n.ic "), 256)
         self.assertNotIn("rshunt", deck)
 
-    def test_access_deck_still_ramps(self):
+    def test_access_deck_starts_at_vdd(self):
         deck = make_decks.access()
-        self.assertIn("vmacro vdd 0 pwl(0 0 1n {vdd})", deck)
-        self.assertNotIn(".ic ", deck)
+        self.assertIn("vmacro vdd 0 {vdd}\n", deck)
+        self.assertIn("vbench vbench 0 {vdd}\n", deck)
+        self.assertIn("vsource_trim_high source_trim_high 0 {vdd}\n", deck)
+        self.assertEqual(deck.count("\n.ic "), 256)
+        self.assertNotIn("pwl(0 0 1n", deck)
+
+    def test_access_writes_start_from_the_opposite_value(self):
+        # The far cell is written 0 before its first timed write of 1, and 1 before its timed 0.
+        row, column = map(int, re.search(r"_r(\d+)_c(\d+)$", plan.ACCESS_FAR_CELL).groups())
+        bit = column // 2
+        word = 2 * row + column % 2
+        value = {}
+        for edge, cycle in enumerate(plan.ACCESS):
+            if cycle.cen and cycle.we and cycle.addr == word:
+                value[edge] = (cycle.din >> bit) & 1
+        for edge, rising, _ in plan.ACCESS_WRITES:
+            before = [v for e, v in value.items() if e < edge]
+            self.assertTrue(before, f"no write of the far cell before edge {edge}")
+            self.assertEqual(before[-1], 0 if rising == "q" else 1, f"edge {edge}")
+            self.assertEqual(value[edge], 1 if rising == "q" else 0, f"edge {edge}")
 
     def test_committed_decks_are_current(self):
         self.assertEqual((ROOT / "benches" / "march.sp").read_text(), make_decks.march())
