@@ -66,22 +66,18 @@ def figures(path, vdd):
               f"{plan.ACCESS_WEAK_MIN_SPLIT * 1e3:.0f} mV")
 
     # writes of the far cell, each from the opposite value
-    times = []
-    for edge, rising, falling in plan.ACCESS_WRITES:
-        start = plan.edge_time(edge) - plan.SETUP
-        stop = plan.edge_time(edge) + plan.PERIOD / 2
-        value = measure.write_time(t, wave[f"v({plan.ACCESS_FAR_WORDLINE})"],
-                                   wave[f"v({far}.{rising})"], wave[f"v({far}.{falling})"],
-                                   vdd, start, stop)
+    writes = [(plan.edge_time(edge) - plan.SETUP, plan.edge_time(edge) + plan.PERIOD / 2,
+               int(rising == "q")) for edge, rising, _ in plan.ACCESS_WRITES]
+    worst, times = measure.slowest_write(t, wave[f"v({plan.ACCESS_FAR_WORDLINE})"],
+                                         wave[f"v({far}.q)"], wave[f"v({far}.q_b)"], vdd, writes)
+    for (edge, _, _), value in zip(plan.ACCESS_WRITES, times):
         if value is None:
             print(f"write at edge {edge}: the far cell did not hold the opposite value "
                   "beyond 10% and 90% of vdd when its word line rose, so write_ns is not printed")
-            times = None
-            break
-        print(f"write at edge {edge}: {value * 1e9:.3f} ns")
-        times.append(value)
-    if times:
-        result["write_ns"] = max(times) * 1e9
+        else:
+            print(f"write at edge {edge}: {value * 1e9:.3f} ns")
+    if worst is not None:
+        result["write_ns"] = worst * 1e9
 
     # read energy from the macro's own supply, mean of the four timed reads
     windows = [(plan.edge_time(edge), plan.edge_time(edge) + plan.PERIOD)

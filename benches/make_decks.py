@@ -184,6 +184,97 @@ def march():
     return "\n".join(lines) + "\n"
 
 
+def pulses(rises, falls):
+    """PWL of a signal that is high from each rise to the fall with the same index."""
+    points = ["0 0"]
+    for rise, fall in zip(rises, falls):
+        points.append(f"{rise * NS:.4f}n 0 {(rise + plan.EDGE) * NS:.4f}n {{vdd}}")
+        points.append(f"{fall * NS:.4f}n {{vdd}} {(fall + plan.EDGE) * NS:.4f}n 0")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def slice_write():
+    writes = plan.SLICE_WRITES
+    edges = [plan.slice_edge(k) for k in range(len(writes))]
+    ends = [edge + plan.PERIOD / 2 for edge in edges]
+    stop = plan.slice_edge(len(writes))
+    far = plan.SLICE_FAR_CELL
+    vectors = (f"v({plan.SLICE_WORDLINE}) v({far}.q) v({far}.q_b) v(bl0) v(blb0) "
+               "v(write_enable) v(precharge_b)")
+    lines = ["* BUKCAL slice_write bench: column slice on two 16-cell columns, writes through a row driver",
+             "* typed out by benches/make_decks.py from the cycle plans of benches/plan.py",
+             "* column_slice and the leaf cells come from the configuration, so the deck includes none", ""]
+    lines += ["* supplies: slice, cells and row driver on vmacro, bench drivers on vbench",
+              "vmacro vdd 0 {vdd}", "vbench vbench 0 {vdd}", ""]
+
+    lines += ["* bench drivers"]
+    lines += driver("high", "{vdd}")
+    lines += driver("low", "0")
+    setup = [max(edge - plan.SETUP, 0.0) for edge in edges]
+    lines += driver("data", pwl(writes, setup))
+    lines += driver("precharge_b", pulses(edges, [end + plan.SLICE_RELEASE_DELAY for end in ends]))
+    selects = ([edge + plan.SLICE_SELECT_DELAY for edge in edges],
+               [end + plan.SLICE_RELEASE_DELAY / 2 for end in ends])
+    lines += driver("select0", pulses(*selects))
+    lines += driver("select0_b", pulses(*selects), "sg13g2_inv_2")
+    lines += driver("write_enable", pulses(*selects))
+    lines += driver("enable", pulses([edge + plan.SLICE_WORDLINE_DELAY for edge in edges], ends))
+    lines += [""]
+
+    lines += ["* slice: column 0 selected, no fire, trim code 16",
+              "xslice bl0 blb0 bl1 blb1 precharge_b select0 select0_b low high data write_enable low low low",
+              "+ high low low low low dout vdd 0 column_slice", "",
+              "* dout load: 20 fF and the next stage's input",
+              f"xload_cap dout 0 cap_cmim {OUTPUT_LOAD}",
+              "xload_gate next dout vbench 0 sg13g2_inv_1", ""]
+
+    lines += ["* row driver of the far row, x and y selected",
+              f"xrow high high enable {plan.SLICE_WORDLINE} vdd 0 row_driver", ""]
+
+    # Word lines of the other rows are held low, as their row drivers hold them in the macro.
+    lines += ["* two columns of 16 cells, the other word lines low"]
+    cells = []
+    for column in (0, 1):
+        for row in range(plan.SLICE_ROWS):
+            wordline = plan.SLICE_WORDLINE if row == plan.SLICE_FAR_ROW else "0"
+            cells.append((row, column))
+            lines.append(f"xcell_r{row}_c{column} bl{column} blb{column} {wordline} vdd 0 bitcell")
+    # The rest of the far row loads the word line. Their bitlines stand at vdd, the precharge level.
+    lines += ["* the other cells of the far row"]
+    for column in range(2, plan.SLICE_ROW_CELLS):
+        cells.append((plan.SLICE_FAR_ROW, column))
+        lines.append(f"xcell_r{plan.SLICE_FAR_ROW}_c{column} vdd vdd {plan.SLICE_WORDLINE} vdd 0 bitcell")
+    lines += ["* wire loads, as in the array"]
+    for column in (0, 1):
+        lines.append(f"xwire_bl{column} bl{column} 0 cparasitic c=5.60f")
+        lines.append(f"xwire_blb{column} blb{column} 0 cparasitic c=5.60f")
+    lines.append(f"xwire_{plan.SLICE_WORDLINE} {plan.SLICE_WORDLINE} 0 cparasitic c=8.00f")
+    lines += [""]
+
+    # The far cell starts at the opposite of its first write, the others in a checkerboard.
+    lines += ["* bit cells start resolved"]
+    for row, column in cells:
+        high = (1 - writes[0]) if (row, column) == (plan.SLICE_FAR_ROW, 0) else (row + column) % 2
+        q, q_b = ("{vdd}", "0") if high else ("0", "{vdd}")
+        lines.append(f".ic v(xcell_r{row}_c{column}.q)={q} v(xcell_r{row}_c{column}.q_b)={q_b}")
+    lines += [""]
+
+    lines += [".options method=gear reltol=1e-4",
+              f".tran 0.5n {stop * NS:.1f}n",
+              f".save {vectors}",
+              ".control",
+              "run",
+              "* the run's time, for the CPU budget",
+              "rusage time",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"wrdata slice_write.dat {vectors}",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
     (HERE / "access.sp").write_text(access())
     (HERE / "march.sp").write_text(march())
+    (HERE / "slice_write.sp").write_text(slice_write())

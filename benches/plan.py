@@ -97,3 +97,26 @@ def march_reads():
     start = MARCH_START + 2 * WORDS + len(INVERSE_WORDS)
     reads += [(start + n, checkerboard(a, True)) for n, a in enumerate(INVERSE_WORDS)]
     return reads
+
+
+# Slice write bench
+#
+# The column slice on two 16-cell columns, column 0 selected. The cell farthest from the write
+# driver (row 15, column 0) starts at 1 and is written 0, 1 and 0; the last two writes are timed.
+# Each write releases the precharge at its edge, turns on the column select and the write driver
+# a little later, and the row driver's enable later still, as the control block does.
+SLICE_FIRST_EDGE = 3e-9
+SLICE_WRITES = [0, 1, 0]
+SLICE_TIMED_WRITES = [1, 2]
+SLICE_ROWS = 16
+SLICE_ROW_CELLS = 16
+SLICE_FAR_ROW = 15
+SLICE_FAR_CELL = "xcell_r15_c0"
+SLICE_WORDLINE = "wl15"
+SLICE_SELECT_DELAY = 0.1e-9
+SLICE_WORDLINE_DELAY = 0.2e-9
+SLICE_RELEASE_DELAY = 0.2e-9
+
+
+def slice_edge(k):
+    return SLICE_FIRST_EDGE + k * PERIOD

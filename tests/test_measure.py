@@ -333,6 +333,72 @@ class WriteTimeTest(unittest.TestCase):
             self.write(q[:-1], qb)
 
 
+# Slowest of a cell's writes
+
+TWO_WRITES = [(0.0, 0.0), (5.0 * NS, 0.0), (5.1 * NS, VDD), (10 * NS, VDD), (10.1 * NS, 0.0),
+              (15.0 * NS, 0.0), (15.1 * NS, VDD), (30 * NS, VDD)]
+
+
+class SlowestWriteTest(unittest.TestCase):
+    t = grid(30 * NS)
+    wl = pwl(t, TWO_WRITES)
+
+    def cell(self, first, second):
+        """q written 1 with its nodes done `first` after 5.1 ns, then 0 done `second` after 15.1 ns."""
+        q = pwl(self.t, [(0.0, 0.0), (5.1 * NS, 0.0), (5.1 * NS + first, VDD), (15.1 * NS, VDD),
+                         (15.1 * NS + second, 0.0), (30 * NS, 0.0)])
+        return q, VDD - q
+
+    def writes(self, q, q_b, values=(1, 0)):
+        windows = [(1 * NS, 10 * NS), (11 * NS, 20 * NS)]
+        return measure.slowest_write(self.t, self.wl, q, q_b, VDD,
+                                     [(start, stop, value) for (start, stop), value in zip(windows, values)])
+
+    def test_each_write_and_the_slowest(self):
+        # The word line is at 50% at 5.05 and 15.05 ns; each node reaches its 90% or 10% point at
+        # 0.9 of its ramp.
+        q, q_b = self.cell(0.4 * NS, 0.2 * NS)
+        worst, times = self.writes(q, q_b)
+        self.assertAlmostEqual(times[0] / NS, 0.05 + 0.36, places=6)
+        self.assertAlmostEqual(times[1] / NS, 0.05 + 0.18, places=6)
+        self.assertAlmostEqual(worst / NS, 0.41, places=6)
+
+    def test_slower_write_second(self):
+        q, q_b = self.cell(0.2 * NS, 0.4 * NS)
+        worst, times = self.writes(q, q_b)
+        self.assertAlmostEqual(times[0] / NS, 0.23, places=6)
+        self.assertAlmostEqual(worst / NS, 0.41, places=6)
+
+    def test_values_swapped(self):
+        # Written as 0 then 1, the cell holds the value it is written to, so neither write counts.
+        q, q_b = self.cell(0.4 * NS, 0.2 * NS)
+        worst, times = self.writes(q, q_b, values=(0, 1))
+        self.assertIsNone(worst)
+        self.assertEqual(times, [None, None])
+
+    def test_one_write_from_the_wrong_value(self):
+        q, q_b = self.cell(0.4 * NS, 0.2 * NS)
+        q_b = q_b.copy()
+        q_b[self.t < 5.1 * NS] = 0.5 * VDD
+        worst, times = self.writes(q, q_b)
+        self.assertIsNone(worst)
+        self.assertIsNone(times[0])
+        self.assertAlmostEqual(times[1] / NS, 0.23, places=6)
+
+    def test_garbled_writes(self):
+        q, q_b = self.cell(0.4 * NS, 0.2 * NS)
+        with self.assertRaisesRegex(MeasurementError, "no writes"):
+            measure.slowest_write(self.t, self.wl, q, q_b, VDD, [])
+        with self.assertRaisesRegex(MeasurementError, "is not 0 or 1"):
+            self.writes(q, q_b, values=(1, 2))
+        with self.assertRaisesRegex(MeasurementError, "is not 0 or 1"):
+            self.writes(q, q_b, values=(True, 0))
+        with self.assertRaisesRegex(MeasurementError, "not \\(start, stop, value\\)"):
+            measure.slowest_write(self.t, self.wl, q, q_b, VDD, [(1 * NS, 10 * NS)])
+        with self.assertRaisesRegex(MeasurementError, "falling node: time has"):
+            measure.slowest_write(self.t, self.wl, q, q_b[:-1], VDD, [(1 * NS, 10 * NS, 1)])
+
+
 # Read energy
 
 class ReadEnergyTest(unittest.TestCase):

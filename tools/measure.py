@@ -90,6 +90,27 @@ def write_time(t, wl, rising_node, falling_node, vdd, start, stop):
     return max(rise, fall) - word_line
 
 
+def slowest_write(t, wl, q, q_b, vdd, writes):
+    """Slowest of a cell's writes (start, stop, value written to q) and the time of each write.
+    A write that finds the cell not set to the opposite value has no time, and then there is no
+    slowest either."""
+    if not writes:
+        raise MeasurementError("no writes to measure")
+    times = []
+    for number, write in enumerate(writes):
+        try:
+            start, stop, value = write
+        except (TypeError, ValueError):
+            raise MeasurementError(f"write {number} is {write!r}, not (start, stop, value)") from None
+        if isinstance(value, bool) or value not in (0, 1):
+            raise MeasurementError(f"write {number}: value {value!r} is not 0 or 1")
+        rising, falling = (q, q_b) if value else (q_b, q)
+        times.append(write_time(t, wl, rising, falling, vdd, start, stop))
+    if any(time is None for time in times):
+        return None, times
+    return max(times), times
+
+
 def read_energy(t, supply_current, vdd, windows):
     """Mean energy drawn from the supply over the windows, and the energy of each window."""
     _check_positive(vdd, "vdd")
