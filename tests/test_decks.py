@@ -87,6 +87,17 @@ class CellStartTest(unittest.TestCase):
     def test_committed_decks_are_current(self):
         self.assertEqual((ROOT / "benches" / "march.sp").read_text(), make_decks.march())
         self.assertEqual((ROOT / "benches" / "access.sp").read_text(), make_decks.access())
+        self.assertEqual((ROOT / "benches" / "slice_write.sp").read_text(), make_decks.slice_write())
+
+    def test_slice_write_deck(self):
+        deck = make_decks.slice_write()
+        self.assertNotIn(".include", deck)
+        self.assertNotIn(".subckt", deck)
+        self.assertEqual(deck.count("\n.ic "), 2 * plan.SLICE_ROWS + plan.SLICE_ROW_CELLS - 2)
+        # the far cell starts at the opposite of its first write, 0
+        self.assertIn(".ic v(xcell_r15_c0.q)={vdd} v(xcell_r15_c0.q_b)=0\n", deck)
+        self.assertEqual(deck.count(" wl15 vdd 0 bitcell"), plan.SLICE_ROW_CELLS)
+        self.assertEqual(deck.count("xrow high high enable wl15 vdd 0 row_driver"), 1)
 
 
 if __name__ == "__main__":
