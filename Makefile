@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists rtl test test-python test-rtl signoff check clean
+.PHONY: all netlists rtl test test-python test-rtl signoff check crossings clean
 
 all: netlists rtl
 
@@ -48,6 +48,11 @@ signoff: all
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 check: test signoff
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
+# About an hour of CPU, two simulations at a time; writes doc/crossings.rst, failures too.
+crossings: all
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

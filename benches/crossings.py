@@ -1,0 +1,248 @@
+#!/usr/bin/env python3
+"""Run each block's shortest bench once at the crossings of the specification's ranges and
+write the results into doc/crossings.rst."""
+
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+@dataclass(frozen=True)
+class Crossing:
+    name: str
+    about: str
+    process: str
+    vdd: float
+    temp: float
+    passives: str
+
+
+# The corners' own passives stay with the first two; the last two set them against the devices.
+CROSSINGS = [
+    Crossing("ss_cold_1v32", "slow devices, cold, high supply", "ss", 1.32, -20, "wcs"),
+    Crossing("ff_hot_1v08", "fast devices, hot, low supply", "ff", 1.08, 85, "bcs"),
+    Crossing("ff_hot_wcs", "fast devices, high resistance and capacitance", "ff", 1.32, 85, "wcs"),
+    Crossing("ss_cold_bcs", "slow devices, low resistance and capacitance", "ss", 1.08, -20, "bcs"),
+]
+
+
+@dataclass(frozen=True)
+class Bench:
+    block: str
+    configuration: str
+    name: str
+    samples: int
+
+
+# Longest first, so the two workers finish close together.
+BENCHES = [
+    Bench("macro", "bukcal", "access", 0),
+    Bench("sense amplifier", "bukcal", "offset", 1),
+    Bench("column slice", "column_slice", "slice_write", 0),
+    Bench("bit cell", "bukcal", "snm", 0),
+]
+
+WORKERS = 2
+OUTPUT = ROOT / "doc" / "crossings.rst"
+
+
+@dataclass
+class Result:
+    crossing: Crossing
+    bench: Bench
+    status: int
+    cpu_s: float
+    rows: list
+    problem: str = ""
+
+
+class ResultError(RuntimeError):
+    """A run whose results can't be read."""
+
+
+# Configurations
+
+def configuration_text(name):
+    lines = [f'include = "signoff/{name}.toml"', ""]
+    for crossing in CROSSINGS:
+        lines += ["[[corner]]", f'name = "{crossing.name}"', f'process = "{crossing.process}"',
+                  f"vdd = {crossing.vdd}", f"temp = {crossing.temp}",
+                  f'res = "{crossing.passives}"', f'cap = "{crossing.passives}"',
+                  f'hbt = "{crossing.passives}"', ""]
+    return "\n".join(lines)
+
+
+def spec_rows(name):
+    """Each [[spec]] row of a configuration and its included files, by its about text."""
+    rows = {}
+    path = ROOT / "signoff" / f"{name}.toml"
+    while path:
+        data = tomllib.loads(path.read_text())
+        for row in data.get("spec", []):
+            rows[row["about"]] = row
+        path = ROOT / data["include"] if "include" in data else None
+    return rows
+
+
+# Runs
+
+def run(crossing, bench, configurations, out):
+    folder = out / f"{crossing.name}.{bench.name}"
+    log = out / f"{crossing.name}.{bench.name}.log"
+    command = ["signoff", "sim", str(configurations[bench.configuration]), bench.name,
+               "--corner", crossing.name, "--samples", str(bench.samples), "-j", "1",
+               "--out", str(folder)]
+    with open(log, "w") as handle:
+        handle.write(" ".join(command) + "\n")
+        handle.flush()
+        process = subprocess.Popen(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+        # wait4 gives the CPU time of signoff and the simulations that it waited for.
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    result = Result(crossing, bench, process.returncode, cpu, [])
+    try:
+        result.rows = read_table(folder / "spec" / "table.md", spec_rows(bench.configuration))
+    except ResultError as error:
+        result.problem = str(error)
+    if not result.rows or process.returncode != 0:
+        reason = last_lines(log)
+        result.problem = "; ".join(part for part in (result.problem, reason) if part)
+    return result
+
+
+def last_lines(log, count=3):
+    lines = [line.strip() for line in log.read_text().splitlines() if line.strip()]
+    return " / ".join(lines[-count:])
+
+
+def read_table(path, rows):
+    """(row name, worst, unit, status) for each line of a table.md from signoff sim."""
+    if not path.exists():
+        raise ResultError(f"signoff wrote no {path.name}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")] if lines else []
+    wanted = ["Row", "Worst", "Unit", "Status"]
+    if any(name not in header for name in wanted):
+        raise ResultError(f"{path.name} has no columns {', '.join(wanted)}")
+    found = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise ResultError(f"{path.name}: unparsed line {line!r}")
+        entry = dict(zip(header, cells))
+        row = rows.get(entry["Row"])
+        if row is None:
+            raise ResultError(f"{path.name}: no row of the configuration is about {entry['Row']!r}")
+        found.append((row, entry["Worst"], entry["Unit"], entry["Status"]))
+    return found
+
+
+# Document
+
+def one_corner(row):
+    """A row that the specification sets at one corner alone, such as the typical read energy."""
+    return len(row.get("corners", [])) == 1
+
+
+def judgement(row, status):
+    if row.get("stretch"):
+        return f"stretch, {status}"
+    if one_corner(row):
+        return f"reported only, the row holds at {row['corners'][0]}; {status}"
+    return status
+
+
+def document(results, command):
+    lines = [f".. Generated by benches/crossings.py ({command}); do not edit.", "",
+             "Crossings", "=========", "",
+             "Each block's shortest bench runs once, outside CI, at the crossings of supply, temperature",
+             "and process that the specification's ranges allow, beside the five sign-off corners. The",
+             "figures come from `signoff sim` on the configurations in signoff/, each with the crossings",
+             "added as corners, and each row is judged by signoff against the specification's limit.",
+             "The sense amplifier's offset bench runs one mismatch sample, the others none.", "",
+             "=============  ========  ======  =====  ==============  ==============================================",
+             "Crossing       Process   vdd     Temp   Res, cap, hbt   Case",
+             "=============  ========  ======  =====  ==============  =============================================="]
+    for crossing in CROSSINGS:
+        lines.append(f"{crossing.name:<13}  {crossing.process:<8}  {crossing.vdd:<6.2f}  "
+                     f"{crossing.temp:<5g}  {crossing.passives:<14}  {crossing.about}")
+    lines += ["=============  ========  ======  =====  ==============  ==============================================", ""]
+
+    table = [("Crossing", "Bench", "Row", "Figure", "Status")]
+    for result in results:
+        where = (result.crossing.name, f"{result.bench.name} ({result.cpu_s / 60:.1f} CPU min)")
+        if result.problem:
+            table.append(where + ("none", "none", f"failed: {result.problem}"))
+        for row, worst, unit, status in result.rows:
+            figure = f"{worst} {unit}".strip()
+            table.append(where + (row["name"], figure, judgement(row, status)))
+    lines += grid_table(table)
+    return "\n".join(lines) + "\n"
+
+
+def grid_table(rows):
+    widths = [max(len(row[k]) for row in rows) for k in range(len(rows[0]))]
+    rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
+    head = rule.replace("-", "=")
+    lines = [rule]
+    for number, row in enumerate(rows):
+        lines.append("| " + " | ".join(cell.ljust(width) for cell, width in zip(row, widths)) + " |")
+        lines.append(head if number == 0 else rule)
+    return lines + [""]
+
+
+def failed(result):
+    if result.problem or result.status != 0:
+        return True
+    return any(not row.get("stretch") and not one_corner(row) and not status.startswith("met")
+               for row, _, _, status in result.rows)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/crossings", help="folder for the runs")
+    parser.add_argument("--bench", action="append", choices=[bench.name for bench in BENCHES],
+                        help="only these benches (default: all)")
+    arguments = parser.parse_args()
+    benches = [bench for bench in BENCHES if not arguments.bench or bench.name in arguments.bench]
+    out = (ROOT / arguments.out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+
+    configurations = {}
+    for name in sorted({bench.configuration for bench in benches}):
+        path = ROOT / "build" / "crossings" / f"{name}.toml"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(configuration_text(name))
+        configurations[name] = path.relative_to(ROOT)
+
+    jobs = [(crossing, bench) for bench in benches for crossing in CROSSINGS]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(run, crossing, bench, configurations, out) for crossing, bench in jobs]
+        results = []
+        for future in futures:
+            result = future.result()
+            results.append(result)
+            print(f"{result.crossing.name} {result.bench.name}: exit {result.status}, "
+                  f"{result.cpu_s / 60:.1f} CPU min{', ' + result.problem if result.problem else ''}",
+                  flush=True)
+
+    results.sort(key=lambda r: (CROSSINGS.index(r.crossing), BENCHES[::-1].index(r.bench)))
+    OUTPUT.write_text(document(results, "make crossings"))
+    misses = [f"{r.crossing.name} {r.bench.name}" for r in results if failed(r)]
+    print(f"wrote {OUTPUT.relative_to(ROOT)}")
+    if misses:
+        print("failed or missed: " + ", ".join(misses))
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

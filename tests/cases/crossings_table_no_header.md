@@ -1,0 +1,2 @@
+row,where,value,unit,netlist
+read_snm,tt,260.84,mV,schematic
