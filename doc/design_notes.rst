@@ -185,3 +185,29 @@ March stopped after the supply ramp at ss_cold, then at sf_cold
    went through its first 60 ns at sf_cold (hand run). The whole sf_cold march then met by hand
    (36.6 CPU min), and the clean-clone CI run of commit ec0a257 met the march at all five
    corners.
+
+Access bench stopped in its supply ramp at the slow, cold, high-supply crossing
+   With the 1 ns supply ramp, the access bench at ss devices, 1.32 V and -20 C stopped with
+   "timestep too small" 0.32 ns into the ramp, at a bench driver's input
+   (`signoff sim signoff/bukcal.toml access --corner ss_cold --at vdd=1.32`). Fix: the march's
+   .ic start. The supplies stand at vdd from the start, every cell starts resolved, and the trim
+   drivers are plain levels. The far cell is written 0 at edge 1 before its timed write of 1 at
+   edge 2, and rows 0 and 15 are written before they are read, so every figure is measured as
+   before. At tt the figures are those of the ramp start to the last digit printed, except the
+   weak cell's split (323.28 against 323.27 mV), and the crossing now runs through. The two .ic
+   runs below are `signoff sim ... --samples 0` on the schematic at commit 6b7fc50, and the
+   ramp-start column holds the tt figures recorded before the change.
+
+   ==========================  ================  ===============  ======================
+   Figure                      tt, ramp start    tt, .ic start    ss, 1.32 V, -20 C, .ic
+   ==========================  ================  ===============  ======================
+   read_access_ns              1.6153            1.6153           1.5773
+   write_ns                    0.13901           0.13901          0.13702
+   read_energy_pj              2.6975            2.6975           3.2504
+   weak_split_mv               323.27            323.28           345.38
+   read_errors                 0                 0                0
+   CPU time (s)                                  526              552
+   ==========================  ================  ===============  ======================
+
+   The read energy at the crossing is over 2.0 pJ, but the specification sets that row at the
+   typical corner alone.

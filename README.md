@@ -63,6 +63,25 @@ loads, no layout drawn or extracted. Runs named:
 | setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | none | - | pending: the engine's flow is not built | - |
 | slice_area | reported | none | - | stretch: the column slice is not drawn | - |
 
+Rows of the column slice's configuration (signoff/column_slice.toml, kind analog), run on the
+schematic because the slice is not drawn yet (`signoff run signoff/column_slice.toml` at commit
+933743e with the pending row added, SIGNOFF OPEN):
+
+| Row | Limit | Value | Corner | Status | Run |
+|---|---|---|---|---|---|
+| slice_write_time | at most 1.0 ns | 0.222 ns (worst) | ss_cold | met on the schematic; pending until the slice is drawn and extracted | signoff run column_slice |
+
+slice_write at each corner, with the analysis time from each run's ngspice log (about 12 s of
+CPU per run with signoff's own work):
+
+| Corner | write_ns | Analysis time |
+|---|---|---|
+| tt | 0.135 | 9.1 s |
+| ss_cold | 0.222 | 7.8 s |
+| ff_hot | 0.099 | 12.7 s |
+| sf_cold | 0.184 | 11.3 s |
+| fs_hot | 0.170 | 8.3 s |
+
 Rows of the project's own (signoff/bukcal.toml):
 
 | Row | Limit | Value | Corner | Status | Run |
@@ -72,7 +91,8 @@ Rows of the project's own (signoff/bukcal.toml):
 | codes_nominal | codes within 2 of 16 | all eight at 16 | tt | met | CI ec0a257 |
 | engine_unknowns | 0 | 0 at every corner | all | met | CI ec0a257 |
 
-Access figures at each corner (CI 994ffd3, access bench, no mismatch):
+Access figures at each corner (CI 994ffd3, access bench, no mismatch). The access bench has
+since moved to the march's .ic start; at tt it gives the same figures (design notes):
 
 | Corner | read_access_ns | write_ns | read_energy_pj | weak_split_mv |
 |---|---|---|---|---|
@@ -94,6 +114,12 @@ checkerboard is written and read in all 32 words):
 
     make && signoff sim signoff/bukcal.toml march --corner tt --samples 0
 
+Run each block's shortest bench at the crossings of the specification's ranges (slow and cold
+at 1.32 V, fast and hot at 1.08 V, passives against devices), outside CI; it takes about an hour
+of CPU on two workers and writes `doc/crossings.rst`, failures too:
+
+    make crossings
+
 Run the tests as CI does (builds everything, runs the unit tests, then `signoff run` on every
 configuration in `signoff/` and prints the pending list):
 
@@ -111,12 +137,13 @@ configuration in `signoff/` and prints the pending list):
 | benches/ | ngspice decks, their cycle plans and measurement scripts |
 | tools/ | waveform reading and measurements shared by the benches |
 | tests/ | unit tests of the measurements, the engine's testbench, test inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes |
+| signoff/ | the sign-off configurations (macro and column slice), the locked limits and the pending list |
+| doc/ | design review, design notes, crossings results (written by `make crossings`) |
 
-`spice/array.sp` and `spice/bukcal_macro.sp` are typed out by `spice/make_netlists.py`, and
-`benches/access.sp` and `benches/march.sp` by `benches/make_decks.py`, and `cells/sense_amp.sch`
-with its symbol by `cells/gen/sense_amp.py`; rerun those scripts after changing them.
+`spice/array.sp` and `spice/bukcal_macro.sp` are typed out by `spice/make_netlists.py`,
+`benches/access.sp`, `benches/march.sp` and `benches/slice_write.sp` by `benches/make_decks.py`,
+and `cells/sense_amp.sch` with its symbol by `cells/gen/sense_amp.py`; rerun those scripts after
+changing them.
 
 ## March CPU time
 
