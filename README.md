@@ -65,7 +65,8 @@ loads, no layout drawn or extracted. Runs named:
 
 Rows of the column slice's configuration (signoff/column_slice.toml, kind analog), run on the
 schematic because the slice is not drawn yet (`signoff run signoff/column_slice.toml` at commit
-933743e with the pending row added, SIGNOFF OPEN):
+1018fe6, SIGNOFF OPEN; the five figures below are from the same command at commit 933743e, which
+has the same deck):
 
 | Row | Limit | Value | Corner | Status | Run |
 |---|---|---|---|---|---|
