@@ -216,6 +216,7 @@ def slice_write():
     selects = ([edge + plan.SLICE_SELECT_DELAY for edge in edges],
                [end + plan.SLICE_RELEASE_DELAY / 2 for end in ends])
     lines += driver("select0", pulses(*selects))
+    # select0_b is the same pulse through a kit inverter
     lines += driver("select0_b", pulses(*selects), "sg13g2_inv_2")
     lines += driver("write_enable", pulses(*selects))
     lines += driver("enable", pulses([edge + plan.SLICE_WORDLINE_DELAY for edge in edges], ends))
