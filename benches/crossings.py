@@ -57,8 +57,6 @@ OUTPUT = ROOT / "doc" / "crossings.rst"
 class Result:
     crossing: Crossing
     bench: Bench
-    status: int
-    cpu_s: float
     rows: list
     problem: str = ""
 
@@ -93,9 +91,14 @@ def spec_rows(name):
 
 # Runs
 
+def names(crossing, bench, out):
+    stem = f"{crossing.name}.{bench.name}"
+    return out / stem, out / f"{stem}.log"
+
+
 def run(crossing, bench, configurations, out):
-    folder = out / f"{crossing.name}.{bench.name}"
-    log = out / f"{crossing.name}.{bench.name}.log"
+    """One signoff sim, and its CPU time with that of the simulations it waited for."""
+    folder, log = names(crossing, bench, out)
     command = ["signoff", "sim", str(configurations[bench.configuration]), bench.name,
                "--corner", crossing.name, "--samples", str(bench.samples), "-j", "1",
                "--out", str(folder)]
@@ -103,18 +106,23 @@ def run(crossing, bench, configurations, out):
         handle.write(" ".join(command) + "\n")
         handle.flush()
         process = subprocess.Popen(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
-        # wait4 gives the CPU time of signoff and the simulations that it waited for.
         _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    result = Result(crossing, bench, process.returncode, cpu, [])
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+
+
+def collect(crossing, bench, out):
+    """The rows that signoff judged in one run, or the end of its log where there are none.
+    signoff sim exits 1 for any missed row, a typical-only row judged at a crossing too, so the
+    rows and not the exit status tell the result."""
+    folder, log = names(crossing, bench, out)
+    result = Result(crossing, bench, [])
     try:
         result.rows = read_table(folder / "spec" / "table.md", spec_rows(bench.configuration))
+        if not result.rows:
+            raise ResultError("signoff judged no row")
     except ResultError as error:
-        result.problem = str(error)
-    if not result.rows or process.returncode != 0:
-        reason = last_lines(log)
-        result.problem = "; ".join(part for part in (result.problem, reason) if part)
+        reason = last_lines(log) if log.exists() else "no log"
+        result.problem = f"{error}; {reason}"
     return result
 
 
@@ -176,7 +184,7 @@ def document(results, command, commit):
              "figures come from `signoff sim` on the configurations in signoff/, each with the crossings",
              "added as corners, and each row is judged by signoff against the specification's limit.",
              "The sense amplifier's offset bench runs one mismatch sample, the others none.",
-             f"These results are from a run on commit {commit}, with the CPU time of each run.", "",
+             f"These results are from a run on commit {commit}.", "",
              "=============  ========  ======  =====  ==============  ==============================================",
              "Crossing       Process   vdd     Temp   Res, cap, hbt   Case",
              "=============  ========  ======  =====  ==============  =============================================="]
@@ -187,7 +195,7 @@ def document(results, command, commit):
 
     table = [("Crossing", "Bench", "Row", "Figure", "Status")]
     for result in results:
-        where = (result.crossing.name, f"{result.bench.name} ({result.cpu_s / 60:.1f} CPU min)")
+        where = (result.crossing.name, result.bench.name)
         if result.problem:
             table.append(where + ("none", "none", f"failed: {result.problem}"))
         for row, worst, unit, status in result.rows:
@@ -209,7 +217,7 @@ def grid_table(rows):
 
 
 def failed(result):
-    if result.problem or result.status != 0:
+    if result.problem:
         return True
     return any(not row.get("stretch") and not one_corner(row) and not status.startswith("met")
                for row, _, _, status in result.rows)
@@ -220,31 +228,39 @@ def main():
     parser.add_argument("--out", default="build/crossings", help="folder for the runs")
     parser.add_argument("--bench", action="append", choices=[bench.name for bench in BENCHES],
                         help="only these benches (default: all)")
+    parser.add_argument("--from-runs", action="store_true",
+                        help="write the document from the runs already in --out, running nothing")
     arguments = parser.parse_args()
     benches = [bench for bench in BENCHES if not arguments.bench or bench.name in arguments.bench]
     out = (ROOT / arguments.out).resolve()
-    out.mkdir(parents=True, exist_ok=True)
-    commit = revision()
-
-    configurations = {}
-    for name in sorted({bench.configuration for bench in benches}):
-        path = ROOT / "build" / "crossings" / f"{name}.toml"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(configuration_text(name))
-        configurations[name] = path.relative_to(ROOT)
-
     jobs = [(crossing, bench) for bench in benches for crossing in CROSSINGS]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(run, crossing, bench, configurations, out) for crossing, bench in jobs]
-        results = []
-        for future in futures:
-            result = future.result()
-            results.append(result)
-            print(f"{result.crossing.name} {result.bench.name}: exit {result.status}, "
-                  f"{result.cpu_s / 60:.1f} CPU min{', ' + result.problem if result.problem else ''}",
-                  flush=True)
 
-    results.sort(key=lambda r: (CROSSINGS.index(r.crossing), BENCHES[::-1].index(r.bench)))
+    if arguments.from_runs:
+        try:
+            commit = (out / "commit").read_text().strip()
+        except FileNotFoundError:
+            print(f"{out} holds no runs of this script")
+            return 1
+    else:
+        out.mkdir(parents=True, exist_ok=True)
+        commit = revision()
+        (out / "commit").write_text(commit + "\n")
+        configurations = {}
+        for name in sorted({bench.configuration for bench in benches}):
+            path = ROOT / "build" / "crossings" / f"{name}.toml"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(configuration_text(name))
+            configurations[name] = path.relative_to(ROOT)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            futures = {pool.submit(run, crossing, bench, configurations, out): (crossing, bench)
+                       for crossing, bench in jobs}
+            for future in concurrent.futures.as_completed(futures):
+                crossing, bench = futures[future]
+                status, cpu = future.result()
+                print(f"{crossing.name} {bench.name}: signoff exit {status}, {cpu / 60:.1f} CPU min",
+                      flush=True)
+
+    results = [collect(crossing, bench, out) for crossing in CROSSINGS for bench in reversed(benches)]
     OUTPUT.write_text(document(results, "make crossings", commit))
     misses = [f"{r.crossing.name} {r.bench.name}" for r in results if failed(r)]
     print(f"wrote {OUTPUT.relative_to(ROOT)}")
