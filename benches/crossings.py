@@ -6,9 +6,11 @@ import argparse
 import concurrent.futures
 import os
 import pathlib
+import re
 import subprocess
 import sys
 import tomllib
+import dataclasses
 from dataclasses import dataclass
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -61,6 +63,7 @@ class Result:
     rows: list
     problem: str = ""
     commit: str = ""
+    printed: list = dataclasses.field(default_factory=list)
 
 
 class ResultError(RuntimeError):
@@ -114,9 +117,10 @@ def run(crossing, bench, configurations, out, commit):
 
 
 def collect(crossing, bench, out):
-    """The rows that signoff judged in one run, or the end of its log where there are none.
-    signoff sim exits 1 for any missed row, a typical-only row judged at a crossing too, so the
-    rows and not the exit status tell the result."""
+    """The rows that signoff judged in one run. A run without samples judges no sampled row, so
+    there the figures that the bench printed are taken, and where there are none either, the
+    end of the log. signoff sim exits 1 for any missed row, a typical-only row judged at a
+    crossing too, so the rows and not the exit status tell the result."""
     folder, log = names(crossing, bench, out)
     result = Result(crossing, bench, [])
     record = log.with_suffix(".commit")
@@ -124,11 +128,44 @@ def collect(crossing, bench, out):
     try:
         result.rows = read_table(folder / "spec" / "table.md", spec_rows(bench.configuration))
         if not result.rows:
-            raise ResultError("signoff judged no row")
+            result.printed = read_printed(folder / "spec" / bench.name / crossing.name)
     except ResultError as error:
         reason = last_lines(log) if log.exists() else "no log"
         result.problem = f"{error}; {reason}"
     return result
+
+
+FIGURE = re.compile(r"^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
+
+
+def read_printed(folder):
+    """(name, value) of every 'name = number' line of a bench's own output."""
+    printed = []
+    for name in ("command.log", "post.log"):
+        path = folder / name
+        if path.exists():
+            printed += [match.groups() for line in path.read_text().splitlines()
+                        if (match := FIGURE.match(line.strip()))]
+    if not printed:
+        raise ResultError("signoff judged no row and the bench printed no figure")
+    return printed
+
+
+def unjudged(bench, name, rows):
+    """Status of a figure that signoff did not judge, with the binding rows that hold it."""
+    holding = [row for row in rows.values() if row["figure"] == f"{bench.name}.{name}"]
+    if not holding:
+        return "no row"
+    binding = [row for row in holding if not row.get("stretch")]
+    if not binding:
+        return "reported, held by stretch rows only"
+    parts = []
+    for row in binding:
+        limits = [f"{word} {row[key]} {row.get('unit', '')}".strip()
+                  for key, word in (("min", "at least"), ("max", "at most")) if key in row]
+        where = " in every mismatch sample" if "samples" in row else ""
+        parts.append(f"{row['name']} is {' and '.join(limits)}{where}")
+    return "not judged, no samples: " + "; ".join(parts)
 
 
 def last_lines(log, count=3):
@@ -199,7 +236,10 @@ def document(results, command):
              "and process that the specification's ranges allow, beside the five sign-off corners. The",
              "figures come from `signoff sim` on the configurations in signoff/, each with the crossings",
              "added as corners, and each row is judged by signoff against the specification's limit.",
-             "The sense amplifier's offset bench runs one mismatch sample, the others none.",
+             "Every bench runs without mismatch, the offset bench too, because signoff sim takes no",
+             "single sample. signoff judges the offset rows over mismatch samples only, so the offset",
+             "bench's figures stand in the table as printed (its code, and its offsets after and before",
+             "trim), with the rows that hold them.",
              commits(results), "",
              "=============  ========  ======  =====  ==============  ==============================================",
              "Crossing       Process   vdd     Temp   Res, cap, hbt   Case",
@@ -217,6 +257,9 @@ def document(results, command):
         for row, worst, unit, status in result.rows:
             figure = f"{worst} {unit}".strip()
             table.append(where + (row["name"], figure, judgement(row, status)))
+        rows = spec_rows(result.bench.configuration) if result.printed else {}
+        for name, value in result.printed:
+            table.append(where + (name, value, unjudged(result.bench, name, rows)))
     lines += grid_table(table)
     return "\n".join(lines) + "\n"
 

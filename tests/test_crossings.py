@@ -89,5 +89,33 @@ class CollectTest(unittest.TestCase):
         self.assertIn("no log", result.problem)
 
 
+class PrintedTest(unittest.TestCase):
+    rows = crossings.spec_rows("bukcal")
+    offset = next(bench for bench in crossings.BENCHES if bench.name == "offset")
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp(prefix="crossings_"))
+        self.addCleanup(shutil.rmtree, self.folder)
+
+    def test_figures_of_a_run_without_samples(self):
+        shutil.copy(CASES / "crossings_offset_command.log", self.folder / "command.log")
+        self.assertEqual(crossings.read_printed(self.folder),
+                         [("code", "16"), ("trimmed_mv", "1.516"), ("untrimmed_mv", "-1.423")])
+
+    def test_no_figures_fail(self):
+        with self.assertRaisesRegex(crossings.ResultError, "printed no figure"):
+            crossings.read_printed(self.folder)
+        (self.folder / "command.log").write_text("trimmed_mv = nan\nuntrimmed_mv: -1.4\n")
+        with self.assertRaisesRegex(crossings.ResultError, "printed no figure"):
+            crossings.read_printed(self.folder)
+
+    def test_rows_that_hold_a_figure(self):
+        self.assertEqual(crossings.unjudged(self.offset, "trimmed_mv", self.rows),
+                         "not judged, no samples: offset_trimmed is at most 4.0 mV in every mismatch sample")
+        self.assertEqual(crossings.unjudged(self.offset, "untrimmed_mv", self.rows),
+                         "reported, held by stretch rows only")
+        self.assertEqual(crossings.unjudged(self.offset, "code", self.rows), "no row")
+
+
 if __name__ == "__main__":
     unittest.main()
