@@ -121,6 +121,11 @@ of CPU on two workers and writes `doc/crossings.rst`, failures too:
 
     make crossings
 
+Its last run (doc/crossings.rst) ended at all four crossings, and every binding row that signoff
+judged there was met. The access runs took 7.3 to 9.6 CPU min each, the offset runs 4.9 to 6.7,
+slice_write 0.2 and snm under 0.1, about 58 CPU min in all. The offset bench ran without mismatch,
+because `signoff sim` takes no single sample, so signoff judged none of its rows there.
+
 Run the tests as CI does (builds everything, runs the unit tests, then `signoff run` on every
 configuration in `signoff/` and prints the pending list):
 
