@@ -186,6 +186,32 @@ March stopped after the supply ramp at ss_cold, then at sf_cold
    (36.6 CPU min), and the clean-clone CI run of commit ec0a257 met the march at all five
    corners.
 
+Access bench stopped in its supply ramp at the slow, cold, high-supply crossing
+   With the 1 ns supply ramp, the access bench at ss devices, 1.32 V and -20 C stopped with
+   "timestep too small" 0.32 ns into the ramp, at a bench driver's input
+   (`signoff sim signoff/bukcal.toml access --corner ss_cold --at vdd=1.32`). Fix: the march's
+   .ic start. The supplies stand at vdd from the start, every cell starts resolved, and the trim
+   drivers are plain levels. The far cell is written 0 at edge 1 before its timed write of 1 at
+   edge 2, and rows 0 and 15 are written before they are read, so every figure is measured as
+   before. At tt the figures are those of the ramp start to the last digit printed, except the
+   weak cell's split (323.28 against 323.27 mV), and the crossing now runs through. The two .ic
+   runs below are `signoff sim ... --samples 0` on the schematic at commit 6b7fc50, and the
+   ramp-start column holds the tt figures recorded before the change.
+
+   ==========================  ================  ===============  ======================
+   Figure                      tt, ramp start    tt, .ic start    ss, 1.32 V, -20 C, .ic
+   ==========================  ================  ===============  ======================
+   read_access_ns              1.6153            1.6153           1.5773
+   write_ns                    0.13901           0.13901          0.13702
+   read_energy_pj              2.6975            2.6975           3.2504
+   weak_split_mv               323.27            323.28           345.38
+   read_errors                 0                 0                0
+   CPU time (s)                                  526              552
+   ==========================  ================  ===============  ======================
+
+   The read energy at the crossing is over 2.0 pJ, but the specification sets that row at the
+   typical corner alone.
+
 Simulation economy
 ------------------
 
@@ -231,8 +257,8 @@ Access bench tolerance and solver
    reltol 1e-3 moved read_access_ns from 1.6153 to 1.658 ns, write_ns from 0.1390 to 0.1545 ns
    and read_energy_pj from 2.6975 to 2.7338 pJ, so the access bench keeps 1e-4. KLU gave every
    figure unchanged to the printed digit (signoff sim of the access bench at tt, run of commit
-   4f10741 with `.options klu`). Its CPU time, 483.6 s, was taken under load and can't be set
-   against the 457 s of the unloaded run without KLU.
+   4f10741 with `.options klu`), so it is kept. Its CPU time, 483.6 s, was taken under load and
+   can't be set against the 457 s of the unloaded run without KLU.
 
 March levers gave nothing clear
    Three marches at tt ran side by side from commit 4f10741, each with one lever: KLU, xtrtol
@@ -243,4 +269,3 @@ March levers gave nothing clear
    out of the noise of a shared machine, so the march deck is unchanged. Its cost is the macro's
    roughly 3,000 transistors over 86 cycles that the specification's pattern needs, about 28 s
    of CPU a cycle.
-
