@@ -120,7 +120,8 @@ def access():
     sense = plan.ACCESS_WEAK_SLICE
     vectors = (f"v(clk) {dout} v({plan.ACCESS_FAR_WORDLINE}) v({far}.q) v({far}.q_b) i(vmacro) "
                f"v(xmacro.fire) v({sense}.dl) v({sense}.dlb)")
-    lines += [".options method=gear reltol=1e-4",
+    # KLU gave every figure to the printed digit at tt; reltol 1e-3 moved write_ns by 11%.
+    lines += [".options method=gear reltol=1e-4 klu",
               f".tran 0.5n {stop * NS:.1f}n",
               f".save {vectors}",
               ".control",

@@ -118,3 +118,91 @@ A second reading of the plan found one more case.
        lengthened.
      - the project row weak_cell_split at every corner; the model's yield estimate must also draw
        the cell's read current (pending with the model)
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed by reading its netlists, benches and waveforms and by running its
+benches again on a clean clone, and the changed plan was then read once more against the
+specification and the design. Each finding is listed with where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - CI took 89 minutes on 8 cores against the specification's 30-minute aim, about 560 CPU
+       minutes of benches, so a 2-core machine would need over four hours.
+     - serious
+     - The offset bench simulates only the control's timing part and runs with KLU at a
+       relative tolerance of 3e-4, which took a sample from about 6 to about 2.5 CPU minutes.
+       The access bench takes KLU. Three levers on the march gave no clear gain. Open: the
+       march at about 39 CPU minutes a corner against 20, and the 30-minute aim.
+     - CPU table in the README; design notes, Simulation economy
+   * - V2
+     - Trimmed residuals beyond half a step (-3.00 mV at tt where the step is about 4.3 mV,
+       +2.46 mV at sf_cold), so the calibration decision differs from a read decision.
+     - serious
+     - Measured causes: the common source floats between fires, so its level at fire depends
+       on the time since the last fire and on the code of the last fire (0.10 and 0.15 mV at tt
+       without mismatch); the half-step leg moves the offset by 0.6 to 0.75 of a step rather
+       than half; the step itself changes by up to 1.6 times across the code 15 to 16
+       transition. Fix of the first: the common source is precharged to vdd with the other
+       amplifier nodes. The other two stay open with the trim legs of V3.
+     - offset modes design bench (read, spaced, calibration and switched modes); design notes
+   * - V3
+     - The code step is 3.1 to 5.8 mV from ss_cold to ff_hot, not the 2.9 mV of the design's
+       comment, and the untrimmed sigma reaches 13.2 mV at ff_hot.
+     - serious
+     - Open. Longer trim legs (1.2 um) cut the step at tt from about 4 to under 1 mV and made it
+       non-monotonic at code 16, because the legs run near threshold; a leg whose current is set
+       in strong inversion is the next step.
+     - offset modes design bench; trim_cover with the model
+   * - V4
+     - The access bench stopped with "timestep too small" in its supply ramp at ss, 1.32 V and
+       -20 C.
+     - serious
+     - The access bench starts from .ic like the march, with supplies at vdd from time 0.
+     - doc/crossings.rst (make crossings)
+   * - V5
+     - The 4-sigma-weak cell has 257 mV at fire at ss_cold against the 40 mV needed, so fire
+       is late and read access and bitline energy are spent.
+     - minor
+     - Open with the read energy row.
+     - weak_cell_split; read_access_stretch
+   * - V6
+     - The first CPU budget added up to about 290 minutes with faults, not 200.
+     - serious
+     - Targets totalled with faults and build in the plan.
+     - CPU table in the README
+   * - V7
+     - A model bench on a stand-alone amplifier would measure a spread that no offset row
+       judges, and 40 searched draws on the slice cost about 24 CPU minutes a corner.
+     - serious
+     - The model runs 12 draws of the slice in one run a corner, with its own mismatch
+       section and seed. Not built yet.
+     - model bench (pending)
+   * - V8
+     - Once column_slice has a layout, a deck bringing its own copy of the slice would still
+       simulate the schematic while its figures are called extracted.
+     - serious
+     - The benches take column_slice only from signoff's netlist, and a run's deck is checked
+       for the extracted slice.
+     - access and offset runs on the schematic and on the extracted slice, design notes
+   * - V9
+     - A circuit fault inside the drawn slice changes the schematic but not the extraction.
+     - serious
+     - Circuit faults sit outside the slice: a bit-cell pass gate drawn 2 um wide instead of
+       0.2 um, caught by read_snm.
+     - [[fault]] bitcell_pass_gate_width
+   * - V10
+     - An untrimmed sigma of 6 mV at ff_hot needs three times the preamplifier gain, which a
+       longer pulse can't give and a larger pair can't fit in the 15 fF input budget.
+     - serious
+     - The sigma budget is 10 mV at ff_hot.
+     - offset_untrimmed_sigma; trim_cover
