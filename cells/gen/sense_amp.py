@@ -19,6 +19,7 @@ pre=[('Mdl_pull','p','dl','precharge_b','vdd','vdd','0.3u',L13,1,'data lines bac
      ('Md_equal','p','d','hold_b','d_b','vdd','0.3u',L13,1,''),
      ('Mna_pull','p','na','hold_b','vdd','vdd','0.3u',L13,1,''),
      ('Mnb_pull','p','nb','hold_b','vdd','vdd','0.3u',L13,1,''),
+     ('Msrc_pull','p','src','hold_b','vdd','vdd','0.3u',L13,1,'common source starts every fire from vdd, whatever the time since the last one'),
      ('Mhold_n1','n','hold_b','precharge','vss','vss','0.3u',L13,1,'NOR latch: fire sets hold_b, precharge clears it, so nothing re-precharges d between fire and latch'),
      ('Mhold_n2','n','hold_b','hold_set_b','vss','vss','0.3u',L13,1,''),
      ('Mhold_p1','p','hold_b','precharge','hold_mid','vdd','0.6u',L13,1,''),
