@@ -2,8 +2,8 @@
 * typed out by benches/make_decks.py from the cycle plans of benches/plan.py
 .include $ROOT/spice/bukcal_macro.sp
 .include $ROOT/spice/control.sp
-.include $ROOT/spice/column_slice.sp
 .include $ROOT/spice/array.sp
+* column_slice comes from the configuration, drawn and extracted or as its schematic
 
 * supplies: the macro alone on vmacro, bench drivers and engine on vbench
 vmacro vdd 0 {vdd}

@@ -101,8 +101,8 @@ def access():
              "* typed out by benches/make_decks.py from the cycle plans of benches/plan.py",
              ".include $ROOT/spice/bukcal_macro.sp",
              ".include $ROOT/spice/control.sp",
-             ".include $ROOT/spice/column_slice.sp",
-             ".include $ROOT/spice/array.sp", ""]
+             ".include $ROOT/spice/array.sp",
+             "* column_slice comes from the configuration, drawn and extracted or as its schematic", ""]
     # The same .ic start as the march: supplies at vdd from the start, every cell resolved. A 1 ns
     # supply ramp stopped the access bench at ss_cold and 1.32 V with "timestep too small" 0.32 ns
     # in, at a bench driver's input. Rows 0 and 15 are written before they are read, and the far
@@ -148,9 +148,9 @@ def march():
              "* typed out by benches/make_decks.py from the cycle plans of benches/plan.py",
              ".include $ROOT/spice/bukcal_macro.sp",
              ".include $ROOT/spice/control.sp",
-             ".include $ROOT/spice/column_slice.sp",
              ".include $ROOT/spice/array.sp",
-             ".include $ROOT/benches/engine.inc", ""]
+             ".include $ROOT/benches/engine.inc",
+             "* column_slice comes from the configuration, drawn and extracted or as its schematic", ""]
     # An .ic start: the supplies stand at vdd from the start and every bit cell starts resolved.
     # With a 3 ns supply ramp every cell powered up at its balance point, since nothing tells
     # identical cells apart, and the cells tipped over together a few ns after the ramp: at

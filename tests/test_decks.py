@@ -99,6 +99,13 @@ class CellStartTest(unittest.TestCase):
         self.assertEqual(deck.count(" wl15 vdd 0 bitcell"), plan.SLICE_ROW_CELLS)
         self.assertEqual(deck.count("xrow high high enable wl15 vdd 0 row_driver"), 1)
 
+    def test_no_deck_brings_its_own_slice(self):
+        # column_slice must come from the configuration, so that a drawn slice's extraction
+        # is what the macro benches simulate
+        for deck in (make_decks.march(), make_decks.access(), make_decks.slice_write()):
+            self.assertNotIn("column_slice.sp", deck)
+            self.assertNotRegex(deck, r"(?im)^\.subckt\s+column_slice\b")
+
 
 if __name__ == "__main__":
     unittest.main()
