@@ -51,6 +51,56 @@ Latch offset
    8.8 mV, because the preamplifier gain is only about 1.5. Fix: 0.6 and 1 um latch devices at
    0.2 um length, which gave 6.4 mV over ten samples.
 
+Calibration decisions that differ from read decisions (open in part)
+   Residuals beyond half a step turned up in mismatch draws outside CI's seeds (-3.00 mV at tt
+   with a step near 4.3 mV). The offset modes design bench (benches/offset_modes.py, run by
+   benches/design/offset_modes.toml, not in CI) bisects one amplifier's offset at codes set by
+   bench drivers, in four modes: reads every cycle, reads after an idle cycle (spaced),
+   calibration fires every other cycle, and calibration fires that follow a fire at another code
+   (switched, as in the engine's search). Without mismatch at tt it found three effects.
+
+   The common source floated between fires and recharged through the pair and the legs that
+   were on, in subthreshold, so its level at fire remembered the last fire. A spaced read sat
+   0.10 mV from a read every cycle at code 16 (commit 7fc2201), and a calibration fire at code
+   17 after one at code 18 sat 0.15 mV from one after code 17, and the same the other way at
+   code 16 after code 8 (commit 981fa78). Fix: the common source is precharged to vdd with the
+   integration nodes, through a PMOS on hold_b. With it both differences were 0.001 mV or less.
+   It cost 0.044 pJ a read and 24 ps of read access at tt (access bench, 2.7414 against
+   2.6975 pJ and 1.6397 against 1.6153 ns).
+
+   The half-step leg moved the offset by 2.43 mV at codes 15 and 16 (2.63 mV before the fix),
+   where the steps below and above code 16 are 3.38 and 4.96 mV, so the leg does not track the
+   local step. In one mismatch draw of the modes bench at tt (seed 1, commit 9f608c9) the read
+   offsets at codes 15 to 19 were -12.48, -4.79, -0.03, 4.64 and 9.45 mV, steps of 7.69, 4.76,
+   4.66 and 4.81 mV, and the leg moved them by 2.86 to 3.58 mV. So the residuals beyond half a
+   step come from the size and spread of the step near code 16 and from a half-step leg that
+   does not follow it. Both belong to the trim legs and stay open with the step of V3.
+
+   Legs of 1.2 um instead of 0.8 um length, tried for a smaller step, gave read offsets of
+   -1.02, -1.22 and +0.32 mV at codes 15, 16 and 17, a step under 1 mV that is not monotonic,
+   because the legs run near threshold with their gates at vdd and their sources at the common
+   source. They were not kept.
+
+Trim range and step
+   Read offsets without mismatch at codes 0, 15, 16, 17 and 31, with the common-source
+   precharge (offset modes design bench, KLU and reltol 3e-4, signoff sim at each corner). A
+   bracket of 70 mV each way held no flip at codes 0 and 31 at sf_cold and fs_hot.
+
+   ========  =========  =========  =========  =========  =========
+   Corner    code 0     code 15    code 16    code 17    code 31
+   ========  =========  =========  =========  =========  =========
+   tt        -72.13     -4.63      -1.25      3.71       65.23
+   ss_cold   -67.49     -4.43      -0.63      3.91       RANGE_SS
+   ff_hot    -67.83     -4.71      -1.80      2.99       61.47
+   sf_cold   below -70  -5.52      -0.84      4.50       above 70
+   fs_hot    below -70  -5.46      -1.08      4.49       above 70
+   ========  =========  =========  =========  =========  =========
+
+   The mean step is 4.43 mV at tt and 4.17 mV at ff_hot, and 3.4 to 5.6 mV around code 16 at
+   every corner, so half a step alone is over the 2 mV stretch. The range covers at least
+   61 mV each way, 4.6 times the worst untrimmed sigma of the first cut (13.2 mV at ff_hot). A
+   step near 3.7 mV at ff_hot keeps four sigma only once that sigma is down to 10 mV.
+
 Cells and periphery
 -------------------
 
