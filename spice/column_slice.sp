@@ -9,9 +9,5 @@ xwrite dl dlb data write_enable vdd vss write_driver
 xsense dl dlb precharge_b fire latch calibrate trim4 trim3 trim2 trim1 trim0 q q_b vdd vss sense_amp
 xoutput q q_b dout vdd vss output_latch
 
-* wire loads, slice about 2 x 5.2 um wide and 25 um tall
-xwire_dl dl vss cparasitic c=3f
-xwire_dlb dlb vss cparasitic c=3f
-xwire_q q vss cparasitic c=1f
-xwire_q_b q_b vss cparasitic c=1f
+* no wire loads here: the drawn slice is extracted, and the extraction gives them
 .ends column_slice
