@@ -156,8 +156,15 @@ proc gaterow {x1 x2 y length} {
 }
 
 proc label_at {name layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
+    box values [expr {$x - 0.005}]um [expr {$y - 0.005}]um [expr {$x + 0.005}]um [expr {$y + 0.005}]um
     label $name c $layer
+    port make
+}
+
+# Input on the metal1 pad of a poly contact at x, y, widened to the left for its area
+proc portpad {name x y} {
+    rect m1 [expr {$x - 0.28}] [expr {$y - 0.11}] [expr {$x + 0.13}] [expr {$y + 0.11}]
+    label_at $name m1 [expr {$x - 0.2}] $y
 }
 
 # Metal2 tracks of the amplifier core, left half; side b uses their mirror images.
@@ -178,6 +185,7 @@ proc sympolycontact {x y} {
 # strips. Gates are contacted at the outer edge and reach their metal2 or metal3 track
 # along the gate row in metal1. Returns the top of the array and the centres of its rows.
 proc legs {y0 ybottom} {
+    set yup [expr {$y0 + 13.94 + 0.21 + 0.15}]
     set strips {{1 11} {2 8} {3 7} {4 7}}
     foreach s $strips {
         lassign $s n gates
@@ -203,7 +211,12 @@ proc legs {y0 ybottom} {
         sympolycontact 0.17 $y
         set xt [tx $t]
         sym m1 0.12 [expr {$y - 0.11}] [expr {$xt + 0.11}] [expr {$y + 0.11}]
-        if {$metal eq "m3"} {
+        if {$metal eq "m3" && $j in {8 9}} {
+            # dummies of side b: gates up to the tie row above the array
+            via12 $xt $y; via12 [mirror $xt] $y
+            vwire m3 $xt $ybottom $y; vwire m3 [mirror $xt] $y $yup
+            via12 [mirror $xt] $yup
+        } elseif {$metal eq "m3"} {
             via12 $xt $y; via12 [mirror $xt] $y
             vwire m3 $xt $ybottom $y; vwire m3 [mirror $xt] $ybottom $y
         } else {
@@ -305,4 +318,299 @@ proc pair {y0 ydl} {
     vwire m2 [tx 5] [expr {$y0 - 1}] [expr {[lindex $pads 7] + 0.15}]
     vwire m2 [mirror [tx 5]] [expr {$y0 - 1}] [expr {[lindex $pads 5] + 0.15}]
     return $ytie
+}
+
+# Transistor row
+#
+# A horizontal strip from x0 to the right, gates vertical. Items are {c} contacts,
+# {s} an uncontacted node between two gates, {g L W} a gate, {b} a break in the
+# diffusion. The strip hangs from ytop (align t) or stands on ybottom (align b); contacts
+# are as tall as their tallest neighbour and at least 0.3 um. Returns the centre x of
+# every item and the end of the row.
+proc hrow {type x0 yedge align items {cg 0.14}} {
+    if {$type eq "n"} {
+        set diff ndiff; set dev nmos; set cont ndc
+    } else {
+        set diff pdiff; set dev pmos; set cont pdc
+    }
+    set n [llength $items]
+    # contact heights
+    set heights {}
+    for {set i 0} {$i < $n} {incr i} {
+        set h 0.3
+        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+            set other [lindex $items $j]
+            if {$j >= 0 && [lindex $other 0] eq "g"} { set h [expr {max($h, [lindex $other 2])}] }
+        }
+        lappend heights $h
+    }
+    # positions
+    set x $x0; set previous ""; set placed {}
+    foreach item $items h $heights {
+        switch [lindex $item 0] {
+            c - d {
+                set x [expr {$x + ($previous eq "g" ? $cg : 0.07)}]
+                lappend placed [list [lindex $item 0] $x $h]
+                set x [expr {$x + 0.16}]
+            }
+            g {
+                set x [expr {$x + ($previous in {c d} ? $cg : ($previous eq "s" ? 0.18 : 0.23))}]
+                lappend placed [list g $x [lindex $item 1] [lindex $item 2]]
+                set x [expr {$x + [lindex $item 1]}]
+            }
+            s { lappend placed [list s $x] }
+            b {
+                set x [expr {$x + ($previous in {c d} ? 0.07 : 0.23) + 0.21}]
+                lappend placed [list b $x]
+            }
+        }
+        set previous [lindex $item 0]
+    }
+    set xend [expr {$x + ($previous in {c d} ? 0.07 : 0.23)}]
+    # shapes
+    set centres {}
+    set m [llength $placed]
+    for {set i 0} {$i < $m} {incr i} {
+        set p [lindex $placed $i]
+        switch [lindex $p 0] {
+            c - d {
+                lassign $p kind xc h
+                if {$align eq "t"} { set y1 [expr {$yedge - $h}]; set y2 $yedge } else { set y1 $yedge; set y2 [expr {$yedge + $h}] }
+                rect $diff [expr {$xc - 0.07}] $y1 [expr {$xc + 0.23}] $y2
+                if {$kind eq "d"} { lappend centres [expr {$xc + 0.08}]; continue }
+                rect $cont $xc [expr {$y1 + 0.07}] [expr {$xc + 0.16}] [expr {$y2 - 0.07}]
+                if {$h >= 0.6} {
+                    rect m1 $xc [expr {$y1 + 0.02}] [expr {$xc + 0.16}] [expr {$y2 - 0.02}]
+                } elseif {$align eq "t"} {
+                    rect m1 [expr {$xc - 0.03}] [expr {$y2 - 0.44}] [expr {$xc + 0.19}] [expr {$y2 - 0.02}]
+                } else {
+                    rect m1 [expr {$xc - 0.03}] [expr {$y1 + 0.02}] [expr {$xc + 0.19}] [expr {$y1 + 0.44}]
+                }
+                lappend centres [expr {$xc + 0.08}]
+            }
+            g {
+                lassign $p kind xg length w
+                if {$align eq "t"} { set y1 [expr {$yedge - $w}]; set y2 $yedge } else { set y1 $yedge; set y2 [expr {$yedge + $w}] }
+                set before [lindex $placed [expr {$i - 1}]]
+                set after [lindex $placed [expr {$i + 1}]]
+                set left [expr {[lindex $before 0] in {c d} ? [lindex $before 1] + 0.16 : $xg - ([lindex $before 0] eq "s" ? 0.09 : 0.23)}]
+                set right [expr {[lindex $after 0] in {c d} ? [lindex $after 1] : $xg + $length + ([lindex $after 0] eq "s" ? 0.09 : 0.23)}]
+                rect $diff $left $y1 $right $y2
+                rect $dev $xg $y1 [expr {$xg + $length}] $y2
+                lappend centres [expr {$xg + $length / 2.}]
+            }
+            default { lappend centres "" }
+        }
+    }
+    return [list $centres $xend]
+}
+
+# Vertical poly of a gate at centre x, from y1 to y2
+proc gatecol {x y1 y2 length} {
+    rect poly [expr {$x - $length / 2.}] $y1 [expr {$x + $length / 2.}] $y2
+}
+
+# Poly contact centred at x, y, with its poly pad shifted by dx
+proc pcon {x y {dx 0}} {
+    set cx [expr {$x + $dx}]
+    rect poly [expr {$cx - 0.15}] [expr {$y - 0.15}] [expr {$cx + 0.15}] [expr {$y + 0.15}]
+    rect pc [expr {$cx - 0.08}] [expr {$y - 0.08}] [expr {$cx + 0.08}] [expr {$y + 0.08}]
+    rect m1 [expr {$cx - 0.13}] [expr {$y - 0.11}] [expr {$cx + 0.13}] [expr {$y + 0.11}]
+    return $cx
+}
+
+# CMOS row
+#
+# An n strip and a p strip 1.02 um apart with shared vertical gates, as in a standard
+# cell turned on its side. The gap starts at ygap; the n strip lies below it, or above it
+# when flip is 1. Items are {k N P} with N and P each c or d (contact, or bare diffusion of
+# a contact's width), {s}, {b}, and {g L wn wp line dx}: a gate whose poly contact sits on
+# line 1 (upper) or 2 (lower) of the gap, or on none (0), shifted by dx. Returns the item
+# centres and the end of the row.
+proc cmosrow {x0 ygap items {cg 0.14} {flip 0}} {
+    set ytop [expr {$ygap + 1.02}]
+    set nitems {}; set pitems {}
+    foreach item $items {
+        switch [lindex $item 0] {
+            k { lappend nitems [list [lindex $item 1]]; lappend pitems [list [lindex $item 2]] }
+            g { lappend nitems [list g [lindex $item 1] [lindex $item 2]]
+                lappend pitems [list g [lindex $item 1] [lindex $item 3]] }
+            default { lappend nitems $item; lappend pitems $item }
+        }
+    }
+    if {$flip} {
+        lassign [hrow n $x0 $ytop b $nitems $cg] centres xend
+        hrow p $x0 $ygap t $pitems $cg
+    } else {
+        lassign [hrow n $x0 $ygap t $nitems $cg] centres xend
+        hrow p $x0 $ytop b $pitems $cg
+    }
+    foreach item $items x $centres {
+        if {[lindex $item 0] ne "g"} continue
+        lassign $item kind length wn wp line dx
+        if {$dx eq ""} { set dx 0 }
+        if {$flip} {
+            gatecol $x [expr {$ygap - $wp - 0.18}] [expr {$ytop + $wn + 0.18}] $length
+        } else {
+            gatecol $x [expr {$ygap - $wn - 0.18}] [expr {$ytop + $wp + 0.18}] $length
+        }
+        if {$line == 1} { pcon $x [expr {$ygap + 0.73}] $dx } elseif {$line == 2} { pcon $x [expr {$ygap + 0.29}] $dx }
+    }
+    return [list $centres $xend]
+}
+
+# Centre y of a contact h tall on the n (or p) side of a CMOS row
+proc side_y {ygap flip type h} {
+    if {($type eq "n") == ($flip == 0)} {
+        return [expr {$ygap - $h / 2.}]
+    }
+    return [expr {$ygap + 1.02 + $h / 2.}]
+}
+
+# metal1 from a contact column at x down or up to a rail at y
+proc stub {x y1 y2} {
+    rect m1 [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
+}
+
+# n-well over a p strip band from y1 to y2, across the slice
+proc wellband {y1 y2} {
+    rect nwell 0 $y1 $::width $y2
+}
+
+# Trim drivers
+#
+# One row a bit: trim[k] -> trim_bk -> gate_bk -> gate_ak. The gate_ak and gate_bk
+# inverters put their drains under the leg tracks at xa and its mirror image, so a track
+# comes straight down onto both drains. gate_bk runs to the gate_ak input on line 1 of the
+# gap and trim_bk to the gate_bk input on line 2.
+proc widths {k} {
+    set wn [lindex {0.15 0.15 0.3 0.6 1.2} $k]
+    set wp [lindex {0.3 0.3 0.6 1.2 2.4} $k]
+    return [list $wn $wp]
+}
+
+# Drains of one inverter at x tied by metal2 and run up to ytrack on the given metal;
+# returns the y of the upper and lower drain
+proc drains {x ygap flip wn wp metal ytrack} {
+    set yn [side_y $ygap $flip n [expr {max(0.3, $wn)}]]
+    set yp [side_y $ygap $flip p [expr {max(0.3, $wp)}]]
+    via1 $x $yn h v; via1 $x $yp h v
+    set low [expr {min($yn, $yp)}]; set high [expr {max($yn, $yp)}]
+    if {$metal eq "m2"} {
+        vwire m2 $x [expr {$low - 0.15}] $ytrack
+    } elseif {$metal eq "m3"} {
+        vwire m2 $x [expr {$low - 0.15}] [expr {$high + 0.15}]
+        via2 $x $high
+        vwire m3 $x $high $ytrack
+    } else {
+        vwire m2 $x [expr {$low - 0.15}] [expr {$high + 0.15}]
+    }
+    return [list $high $low]
+}
+
+# Sources of an inverter at x to their rails
+proc sources {x ygap flip wn wp ytien ytiep} {
+    stub $x [side_y $ygap $flip n [expr {max(0.3, $wn)}]] $ytien
+    stub $x [side_y $ygap $flip p [expr {max(0.3, $wp)}]] $ytiep
+}
+
+proc trimrow {k ygap flip xa metal ytrack ytien ytiep} {
+    lassign [widths $k] wn wp
+    set xb [mirror $xa]
+    set line1 [expr {$ygap + 0.73}]; set line2 [expr {$ygap + 0.29}]
+    lassign [cmosrow [expr {$xa - 0.15}] $ygap [list {k c c} [list g 0.13 $wn $wp 1 -0.05] {k c c} {g 0.13 0.15 0.3 2 -0.15} {k c c}] 0.14 $flip] left
+    lassign $left xda xga xs xgt xdt
+    lassign [cmosrow [expr {$xb - 0.72}] $ygap [list {k c c} [list g 0.13 $wn $wp 2] {k c c}] 0.14 $flip] right
+    lassign $right xsb xgb xdb
+
+    drains $xa $ygap $flip $wn $wp $metal $ytrack
+    drains $xb $ygap $flip $wn $wp $metal $ytrack
+    drains $xdt $ygap $flip 0.15 0.3 none 0
+    sources $xs $ygap $flip $wn $wp $ytien $ytiep
+    sources $xsb $ygap $flip $wn $wp $ytien $ytiep
+
+    # gate_bk to the gate_ak input, trim_bk to the gate_bk input
+    via1 $xb $line1 h v
+    hwire m1 $xga $xb $line1 0.22
+    via1 [expr {$xdt + 0.05}] $line2 h v
+    hwire m1 $xdt $xgb $line2 0.22
+    portpad trim$k [expr {$xgt - 0.15}] $line2
+}
+
+proc trimrow4 {ygap flip ytrack ytien ytiep} {
+    set xa [tx 4]; set xb [mirror $xa]
+    set line1 [expr {$ygap + 0.73}]; set line2 [expr {$ygap + 0.29}]
+    lassign [cmosrow 0.55 $ygap {{k c c} {g 0.13 0.15 0.3 1 -0.12} {k c c}} 0.14 $flip] inverter
+    lassign $inverter xst xgt xdt
+    lassign [cmosrow 1.63 $ygap {{k c c} {g 0.13 1.2 2.4 1} {k c c}} 0.11 $flip] a
+    lassign $a xda xga xsa
+    lassign [cmosrow [expr {$xb - 0.66}] $ygap {{k c c} {g 0.13 1.2 2.4 2} {k c c}} 0.11 $flip] b
+    lassign $b xsb xgb xdb
+
+    drains $xa $ygap $flip 1.2 2.4 m2 $ytrack
+    drains $xb $ygap $flip 1.2 2.4 m2 $ytrack
+    sources $xst $ygap $flip 0.15 0.3 $ytien $ytiep
+    sources $xsa $ygap $flip 1.2 2.4 $ytien $ytiep
+    sources $xsb $ygap $flip 1.2 2.4 $ytien $ytiep
+
+    # trim_b4 drains joined across the gap in metal1, the outer track being busy
+    stub $xdt [side_y $ygap $flip n 0.3] [side_y $ygap $flip p 0.3]
+    via1 $xb $line1 h v
+    hwire m1 $xga $xb $line1 0.22
+    hwire m1 $xdt $xgb $line2 0.22
+    portpad trim4 [expr {$xgt - 0.12}] $line1
+}
+
+# calibrate -> calibrate_b -> gate_cal, gate_cal up on metal3 at track 3
+proc calrow {ygap flip ytrack ytien ytiep} {
+    set xg [tx 3]
+    set line1 [expr {$ygap + 0.73}]; set line2 [expr {$ygap + 0.29}]
+    lassign [cmosrow [expr {$xg - 0.15}] $ygap {{k c c} {g 0.13 0.15 0.3 1 -0.05} {k c c} {g 0.13 0.15 0.3 2 -0.15} {k c c}} 0.14 $flip] row
+    lassign $row xdg xgg xs xgc xdc
+    drains $xg $ygap $flip 0.15 0.3 m3 $ytrack
+    sources $xs $ygap $flip 0.15 0.3 $ytien $ytiep
+    stub $xdc [side_y $ygap $flip n 0.3] [side_y $ygap $flip p 0.3]
+    hwire m1 $xgg $xdc $line1 0.22
+    portpad calibrate [expr {$xgc - 0.15}] $line2
+}
+
+# The driver block from a substrate tie row at y0 upward; returns the tie row on top,
+# where the leg tracks come down to meet it
+proc drivers {y0} {
+    # rows: cal and bit 0 share an n-well, as do bits 1 and 2, and bits 3 and 4
+    set g0 [expr {$y0 + 0.48 + 0.3}]
+    set vdd1 [expr {$g0 + 1.02 + 0.3 + 0.48}]
+    set g1 [expr {$vdd1 + 0.48 + 0.3}]
+    set vss1 [expr {$g1 + 1.02 + 0.3 + 0.48}]
+    set g2 [expr {$vss1 + 0.48 + 0.3}]
+    set vdd2 [expr {$g2 + 1.02 + 0.3 + 0.48}]
+    set g3 [expr {$vdd2 + 0.48 + 0.6}]
+    set vss2 [expr {$g3 + 1.02 + 0.3 + 0.48}]
+    set g4 [expr {$vss2 + 0.48 + 0.6}]
+    set vdd3 [expr {$g4 + 1.02 + 1.2 + 0.48}]
+    set g5 [expr {$vdd3 + 0.48 + 2.4}]
+    set vss3 [expr {$g5 + 1.02 + 1.2 + 0.48}]
+    set top $vss3
+
+    tierow $y0
+    calrow $g0 0 $top $y0 $vdd1
+    welltierow $vdd1
+    trimrow 0 $g1 1 [tx 2] m3 $top $vss1 $vdd1
+    wellband [expr {$g0 + 0.71}] [expr {$g1 + 0.31}]
+    tierow $vss1
+    trimrow 1 $g2 0 [tx 1] m2 $top $vss1 $vdd2
+    welltierow $vdd2
+    trimrow 2 $g3 1 [tx 2] m2 $top $vss2 $vdd2
+    wellband [expr {$g2 + 0.71}] [expr {$g3 + 0.31}]
+    tierow $vss2
+    trimrow 3 $g4 0 [tx 3] m2 $top $vss2 $vdd3
+    welltierow $vdd3
+    trimrow4 $g5 1 $top $vss3 $vdd3
+    wellband [expr {$g4 + 0.71}] [expr {$g5 + 0.31}]
+    tierow $vss3
+
+    # fixed leg gate to vdd
+    via12 [tx 4] $vdd3
+    vwire m3 [tx 4] $vdd3 $top
+    return $top
 }
