@@ -56,7 +56,7 @@ proc via1 {x y {dir v} {dir2 v}} {
 
 # via1 and via2 on one spot, with a metal2 pad long enough for its minimum area
 proc via12 {x y} {
-    via1 $x $y
+    via1 $x $y h v
     vwire m2 $x [expr {$y - 0.36}] [expr {$y + 0.36}]
     via2 $x $y
 }
@@ -171,6 +171,7 @@ proc portpad {name x y} {
 # Track 5 carries na, the axis carries src.
 set track {0 0.55 0.96 1.37 1.78 2.19}
 proc tx {n} { return [lindex $::track $n] }
+set dlx 0.3
 
 # Poly contact and its mirror image; x is the left edge of the left cut
 proc sympolycontact {x y} {
@@ -311,8 +312,17 @@ proc pair {y0 ydl} {
             nb  { via1 [mirror [tx 5]] $y h v }
         }
     }
-    vwire m2 [tx 3] [lindex $gates 0] $ydl
-    vwire m2 [mirror [tx 3]] [lindex $gates 0] $ydl
+    set g7 [lindex $gates 7]
+    vwire m2 [tx 3] [lindex $gates 0] $g7
+    vwire m2 [mirror [tx 3]] [lindex $gates 0] $g7
+    # dl and dlb leave on metal3 along the slice's edges
+    foreach x [list [tx 3] [mirror [tx 3]]] {
+        via2 $x $g7 v h
+    }
+    hwire m3 $::dlx [tx 3] $g7
+    hwire m3 [mirror $::dlx] [mirror [tx 3]] $g7
+    vwire m3 $::dlx [expr {$g7 - 0.1}] $ydl
+    vwire m3 [mirror $::dlx] [expr {$g7 - 0.1}] $ydl
     set first [lindex $pads 0]; set last [lindex $pads end]
     vwire m2 $::axis [expr {$y0 - 1}] [expr {$last + 0.15}]
     vwire m2 [tx 5] [expr {$y0 - 1}] [expr {[lindex $pads 7] + 0.15}]
@@ -613,4 +623,161 @@ proc drivers {y0} {
     via12 [tx 4] $vdd3
     vwire m3 [tx 4] $vdd3 $top
     return $top
+}
+
+# Via stack from metal1 up to metal3 (top 3) or metal4 (top 4)
+proc stack3 {x y} {
+    via12 $x $y
+}
+proc stack4 {x y} {
+    via12 $x $y
+    rect m3 [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}]
+    via3 $x $y
+}
+
+# Sense amplifier above the pair
+#
+# Tail on the axis, then two p rows in one n-well: row B (pulls of d and na, isolation)
+# and row A (q buffers, latch, d equaliser), then the n row (q buffers, foot, latch).
+# hold_b and isolate_b reach row B's gates on two metal1 lines under it, and the
+# latch is cross-coupled on two metal1 lines in the gap between row A and the n row, d_b
+# on the upper line and d on the lower, so each side's crossing is the other's mirror
+# image turned over. Control nets come down on metal3 buses: isolate_b at 1.46, hold_b
+# on the axis, fire at 3.5. ptie is the tie row above the pair; returns the tie row on top.
+proc upper {ptie} {
+    set ax $::axis
+
+    # tail
+    lassign [stack n 2.35 [expr {$ptie + 0.36}] 0.5 {{c} {g 0.5} {c}}] tail
+    lassign $tail yvss ygate ysrc
+    rect m1 2.37 $ptie 2.83 $yvss
+    via1 $ax $ysrc h v
+    vwire m2 $ax [expr {$ptie - 1}] $ysrc
+    gaterow 2.17 3.65 $ygate 0.5
+    polycontact 3.42 [expr {$ygate - 0.08}]
+    rect m1 3.37 [expr {$ygate - 0.18}] 3.63 [expr {$ygate + 0.18}]
+    stack3 3.5 $ygate
+    set yfire $ygate
+
+    # hold_b (line 1) and isolate_b (line 2) under row B
+    set line2 [expr {$ysrc + 0.40}]
+    set line1 [expr {$line2 + 0.40}]
+    set bottom [expr {$line1 + 0.27}]
+    set rowb [expr {$bottom + 1.0}]
+
+    # row B, hanging from rowb: vdd d_pull d iso_a na na_pull vdd, and its mirror image
+    set items {{c} {g 0.13 0.3} {c} {g 0.13 1.0} {c} {g 0.13 0.3} {c}}
+    lassign [hrow p 0.455 $rowb t $items] left
+    hrow p [mirror 2.465] $rowb t [lreverse $items]
+    lassign $left xv1 xdp xd xia xna xnp xv2
+    foreach x [list $xdp $xnp] {
+        gatecol $x $line1 [expr {$rowb + 0.18}] 0.13
+        gatecol [mirror $x] $line1 [expr {$rowb + 0.18}] 0.13
+    }
+    foreach x [list $xdp $xnp $ax [mirror $xnp] [mirror $xdp]] { pcon $x $line1 }
+    hwire m1 $xdp [mirror $xdp] $line1 0.22
+    gatecol $xia $line2 [expr {$rowb + 0.18}] 0.13
+    gatecol [mirror $xia] $line2 [expr {$rowb + 0.18}] 0.13
+    pcon $xia $line2; pcon [mirror $xia] $line2
+    hwire m1 $xia [mirror $xia] $line2 0.22
+    stack3 $xia $line2
+    stack3 $ax $line1
+
+    # na and nb from the pair's tracks
+    via1 $xna [expr {$rowb - 0.5}] h v
+    hwire m2 $xna [tx 5] [expr {$rowb - 0.5}]
+    vwire m2 [tx 5] [expr {$ptie - 1}] [expr {$rowb - 0.4}]
+    via1 [mirror $xna] [expr {$rowb - 0.5}] h v
+    hwire m2 [mirror $xna] [mirror [tx 5]] [expr {$rowb - 0.5}]
+    vwire m2 [mirror [tx 5]] [expr {$ptie - 1}] [expr {$rowb - 0.4}]
+
+    # well tie between the rows, open on the axis for the equaliser's gate
+    set ytie [expr {$rowb + 0.48}]
+    rect nsd 0.3 [expr {$ytie - 0.15}] 1.9 [expr {$ytie + 0.15}]
+    rect nsd [mirror 1.9] [expr {$ytie - 0.15}] [mirror 0.3] [expr {$ytie + 0.15}]
+    rect nsc 0.37 [expr {$ytie - 0.08}] 1.83 [expr {$ytie + 0.08}]
+    rect nsc [mirror 1.83] [expr {$ytie - 0.08}] [mirror 0.37] [expr {$ytie + 0.08}]
+    rect m1 0 [expr {$ytie - 0.15}] $::width [expr {$ytie + 0.15}]
+    foreach x [list $xv1 $xv2] {
+        stub $x [expr {$rowb - 0.15}] $ytie; stub [mirror $x] [expr {$rowb - 0.15}] $ytie
+    }
+
+    # row A, standing on rowa: q q_p vdd | vdd latch_pa d d_equal d_b latch_pb vdd | vdd q_bp q_b
+    set rowa [expr {$ytie + 0.7}]
+    lassign [hrow p 0.385 $rowa b {{c} {g 0.13 0.3} {c}}] a1
+    hrow p [mirror 1.255] $rowa b {{c} {g 0.13 0.3} {c}}
+    lassign [hrow p 1.525 $rowa b {{c} {g 0.2 0.6} {c} {g 0.13 0.3} {c} {g 0.2 0.6} {c}}] a2
+    lassign $a1 xq xqp xv3
+    lassign $a2 xv4 xlp xdd xeq
+    foreach x [list $xv3 $xv4] {
+        stub $x $ytie [expr {$rowa + 0.15}]; stub [mirror $x] $ytie [expr {$rowa + 0.15}]
+    }
+    gatecol $ax $line1 [expr {$rowa + 0.48}] 0.13
+
+    # n row, standing on rown: q q_n vss foot foot latch_na d, and its mirror image
+    set gap [expr {$rowa + 0.6}]
+    set c2 [expr {$gap + 0.29}]; set c1 [expr {$gap + 0.73}]
+    set rown [expr {$gap + 1.02}]
+    set items {{c} {g 0.13 0.6} {c} {g 0.13 0.5} {c} {g 0.2 1.0} {c}}
+    lassign [hrow n 0.385 $rown b $items] nrow
+    hrow n [mirror 2.465] $rown b [lreverse $items]
+    lassign $nrow xq2 xqn xvss xfg xfoot xln xd2
+
+    # shared gate columns of rows A and n
+    gatecol $xqp [expr {$rowa - 0.18}] [expr {$rown + 0.78}] 0.13
+    gatecol [mirror $xqp] [expr {$rowa - 0.18}] [expr {$rown + 0.78}] 0.13
+    gatecol $xlp [expr {$rowa - 0.18}] [expr {$rown + 1.18}] 0.2
+    gatecol [mirror $xlp] [expr {$rowa - 0.18}] [expr {$rown + 1.18}] 0.2
+    pcon $xqp $c2 0.12; pcon [mirror $xqp] $c1 -0.12
+    pcon $xlp $c1; pcon [mirror $xlp] $c2
+
+    # cross-coupling: d_b on line c1, d on line c2
+    hwire m1 [expr {$xqp + 0.12}] [mirror $xlp] $c2 0.22
+    hwire m1 $xlp [mirror [expr {$xqp + 0.12}]] $c1 0.22
+    foreach {x y} [list $xdd $c2 [mirror $xdd] $c1] {
+        via1 $x [expr {$rowa + 0.3}] h v
+        via1 $x $y h v
+        via1 $x [expr {$rown + 0.25}] h v
+        vwire m2 $x [expr {$rowa + 0.15}] [expr {$rown + 0.4}]
+    }
+    # q and q_b straight through the gap
+    stub $xq [expr {$rowa + 0.15}] [expr {$rown + 0.3}]
+    stub [mirror $xq] [expr {$rowa + 0.15}] [expr {$rown + 0.3}]
+
+    # d of row B to line c2, d_b to line c1
+    via1 $xd [expr {$rowb - 0.5}] h v
+    via1 $xd $c2 h v
+    vwire m2 $xd [expr {$rowb - 0.65}] [expr {$c2 + 0.15}]
+    via1 [mirror $xd] [expr {$rowb - 0.5}] h v
+    via1 [mirror $xd] $c1 h v
+    vwire m2 [mirror $xd] [expr {$rowb - 0.65}] [expr {$c1 + 0.15}]
+
+    # foot nodes joined on f1, foot gates to latch on f2
+    set ntop [expr {$rown + 1.0}]
+    set f1 [expr {$ntop + 0.29}]; set f2 [expr {$f1 + 0.44}]
+    stub $xfoot [expr {$rown + 0.5}] $f1; stub [mirror $xfoot] [expr {$rown + 0.5}] $f1
+    hwire m1 [expr {$xfoot - 0.08}] [expr {[mirror $xfoot] + 0.08}] $f1 0.22
+    gatecol $xfg [expr {$rown - 0.18}] $f2 0.13
+    gatecol [mirror $xfg] [expr {$rown - 0.18}] $f2 0.13
+    pcon $xfg $f2; pcon [mirror $xfg] $f2
+    hwire m1 $xfg [mirror $xfg] $f2 0.22
+    stack4 2.19 $f2
+    hwire m4 0 $::width $f2 0.3
+    label_at latch m4 0.3 $f2
+
+    # vss tie on top, with the n row's sources through metal2
+    set vtie [expr {$f2 + 0.48}]
+    tierow $vtie
+    foreach x [list $xvss [mirror $xvss]] {
+        via1 $x [expr {$rown + 0.3}] h v
+        via1 $x $vtie h v
+        vwire m2 $x [expr {$rown + 0.15}] $vtie
+    }
+    # q and q_b leave upward on metal2
+    foreach x [list $xq [mirror $xq]] {
+        via1 $x [expr {$rown + 0.3}] h v
+        vwire m2 $x [expr {$rown + 0.15}] [expr {$vtie + 1}]
+    }
+    wellband [expr {$bottom - 0.31}] [expr {$gap + 0.31}]
+    return [list $vtie $yfire $line1 $line2]
 }
