@@ -173,6 +173,11 @@ set track {0 0.55 0.96 1.37 1.78 2.19}
 proc tx {n} { return [lindex $::track $n] }
 set dlx 0.3
 
+# metal3 buses of the control nets above the pair
+set firex 1.70
+set isox 1.03
+set holdx 3.3
+
 # Poly contact and its mirror image; x is the left edge of the left cut
 proc sympolycontact {x y} {
     polycontact $x [expr {$y - 0.08}]
@@ -392,9 +397,9 @@ proc hrow {type x0 yedge align items {cg 0.14}} {
                 if {$h >= 0.6} {
                     rect m1 $xc [expr {$y1 + 0.02}] [expr {$xc + 0.16}] [expr {$y2 - 0.02}]
                 } elseif {$align eq "t"} {
-                    rect m1 [expr {$xc - 0.03}] [expr {$y2 - 0.44}] [expr {$xc + 0.19}] [expr {$y2 - 0.02}]
+                    rect m1 [expr {$xc - 0.03}] [expr {$y2 - max(0.44, $h - 0.02)}] [expr {$xc + 0.19}] [expr {$y2 - 0.02}]
                 } else {
-                    rect m1 [expr {$xc - 0.03}] [expr {$y1 + 0.02}] [expr {$xc + 0.19}] [expr {$y1 + 0.44}]
+                    rect m1 [expr {$xc - 0.03}] [expr {$y1 + 0.02}] [expr {$xc + 0.19}] [expr {$y1 + max(0.44, $h - 0.02)}]
                 }
                 lappend centres [expr {$xc + 0.08}]
             }
@@ -657,6 +662,8 @@ proc upper {ptie} {
     polycontact 3.42 [expr {$ygate - 0.08}]
     rect m1 3.37 [expr {$ygate - 0.18}] 3.63 [expr {$ygate + 0.18}]
     stack3 3.5 $ygate
+    hwire m3 $::firex 3.5 $ygate
+    vwire m3 $::firex [expr {$ygate - 0.1}] $ygate
     set yfire $ygate
 
     # hold_b (line 1) and isolate_b (line 2) under row B
@@ -679,8 +686,8 @@ proc upper {ptie} {
     gatecol $xia $line2 [expr {$rowb + 0.18}] 0.13
     gatecol [mirror $xia] $line2 [expr {$rowb + 0.18}] 0.13
     pcon $xia $line2; pcon [mirror $xia] $line2
-    hwire m1 $xia [mirror $xia] $line2 0.22
-    stack3 $xia $line2
+    hwire m1 $::isox [mirror $xia] $line2 0.22
+    stack3 $::isox $line2
     stack3 $ax $line1
 
     # na and nb from the pair's tracks
@@ -780,4 +787,151 @@ proc upper {ptie} {
     }
     wellband [expr {$bottom - 0.31}] [expr {$gap + 0.31}]
     return [list $vtie $yfire $line1 $line2]
+}
+
+# metal2 from an n contact at x1, yn to a p contact at x2, yp, with a corner at yp
+proc link {x1 yn x2 yp} {
+    via1 $x1 $yn h v
+    via1 $x2 $yp h v
+    hwire m2 $x1 $x2 $yp
+    if {$yn < $yp} {
+        vwire m2 $x1 [expr {$yn - 0.15}] [expr {$yp + 0.1}]
+    } else {
+        vwire m2 $x1 [expr {$yp - 0.1}] [expr {$yn + 0.15}]
+    }
+}
+
+# Output latch and control logic
+#
+# The output latch is two NOR gates in one row, gate1 (q, state) on the left and gate2
+# (q_b, state_b) on the right, with the dout inverter in the next row. In each NOR the n
+# output (middle) reaches the p output (end) in metal2. Row X holds the isolate_b NOR
+# and the precharge inverter, row Y the hold_set_b and hold_b NOR gates. vtie is the tie
+# row under the output latch.
+proc logic {vtie} {
+    # output latch, normal
+    set g [expr {$vtie + 0.48 + 0.75}]
+    set l1 [expr {$g + 0.73}]; set l2 [expr {$g + 0.29}]
+    set ptop [expr {$g + 1.02 + 1.5}]
+    set tiea [expr {$ptop + 0.48}]
+    lassign [cmosrow 0.35 $g {{k c c} {g 0.13 0.75 1.5 2} {k c d} {g 0.13 0.3 1.5 2} {k c c}}] g1
+    lassign [cmosrow 3.41 $g {{k c c} {g 0.13 0.3 0.6 1} {k c d} {g 0.13 0.5 0.6 1} {k c c}}] g2
+    lassign $g1 a1 qa b1 sb c1
+    lassign $g2 c2 sb2 b2 qb a2
+    set yp [expr {$g + 1.02 + 0.3}]
+    foreach x [list $a1 $c1 $c2 $a2] { stub $x [expr {$g - 0.2}] $vtie }
+    foreach x [list $a1 $a2] { stub $x [expr {$g + 1.2}] $tiea }
+    link $b1 [expr {$g - 0.15}] $c1 $yp
+    link $b2 [expr {$g - 0.15}] $c2 $yp
+    # q in on line 2, q_b on line 1; state_b on line 1, state on line 2
+    via1 0.535 $l2 h v
+    vwire m2 0.535 [expr {$vtie - 1}] [expr {$l2 + 0.15}]
+    hwire m1 0.535 $qa $l2 0.22
+    via1 [mirror 0.535] $l1 h v
+    vwire m2 [mirror 0.535] [expr {$vtie - 1}] [expr {$l1 + 0.15}]
+    hwire m1 $qb [mirror 0.535] $l1 0.22
+    via1 $b1 $l1 h v
+    hwire m1 $b1 $sb2 $l1 0.22
+    via1 $b2 $l2 h v
+    hwire m1 $sb $b2 $l2 0.22
+    via1 2.26 $l1 v v
+    welltierow $tiea
+
+    # dout inverter, flipped, two fingers
+    set pbot [expr {$tiea + 0.48}]
+    set g [expr {$pbot + 1.0}]
+    set m1y [expr {$g + 0.73}]; set m2y [expr {$g + 0.29}]
+    set ntop [expr {$g + 1.02 + 0.5}]
+    set tieb [expr {$ntop + 0.48}]
+    lassign [cmosrow 1.6 $g {{k c c} {g 0.13 0.5 1.0 0} {k c c} {g 0.13 0.5 1.0 0} {k c c}} 0.11 1] inv
+    lassign $inv d1 i1 v1 i2 d2
+    stub $v1 [expr {$g + 1.02 + 0.25}] $tieb
+    stub $v1 [expr {$g - 0.5}] $tiea
+    foreach x [list $d1 $d2] { stub $x [expr {$g - 0.5}] [expr {$g + 1.02 + 0.25}] }
+    # both gates joined by a poly bar on line 1, contacted once
+    rect poly [expr {$i1 - 0.065}] [expr {$m1y - 0.15}] [expr {$i2 + 0.065}] [expr {$m1y + 0.15}]
+    pcon $v1 $m1y
+    via1 $v1 $m1y h v
+    rect m1 [expr {$v1 - 0.21}] [expr {$m1y - 0.11}] [expr {$v1 + 0.21}] [expr {$m1y + 0.11}]
+    vwire m2 $v1 $l1 $m1y
+    hwire m1 $d1 $d2 $m2y 0.22
+    label_at dout m1 $v1 $m2y
+    wellband [expr {$ptop - 1.5 - 0.31}] [expr {$g + 0.31}]
+    tierow $tieb
+
+    # row X, flipped: NOR(precharge, fire) -> isolate_b, drawn with fire on the left, then
+    # the precharge inverter turned round
+    set pbot [expr {$tieb + 1.33}]
+    set g [expr {$pbot + 1.0}]
+    set k1 [expr {$g + 0.73}]; set k2 [expr {$g + 0.29}]
+    set ntop [expr {$g + 1.02 + 0.3}]
+    set tiec [expr {$ntop + 0.48}]
+    lassign [cmosrow 0.31 $g {{k c c} {g 0.13 0.3 1.0 1} {k c d} {g 0.13 0.3 1.0 2} {k c c}} 0.14 1] iso
+    lassign [cmosrow 1.96 $g {{k c c} {g 0.13 0.15 0.3 1 0.13} {k c c}} 0.14 1] pre
+    lassign $iso is1 ib io ia is2
+    lassign $pre pd pg ps
+    set ynb [expr {$g + 1.02 + 0.15}]; set ypb [expr {$g - 0.5}]
+    foreach x [list $is1 $is2 $ps] { stub $x $ynb $tiec }
+    # row X's p sources to a well tie under it
+    set wtie [expr {$pbot - 0.48}]
+    foreach x [list $is2 $ps] { stub $x [expr {$g - 0.15}] $wtie }
+    rect nsd 0.3 [expr {$wtie - 0.15}] [expr {$::width - 0.3}] [expr {$wtie + 0.15}]
+    rect nsc 0.37 [expr {$wtie - 0.08}] [expr {$::width - 0.37}] [expr {$wtie + 0.08}]
+    rect m1 0 [expr {$wtie - 0.15}] $::width [expr {$wtie + 0.15}]
+    wellband [expr {$wtie - 0.39}] [expr {$g + 0.31}]
+    # isolate_b from the n output to the p output, and down its bus
+    link $io $ynb $is1 $ypb
+    via2 $io [expr {$g + 0.5}]
+    # precharge across the gap and along line 2
+    stub $pd [expr {$g - 0.15}] $ynb
+    hwire m1 $ia 3.1 $k2 0.22
+    via1 3.1 $k2 h v
+    # fire on line 1 from its bus
+    hwire m1 $ib $::firex $k1 0.22
+    stack3 $::firex $k1
+    # precharge_b from its bus, and its port line on metal4
+    set xpb [expr {$pg + 0.13}]
+    stack4 $xpb $k1
+    rect m1 [expr {$xpb - 0.13}] [expr {$k1 - 0.11}] [expr {$xpb + 0.29}] [expr {$k1 + 0.11}]
+    hwire m4 0 $::width $k1 0.3
+    label_at precharge_b m4 4.8 $k1
+    tierow $tiec
+
+    # row Y, normal: NOR(hold_b, fire) -> hold_set_b, NOR(hold_set_b, precharge) -> hold_b
+    set nbot [expr {$tiec + 0.93}]
+    set gy [expr {$nbot + 0.3}]
+    set h1 [expr {$gy + 0.73}]; set h2 [expr {$gy + 0.29}]
+    set pc [expr {$nbot - 0.49}]
+    set ptop2 [expr {$gy + 1.02 + 0.6}]
+    set tied [expr {$ptop2 + 0.48}]
+    lassign [cmosrow 0.31 $gy {{k c c} {g 0.13 0.3 0.6 1} {k c d} {g 0.13 0.3 0.6 0} {k c c}}] set
+    lassign [cmosrow 1.96 $gy {{k c c} {g 0.13 0.3 0.6 2} {k c d} {g 0.13 0.3 0.6 2} {k c c}}] hold
+    lassign $set ss1 sa so sf ss2
+    lassign $hold hs1 ha ho hb hs2
+    set yn2 [expr {$gy - 0.15}]; set yp2 [expr {$gy + 1.02 + 0.3}]
+    foreach x [list $ss1 $ss2 $hs1 $hs2] { stub $x $yn2 $tiec }
+    foreach x [list $ss1 $hs1] { stub $x $yp2 $tied }
+    link $so $yn2 $ss2 $yp2
+    link $ho $yn2 $hs2 $yp2
+    # hold_set_b to the hold NOR on line 2, hold_b to the set NOR on line 1
+    via1 $so $h2 h v
+    hwire m1 $so $ha $h2 0.22
+    via1 $ho $h1 h v
+    hwire m1 $sa $ho $h1 0.22
+    # precharge up from row X to the hold NOR's second input on line 2
+    hwire m1 $hb 3.1 $h2 0.22
+    via1 3.1 $h2 h v
+    vwire m2 3.1 $k2 $h2
+    # fire under the n strip to the set NOR's second input
+    gatecol $sf $pc $nbot 0.13
+    pcon $sf $pc
+    hwire m1 $sf $::firex $pc 0.22
+    stack3 $::firex $pc
+    # hold_b onto its bus
+    via2 $ho [expr {$gy + 0.5}]
+    hwire m3 $ho $::holdx [expr {$gy + 0.5}]
+    vwire m3 $::holdx [expr {$gy + 0.4}] [expr {$gy + 0.6}]
+    welltierow $tied
+    wellband [expr {$gy + 0.71}] [expr {$tied + 0.5}]
+    return [list $tied [expr {$g + 0.5}] [expr {$gy + 0.5}] $xpb $k1 $pc]
 }
