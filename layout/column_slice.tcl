@@ -61,6 +61,13 @@ proc via12 {x y} {
     via2 $x $y
 }
 
+# via1 and via2 with the metal2 pad running up from the spot
+proc via12up {x y} {
+    via1 $x $y h v
+    vwire m2 $x [expr {$y - 0.1}] [expr {$y + 0.62}]
+    via2 $x $y
+}
+
 proc via2 {x y {dir v} {dir2 v}} {
     pad m2 $x $y $dir 0.2
     pad m3 $x $y $dir2 0.2
@@ -177,6 +184,7 @@ set dlx 0.3
 set firex 1.70
 set isox 1.03
 set holdx 3.3
+set pbx 2.525
 
 # Poly contact and its mirror image; x is the left edge of the left cut
 proc sympolycontact {x y} {
@@ -934,4 +942,117 @@ proc logic {vtie} {
     welltierow $tied
     wellband [expr {$gy + 0.71}] [expr {$tied + 0.5}]
     return [list $tied [expr {$g + 0.5}] [expr {$gy + 0.5}] $xpb $k1 $pc]
+}
+
+# Data lines: precharge and equaliser (row C), the write driver's hold pair (row D) and
+# its header, in the n-well that rises from row Y. dl and dlb run up on metal2 at 1.78
+# and its mirror image from here to the column mux; the metal3 buses from the pair join
+# them in row C. tied is row Y's well tie; returns the top of the header.
+set dlm 1.78
+proc datalines {tied} {
+    set ax $::axis
+    # row C: vdd dl_pull dl dl_equal dlb dlb_pull vdd, gates joined by a poly bar above
+    set yc [expr {$tied + 0.48}]
+    lassign [hrow p 1.685 $yc b {{c} {g 0.13 0.3} {c} {g 0.13 0.3} {c} {g 0.13 0.3} {c}} 0.11] rowc
+    lassign $rowc v1 g1 dl g2 dlb g3 v2
+    foreach x [list $v1 $v2] { stub $x [expr {$yc + 0.15}] $tied }
+    set bar [expr {$yc + 0.75}]
+    foreach x [list $g1 $g2 $g3] { gatecol $x [expr {$yc - 0.18}] [expr {$bar + 0.15}] 0.13 }
+    rect poly [expr {$g1 - 0.065}] [expr {$bar - 0.15}] [expr {$g3 + 0.065}] [expr {$bar + 0.15}]
+    pcon $ax $bar
+    rect m1 [expr {$::pbx - 0.21}] [expr {$bar - 0.11}] [expr {$ax + 0.13}] [expr {$bar + 0.11}]
+    via12up $::pbx $bar
+    # dl and dlb onto their metal2 lines, and the metal3 buses from the pair onto those
+    set y [expr {$yc + 0.15}]
+    foreach {x xm xb} [list $dl $::dlm $::dlx $dlb [mirror $::dlm] [mirror $::dlx]] {
+        via1 $x $y h v
+        hwire m2 $x $xm $y
+        via2 $xm $y h h
+        hwire m3 $xb $xm $y
+    }
+
+    # row D: dl hold_dl hold_supply hold_dlb dlb, each gate cross-coupled on its own side
+    set yd [expr {$yc + 1.55}]
+    lassign [hrow p 1.94 $yd b {{c} {g 0.13 0.5} {c} {g 0.13 0.5} {c}} 0.11] rowd
+    lassign $rowd ddl hdl hs hdlb ddlb
+    set down [expr {$yd - 0.29}]; set up [expr {$yd + 0.5 + 0.29}]
+    gatecol $hdl [expr {$yd - 0.18}] $up 0.13
+    gatecol $hdlb $down [expr {$yd + 0.68}] 0.13
+    pcon $hdl $up; pcon $hdlb $down
+    stub $ddl [expr {$yd + 0.25}] $down
+    hwire m1 $::dlm $hdlb $down 0.22
+    via1 $::dlm $down h v
+    stub $ddlb [expr {$yd + 0.25}] $up
+    hwire m1 $hdl [mirror $::dlm] $up 0.22
+    via1 [mirror $::dlm] $up h v
+
+    # header: two fingers on hold_supply, gates joined by a poly bar under them that
+    # reaches out to x = 1.03 for write_enable_b
+    set bar [expr {$up + 0.48}]
+    set yh [expr {$up + 0.70}]
+    lassign [hrow p 1.94 $yh b {{c} {g 0.13 0.5} {c} {g 0.13 0.5} {c}} 0.11] header
+    lassign $header hv1 hg1 hs2 hg2 hv2
+    foreach x [list $hg1 $hg2] { gatecol $x [expr {$bar - 0.15}] [expr {$yh + 0.68}] 0.13 }
+    rect poly 0.88 [expr {$bar - 0.15}] [expr {$hg2 + 0.065}] [expr {$bar + 0.15}]
+    pcon 1.03 $bar
+    rect m1 0.9 [expr {$bar - 0.18}] 1.16 [expr {$bar + 0.18}]
+    via1 $hs [expr {$yd + 0.25}] h v
+    via1 $ax [expr {$yh + 0.25}] h v
+    vwire m2 $ax [expr {$yd + 0.1}] [expr {$yh + 0.4}]
+    set t1 [expr {$yh + 0.5 + 0.48}]
+    foreach x [list $hv1 $hv2] { stub $x [expr {$yh + 0.25}] $t1 }
+    welltierow $t1
+    wellband [expr {$tied}] [expr {$t1 + 0.39}]
+
+    # row E: dl write_dl data_dl vss data_dlb write_dlb dlb; write_enable on a line under
+    # it, data_b and data above it
+    set ye [expr {$t1 + 0.73}]
+    set we [expr {$ye - 0.29}]
+    lassign [hrow n 1.63 $ye b {{c} {g 0.13 1.5} {s} {g 0.13 1.5} {c} {g 0.13 1.5} {s} {g 0.13 1.5} {c}} 0.11] rowe
+    lassign $rowe edl ew1 - edb evss ed - ew2 edlb
+    set top [expr {$ye + 2.01}]
+    foreach x [list $ew1 $ew2] { gatecol $x $we [expr {$ye + 1.68}] 0.13 }
+    pcon $ew1 $we -0.1; pcon $ew2 $we 0.1
+    hwire m1 0.6 [expr {$ew2 + 0.1}] $we 0.22
+    label_at write_enable m1 1.3 $we
+    foreach x [list $edb $ed] { gatecol $x [expr {$ye - 0.18}] $top 0.13 }
+    pcon $edb $top -0.15; pcon $ed $top 0.15
+    foreach x [list $edl $edlb] { via1 $x [expr {$ye + 0.75}] h v }
+    set t2 [expr {$ye + 2.5}]
+    stub $evss [expr {$ye + 0.75}] $t2
+    tierow $t2
+
+    # write_enable and data inverters
+    set g [expr {$t2 + 0.48 + 0.3}]
+    set i1 [expr {$g + 0.73}]; set i2 [expr {$g + 0.29}]
+    set t3 [expr {$g + 1.02 + 0.5 + 0.48}]
+    lassign [cmosrow 0.31 $g {{k c c} {g 0.13 0.3 0.5 1 -0.145} {k c c}}] weinv
+    lassign [cmosrow 2.045 $g {{k c c} {g 0.13 0.3 0.5 2 0.12} {k c c}}] dinv
+    lassign $weinv ws - web
+    lassign $dinv db - ds
+    set yn [expr {$g - 0.15}]; set yp [expr {$g + 1.02 + 0.25}]
+    foreach x [list $ws $ds] { stub $x $yn $t2; stub $x $yp $t3 }
+    foreach x [list $web $db] { stub $x $yn $yp }
+    # write_enable_b down to the header's bar, write_enable down to its line
+    via1 $web $yn h v
+    vwire m2 $web $bar $yn
+    via1 1.03 $bar h v
+    via1 0.6 $i1 h v
+    rect m1 0.47 [expr {$i1 - 0.25}] 0.73 [expr {$i1 + 0.11}]
+    via1 0.6 $we h v
+    vwire m2 0.6 $we $i1
+    # data_b down to its gate, data from the inverter's input to its gate
+    via1 $db $yn h v
+    via1 [expr {$edb - 0.15}] $top v v
+    rect m1 1.9 [expr {$top - 0.11}] [expr {$edb - 0.02}] [expr {$top + 0.11}]
+    vwire m2 $db $top $yn
+    hwire m1 [expr {$db + 0.405}] 3.005 $i2 0.22
+    via1 3.005 $i2 h v
+    via1 3.005 $top v v
+    rect m1 [expr {$ed + 0.02}] [expr {$top - 0.11}] 3.3 [expr {$top + 0.11}]
+    vwire m2 3.005 $top $i2
+    label_at data m1 2.8 $i2
+    welltierow $t3
+    wellband [expr {$g + 0.71}] [expr {$t3 + 0.5}]
+    return [list $t3 [expr {$ye + 0.75}]]
 }
