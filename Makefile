@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists rtl test test-python test-rtl signoff check clean
+.PHONY: all netlists rtl layout test test-python test-rtl signoff check clean
 
 all: netlists rtl
 
@@ -28,6 +28,16 @@ rtl: build/rtl/bukcal_calibration.vvp
 build/rtl/bukcal_calibration.vvp: rtl/bukcal_calibration.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# Column slice layout, drawn by a Magic script
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/column_slice.gds
+
+build/layout/column_slice.gds: layout/column_slice.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
 
 # Tests of our own measurement code and logic
 test: test-python test-rtl

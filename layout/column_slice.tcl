@@ -183,8 +183,8 @@ set dlx 0.3
 # metal3 buses of the control nets above the pair
 set firex 1.70
 set isox 1.03
-set holdx 3.3
-set pbx 2.525
+set holdx 2.68
+set pbx 3.1
 
 # Poly contact and its mirror image; x is the left edge of the left cut
 proc sympolycontact {x y} {
@@ -260,7 +260,10 @@ proc legs {y0 ybottom} {
 }
 
 # Substrate tie row across the slice at centre y, with its metal1 rail
+set vss_ties {}
+set vdd_ties {}
 proc tierow {y} {
+    lappend ::vss_ties $y
     rect psd 0.3 [expr {$y - 0.15}] [expr {$::width - 0.3}] [expr {$y + 0.15}]
     rect psc 0.37 [expr {$y - 0.08}] [expr {$::width - 0.37}] [expr {$y + 0.08}]
     rect m1 0 [expr {$y - 0.15}] $::width [expr {$y + 0.15}]
@@ -268,6 +271,7 @@ proc tierow {y} {
 
 # Well tie row at centre y, in an n-well band that the caller draws
 proc welltierow {y} {
+    lappend ::vdd_ties $y
     rect nsd 0.3 [expr {$y - 0.15}] [expr {$::width - 0.3}] [expr {$y + 0.15}]
     rect nsc 0.37 [expr {$y - 0.08}] [expr {$::width - 0.37}] [expr {$y + 0.08}]
     rect m1 0 [expr {$y - 0.15}] $::width [expr {$y + 0.15}]
@@ -280,7 +284,7 @@ proc welltierow {y} {
 # drains alternate src, na, src, nb, src, nb, src, na, src. A gates are contacted on the
 # left and reach dl on track 3, B gates are their mirror image on the right.
 # y0 is the centre of the tie row below the pair; returns the tie row centre above it.
-proc pair {y0 ydl} {
+proc pair {y0} {
     set x0 1.85; set w 1.5
     tierow $y0
     set y [expr {$y0 + 0.36}]
@@ -334,13 +338,12 @@ proc pair {y0 ydl} {
     }
     hwire m3 $::dlx [tx 3] $g7
     hwire m3 [mirror $::dlx] [mirror [tx 3]] $g7
-    vwire m3 $::dlx [expr {$g7 - 0.1}] $ydl
-    vwire m3 [mirror $::dlx] [expr {$g7 - 0.1}] $ydl
+
     set first [lindex $pads 0]; set last [lindex $pads end]
     vwire m2 $::axis [expr {$y0 - 1}] [expr {$last + 0.15}]
     vwire m2 [tx 5] [expr {$y0 - 1}] [expr {[lindex $pads 7] + 0.15}]
     vwire m2 [mirror [tx 5]] [expr {$y0 - 1}] [expr {[lindex $pads 5] + 0.15}]
-    return $ytie
+    return [list $ytie $g7]
 }
 
 # Transistor row
@@ -713,6 +716,7 @@ proc upper {ptie} {
     rect nsc 0.37 [expr {$ytie - 0.08}] 1.83 [expr {$ytie + 0.08}]
     rect nsc [mirror 1.83] [expr {$ytie - 0.08}] [mirror 0.37] [expr {$ytie + 0.08}]
     rect m1 0 [expr {$ytie - 0.15}] $::width [expr {$ytie + 0.15}]
+    lappend ::vdd_ties $ytie
     foreach x [list $xv1 $xv2] {
         stub $x [expr {$rowb - 0.15}] $ytie; stub [mirror $x] [expr {$rowb - 0.15}] $ytie
     }
@@ -886,23 +890,22 @@ proc logic {vtie} {
     rect nsd 0.3 [expr {$wtie - 0.15}] [expr {$::width - 0.3}] [expr {$wtie + 0.15}]
     rect nsc 0.37 [expr {$wtie - 0.08}] [expr {$::width - 0.37}] [expr {$wtie + 0.08}]
     rect m1 0 [expr {$wtie - 0.15}] $::width [expr {$wtie + 0.15}]
+    lappend ::vdd_ties $wtie
     wellband [expr {$wtie - 0.39}] [expr {$g + 0.31}]
     # isolate_b from the n output to the p output, and down its bus
-    link $io $ynb $is1 $ypb
+    link $io $ynb [expr {$is1 + 0.08}] $ypb
     via2 $io [expr {$g + 0.5}]
     # precharge across the gap and along line 2
     stub $pd [expr {$g - 0.15}] $ynb
-    hwire m1 $ia 3.1 $k2 0.22
-    via1 3.1 $k2 h v
+    hwire m1 $ia 3.55 $k2 0.22
+    via1 3.55 $k2 h v
     # fire on line 1 from its bus
     hwire m1 $ib $::firex $k1 0.22
     stack3 $::firex $k1
     # precharge_b from its bus, and its port line on metal4
-    set xpb [expr {$pg + 0.13}]
-    stack4 $xpb $k1
-    rect m1 [expr {$xpb - 0.13}] [expr {$k1 - 0.11}] [expr {$xpb + 0.29}] [expr {$k1 + 0.11}]
-    hwire m4 0 $::width $k1 0.3
-    label_at precharge_b m4 4.8 $k1
+    set xpb $::pbx
+    hwire m1 [expr {$pg + 0.13}] $xpb $k1 0.22
+    stack3 $xpb $k1
     tierow $tiec
 
     # row Y, normal: NOR(hold_b, fire) -> hold_set_b, NOR(hold_set_b, precharge) -> hold_b
@@ -927,9 +930,9 @@ proc logic {vtie} {
     via1 $ho $h1 h v
     hwire m1 $sa $ho $h1 0.22
     # precharge up from row X to the hold NOR's second input on line 2
-    hwire m1 $hb 3.1 $h2 0.22
-    via1 3.1 $h2 h v
-    vwire m2 3.1 $k2 $h2
+    hwire m1 $hb 3.55 $h2 0.22
+    via1 3.55 $h2 h v
+    vwire m2 3.55 $k2 $h2
     # fire under the n strip to the set NOR's second input
     gatecol $sf $pc $nbot 0.13
     pcon $sf $pc
@@ -937,8 +940,6 @@ proc logic {vtie} {
     stack3 $::firex $pc
     # hold_b onto its bus
     via2 $ho [expr {$gy + 0.5}]
-    hwire m3 $ho $::holdx [expr {$gy + 0.5}]
-    vwire m3 $::holdx [expr {$gy + 0.4}] [expr {$gy + 0.6}]
     welltierow $tied
     wellband [expr {$gy + 0.71}] [expr {$tied + 0.5}]
     return [list $tied [expr {$g + 0.5}] [expr {$gy + 0.5}] $xpb $k1 $pc]
@@ -960,15 +961,18 @@ proc datalines {tied} {
     foreach x [list $g1 $g2 $g3] { gatecol $x [expr {$yc - 0.18}] [expr {$bar + 0.15}] 0.13 }
     rect poly [expr {$g1 - 0.065}] [expr {$bar - 0.15}] [expr {$g3 + 0.065}] [expr {$bar + 0.15}]
     pcon $ax $bar
-    rect m1 [expr {$::pbx - 0.21}] [expr {$bar - 0.11}] [expr {$ax + 0.13}] [expr {$bar + 0.11}]
-    via12up $::pbx $bar
+    rect m1 [expr {$ax - 0.13}] [expr {$bar - 0.11}] 3.05 [expr {$bar + 0.11}]
+    via12up 2.9 $bar
+    hwire m3 2.9 $::pbx [expr {$bar + 0.1}]
+    vwire m3 $::pbx [expr {$tied - 1}] [expr {$bar + 0.2}]
     # dl and dlb onto their metal2 lines, and the metal3 buses from the pair onto those
     set y [expr {$yc + 0.15}]
     foreach {x xm xb} [list $dl $::dlm $::dlx $dlb [mirror $::dlm] [mirror $::dlx]] {
+        set xv [expr {$xm + ($xm < $ax ? -0.2 : 0.2)}]
         via1 $x $y h v
-        hwire m2 $x $xm $y
-        via2 $xm $y h h
-        hwire m3 $xb $xm $y
+        hwire m2 $x $xv $y
+        via2 $xv $y h h
+        hwire m3 $xb $xv $y
     }
 
     # row D: dl hold_dl hold_supply hold_dlb dlb, each gate cross-coupled on its own side
@@ -1056,3 +1060,124 @@ proc datalines {tied} {
     wellband [expr {$g + 0.71}] [expr {$t3 + 0.5}]
     return [list $t3 [expr {$ye + 0.75}]]
 }
+
+# Column mux and bit-line precharge
+#
+# The mux is a p row over an n row with the same columns: bl0 | dl | bl1 and blb0 | dlb |
+# blb1, select gates under the p row and over the n row on full-width metal1 lines. The
+# precharge of column 0 sits in the left half and that of column 1 in the right half; the
+# bit lines run down from the top edge on metal2 and cross over to their mux columns on
+# metal3. t3 is the well tie under the mux; returns the top of the slice.
+proc columns {t3} {
+    set sb [expr {$t3 + 0.44}]; set sa [expr {$sb + 0.40}]
+    set yp [expr {$sa + 0.29}]
+    set yn [expr {$yp + 0.5 + 0.62}]
+    set s0 [expr {$yn + 0.6 + 0.29}]; set s1 [expr {$s0 + 0.40}]
+    set items {{c} {g 0.13 0.5} {c} {g 0.13 0.5} {c}}
+    set nitems {{c} {g 0.13 0.6} {c} {g 0.13 0.6} {c}}
+    set cols {}
+    foreach x0 {1.12 2.76} {
+        lassign [hrow p $x0 $yp b $items 0.11] c
+        hrow n $x0 $yn b $nitems 0.11
+        lappend cols {*}$c
+    }
+    lassign $cols bl0 g0 dl g1 bl1 blb0 g2 dlb g3 blb1
+    # p gates: select0_b near the row, select1_b further down; n gates mirrored above
+    foreach {x pline nline} [list $g0 $sa $s0 $g2 $sa $s0 $g1 $sb $s1 $g3 $sb $s1] {
+        gatecol $x $pline [expr {$yp + 0.68}] 0.13
+        gatecol $x [expr {$yn - 0.18}] $nline 0.13
+        pcon $x $pline; pcon $x $nline
+    }
+    hwire m1 0 $::width $sa 0.22
+    hwire m1 0 $::width $sb 0.22
+    hwire m1 0 $::width $s0 0.22
+    hwire m1 0 $::width $s1 0.22
+    label_at select0_b m1 0.4 $sa
+    label_at select1_b m1 0.4 $sb
+    label_at select0 m1 0.4 $s0
+    label_at select1 m1 0.4 $s1
+    # p and n columns joined across the well gap
+    foreach x [list $bl0 $dl $bl1 $blb0 $dlb $blb1] { stub $x [expr {$yp + 0.25}] [expr {$yn + 0.3}] }
+    foreach x [list $dl $dlb] { via1 $x [expr {$yp + 0.25}] h v }
+    wellband [expr {$t3}] [expr {$yp + 0.5 + 0.31}]
+
+    # bit lines: precharge rows on top, metal2 down to the mux with metal3 crossings
+    set yj [expr {$s1 + 0.45}]; set yk [expr {$yj + 0.45}]
+    set wt [expr {$yk + 0.6}]
+    set ypc [expr {$wt + 0.48}]
+    set pre {{c} {g 0.13 0.4} {c} {g 0.13 0.3} {c} {g 0.13 0.4} {c}}
+    lassign [hrow p 0.31 $ypc b $pre] p0
+    lassign [hrow p 2.88 $ypc b $pre] p1
+    lassign $p0 v0 pg0 pbl0 pe0 pblb0 pg0b v0b
+    lassign $p1 v1 pg1 pbl1 pe1 pblb1 pg1b v1b
+    set bar [expr {$ypc + 0.4 + 0.45}]
+    foreach x [list $pg0 $pe0 $pg0b $pg1 $pe1 $pg1b] { gatecol $x [expr {$ypc - 0.18}] [expr {$bar + 0.15}] 0.13 }
+    foreach {a b} [list $pg0 $pg0b $pg1 $pg1b] {
+        rect poly [expr {$a - 0.065}] [expr {$bar - 0.15}] [expr {$b + 0.065}] [expr {$bar + 0.15}]
+    }
+    pcon $pe0 $bar; pcon $pe1 $bar
+    hwire m1 0 $::width $bar 0.22
+    label_at precharge_b m1 0.4 $bar
+    foreach x [list $v0 $v0b $v1 $v1b] { stub $x [expr {$ypc + 0.2}] $wt }
+    welltierow $wt
+    set ytop [expr {$bar + 0.45}]
+    wellband [expr {$s1 + 0.2}] $ytop
+
+    # bit lines from the top edge to the precharge rows and down to the mux
+    foreach {xp xm xj layer name} [list $pbl0 $bl0 $yj m2 bl0 $pblb0 $blb0 $yk m3 blb0 \
+            $pbl1 $bl1 $yj m3 bl1 $pblb1 $blb1 [expr {$yj - 0.6}] m2 blb1] {
+        via1 $xp [expr {$ypc + 0.2}] h v
+        vwire m2 $xp [expr {$xj - 0.1}] $ytop
+        via1 $xm [expr {$yn + 0.3}] h v
+        vwire m2 $xm [expr {$yn + 0.15}] [expr {$xj + 0.1}]
+        if {$layer eq "m2"} {
+            hwire m2 $xp $xm $xj
+        } else {
+            via2 $xp $xj v h; via2 $xm $xj v h
+            hwire m3 $xp $xm $xj
+        }
+        label_at $name m2 $xp [expr {$ytop - 0.1}]
+    }
+    return $ytop
+}
+
+# Slice
+
+load column_slice
+select top cell
+erase *
+
+set top [drivers 0.3]
+lassign [legs [expr {$top + 0.36}] $top] legtop
+lassign [pair [expr {$legtop + 0.36}]] ptie g7
+lassign [upper $ptie] vt yfire line1 line2
+lassign [logic $vt] tied yiso yhold xpb k1 pc
+lassign [datalines $tied] t3 ydl
+set ytop [columns $t3]
+
+# control buses on metal3: fire, isolate_b, hold_b, precharge_b
+vwire m3 $firex [expr {$yfire - 0.1}] [expr {$pc + 0.1}]
+label_at fire m3 $firex [expr {$yfire + 1}]
+vwire m3 $isox $line2 $yiso
+vwire m3 $axis $line1 [expr {$vt + 0.4}]
+vwire m3 $holdx [expr {$vt + 0.2}] $yhold
+vwire m3 $pbx $k1 $tied
+
+# dl and dlb: metal3 along the edges from the pair to row C, then metal2 to the mux
+foreach x [list $dlx [mirror $dlx]] { vwire m3 $x [expr {$g7 - 0.1}] [expr {$tied + 0.73}] }
+foreach x [list $dlm [mirror $dlm]] { vwire m2 $x [expr {$tied + 0.53}] [expr {$ytop - 5}] }
+
+# supply rails on metal2 along the edges, vss left and vdd right, tied to every tie row.
+# Neighbouring slices are placed mirrored, so rails of one net meet at each boundary.
+vwire m2 0.12 0 $ytop
+vwire m2 [expr {$width - 0.12}] 0 $ytop
+foreach y $vss_ties { via1 0.12 $y v v }
+foreach y $vdd_ties { via1 [expr {$width - 0.12}] $y v v }
+label_at vss m2 0.12 1
+label_at vdd m2 [expr {$width - 0.12}] 1
+
+
+puts "column_slice: $width x $ytop um"
+file mkdir build/layout
+gds write build/layout/column_slice.gds
+quit -noprompt
