@@ -342,7 +342,7 @@ proc pair {y0} {
     set first [lindex $pads 0]; set last [lindex $pads end]
     vwire m2 $::axis [expr {$y0 - 1}] [expr {$last + 0.15}]
     vwire m2 [tx 5] [expr {$y0 - 1}] [expr {[lindex $pads 7] + 0.15}]
-    vwire m2 [mirror [tx 5]] [expr {$y0 - 1}] [expr {[lindex $pads 5] + 0.15}]
+    vwire m2 [mirror [tx 5]] [expr {$y0 - 1}] [expr {[lindex $pads 7] + 0.15}]
     return [list $ytie $g7]
 }
 
@@ -668,7 +668,7 @@ proc upper {ptie} {
     lassign $tail yvss ygate ysrc
     rect m1 2.37 $ptie 2.83 $yvss
     via1 $ax $ysrc h v
-    vwire m2 $ax [expr {$ptie - 1}] $ysrc
+    vwire m2 $ax [expr {$ptie - 3}] $ysrc
     gaterow 2.17 3.65 $ygate 0.5
     polycontact 3.42 [expr {$ygate - 0.08}]
     rect m1 3.37 [expr {$ygate - 0.18}] 3.63 [expr {$ygate + 0.18}]
@@ -704,10 +704,10 @@ proc upper {ptie} {
     # na and nb from the pair's tracks
     via1 $xna [expr {$rowb - 0.5}] h v
     hwire m2 $xna [tx 5] [expr {$rowb - 0.5}]
-    vwire m2 [tx 5] [expr {$ptie - 1}] [expr {$rowb - 0.4}]
+    vwire m2 [tx 5] [expr {$ptie - 3}] [expr {$rowb - 0.4}]
     via1 [mirror $xna] [expr {$rowb - 0.5}] h v
     hwire m2 [mirror $xna] [mirror [tx 5]] [expr {$rowb - 0.5}]
-    vwire m2 [mirror [tx 5]] [expr {$ptie - 1}] [expr {$rowb - 0.4}]
+    vwire m2 [mirror [tx 5]] [expr {$ptie - 3}] [expr {$rowb - 0.4}]
 
     # well tie between the rows, open on the axis for the equaliser's gate
     set ytie [expr {$rowb + 0.48}]
@@ -935,9 +935,13 @@ proc logic {vtie} {
     vwire m2 3.55 $k2 $h2
     # fire under the n strip to the set NOR's second input
     gatecol $sf $pc $nbot 0.13
-    pcon $sf $pc
-    hwire m1 $sf $::firex $pc 0.22
-    stack3 $::firex $pc
+    pcon $sf $pc -0.12
+    # left to 1.0, clear of the n sources' stubs to the tie row, then up to the bus
+    hwire m1 1.0 $sf $pc 0.22
+    via1 1.0 $pc h v
+    vwire m2 1.0 [expr {$pc - 0.62}] [expr {$pc + 0.1}]
+    via2 1.0 $pc v h
+    hwire m3 1.0 $::firex $pc
     # hold_b onto its bus
     via2 $ho [expr {$gy + 0.5}]
     welltierow $tied
@@ -964,6 +968,7 @@ proc datalines {tied} {
     rect m1 [expr {$ax - 0.13}] [expr {$bar - 0.11}] 3.05 [expr {$bar + 0.11}]
     via12up 2.9 $bar
     hwire m3 2.9 $::pbx [expr {$bar + 0.1}]
+    via3 2.9 $bar
     vwire m3 $::pbx [expr {$tied - 1}] [expr {$bar + 0.2}]
     # dl and dlb onto their metal2 lines, and the metal3 buses from the pair onto those
     set y [expr {$yc + 0.15}]
@@ -1118,6 +1123,7 @@ proc columns {t3} {
     pcon $pe0 $bar; pcon $pe1 $bar
     hwire m1 0 $::width $bar 0.22
     label_at precharge_b m1 0.4 $bar
+    stack4 2.9 $bar
     foreach x [list $v0 $v0b $v1 $v1b] { stub $x [expr {$ypc + 0.2}] $wt }
     welltierow $wt
     set ytop [expr {$bar + 0.45}]
@@ -1162,6 +1168,7 @@ vwire m3 $isox $line2 $yiso
 vwire m3 $axis $line1 [expr {$vt + 0.4}]
 vwire m3 $holdx [expr {$vt + 0.2}] $yhold
 vwire m3 $pbx $k1 $tied
+vwire m4 2.9 [expr {$tied + 1}] [expr {$ytop - 0.45}]
 
 # dl and dlb: metal3 along the edges from the pair to row C, then metal2 to the mux
 foreach x [list $dlx [mirror $dlx]] { vwire m3 $x [expr {$g7 - 0.1}] [expr {$tied + 0.73}] }
