@@ -181,9 +181,9 @@ proc tx {n} { return [lindex $::track $n] }
 set dlx 0.3
 
 # metal3 buses of the control nets above the pair
-set firex 1.70
+set firex 1.68
 set isox 1.03
-set holdx 2.68
+set holdx 2.66
 set pbx 3.1
 
 # Poly contact and its mirror image; x is the left edge of the left cut
@@ -669,12 +669,14 @@ proc upper {ptie} {
     rect m1 2.37 $ptie 2.83 $yvss
     via1 $ax $ysrc h v
     vwire m2 $ax [expr {$ptie - 3}] $ysrc
-    gaterow 2.17 3.65 $ygate 0.5
-    polycontact 3.42 [expr {$ygate - 0.08}]
-    rect m1 3.37 [expr {$ygate - 0.18}] 3.63 [expr {$ygate + 0.18}]
-    stack3 3.5 $ygate
-    hwire m3 $::firex 3.5 $ygate
-    vwire m3 $::firex [expr {$ygate - 0.1}] $ygate
+    # fire contacted at both ends, under na and nb alike, onto the fire bus and its mirror
+    set xf [mirror $::firex]
+    gaterow [expr {$::firex - 0.15}] [expr {$xf + 0.15}] $ygate 0.5
+    foreach x [list $::firex $xf] {
+        polycontact [expr {$x - 0.08}] [expr {$ygate - 0.08}]
+        rect m1 [expr {$x - 0.13}] [expr {$ygate - 0.18}] [expr {$x + 0.13}] [expr {$ygate + 0.18}]
+        stack3 $x $ygate
+    }
     set yfire $ygate
 
     # hold_b (line 1) and isolate_b (line 2) under row B
@@ -697,8 +699,9 @@ proc upper {ptie} {
     gatecol $xia $line2 [expr {$rowb + 0.18}] 0.13
     gatecol [mirror $xia] $line2 [expr {$rowb + 0.18}] 0.13
     pcon $xia $line2; pcon [mirror $xia] $line2
-    hwire m1 $::isox [mirror $xia] $line2 0.22
+    hwire m1 $::isox [mirror $::isox] $line2 0.22
     stack3 $::isox $line2
+    stack3 [mirror $::isox] $line2
     stack3 $ax $line1
 
     # na and nb from the pair's tracks
@@ -965,11 +968,11 @@ proc datalines {tied} {
     foreach x [list $g1 $g2 $g3] { gatecol $x [expr {$yc - 0.18}] [expr {$bar + 0.15}] 0.13 }
     rect poly [expr {$g1 - 0.065}] [expr {$bar - 0.15}] [expr {$g3 + 0.065}] [expr {$bar + 0.15}]
     pcon $ax $bar
-    rect m1 [expr {$ax - 0.13}] [expr {$bar - 0.11}] 3.05 [expr {$bar + 0.11}]
-    via12up 2.9 $bar
-    hwire m3 2.9 $::pbx [expr {$bar + 0.1}]
-    via3 2.9 $bar
-    vwire m3 $::pbx [expr {$tied - 1}] [expr {$bar + 0.2}]
+    rect m1 [expr {$ax - 0.21}] [expr {$bar - 0.11}] [expr {$ax + 0.21}] [expr {$bar + 0.11}]
+    via12up $ax $bar
+    hwire m3 [expr {$ax - 0.1}] [expr {$::pbx + 0.1}] $bar
+    via3 $ax $bar
+    vwire m3 $::pbx [expr {$tied - 1}] [expr {$bar + 0.1}]
     # dl and dlb onto their metal2 lines, and the metal3 buses from the pair onto those
     set y [expr {$yc + 0.15}]
     foreach {x xm xb} [list $dl $::dlm $::dlx $dlb [mirror $::dlm] [mirror $::dlx]] {
@@ -1123,7 +1126,7 @@ proc columns {t3} {
     pcon $pe0 $bar; pcon $pe1 $bar
     hwire m1 0 $::width $bar 0.22
     label_at precharge_b m1 0.4 $bar
-    stack4 2.9 $bar
+    stack4 $::axis $bar
     foreach x [list $v0 $v0b $v1 $v1b] { stub $x [expr {$ypc + 0.2}] $wt }
     welltierow $wt
     set ytop [expr {$bar + 0.45}]
@@ -1165,10 +1168,15 @@ set ytop [columns $t3]
 vwire m3 $firex [expr {$yfire - 0.1}] [expr {$pc + 0.1}]
 label_at fire m3 $firex [expr {$yfire + 1}]
 vwire m3 $isox $line2 $yiso
+
+# isolate_b and fire switch while the amplifier senses, so each bus has a mirror-image
+# branch beside dlb that matches its coupling into dl
+vwire m3 [mirror $isox] $line2 $yiso
+vwire m3 [mirror $firex] [expr {$yfire - 0.1}] [expr {$pc + 0.1}]
 vwire m3 $axis $line1 [expr {$vt + 0.4}]
 vwire m3 $holdx [expr {$vt + 0.2}] $yhold
 vwire m3 $pbx $k1 $tied
-vwire m4 2.9 [expr {$tied + 1}] [expr {$ytop - 0.45}]
+vwire m4 $axis [expr {$tied + 1}] [expr {$ytop - 0.45}]
 
 # dl and dlb: metal3 along the edges from the pair to row C, then metal2 to the mux
 foreach x [list $dlx [mirror $dlx]] { vwire m3 $x [expr {$g7 - 0.1}] [expr {$tied + 0.73}] }
