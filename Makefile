@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists rtl layout test test-python test-rtl signoff check clean
+.PHONY: all netlists rtl layout layout-picture test test-python test-rtl signoff check clean
 
 all: netlists rtl
 
@@ -38,6 +38,10 @@ build/layout/column_slice.gds: layout/column_slice.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
+
+# Picture of the slice for the design notes, committed with its generator
+layout-picture: build/layout/column_slice.gds layout/plot_layout.py
+	$$PYTHON_EXE layout/plot_layout.py $< column_slice doc/column_slice_layout.png --segments 3 --width 640
 
 # Tests of our own measurement code and logic
 test: test-python test-rtl

@@ -3,9 +3,12 @@
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/column_slice.tcl
 #
-# The slice is 5.2 um wide, the pitch of two bit-cell columns of 2.6 um. Side a of the sense
-# amplifier (dl, na, d, q) is drawn left of x = 2.6 and side b is its mirror image, so every
-# shape of the amplifier's core is painted twice through sym.
+# The slice is 5.2 um wide, the pitch of two bit-cell columns of 2.6 um, and is built from
+# the bottom up: trim drivers, trim legs, input pair, the rest of the sense amplifier, output
+# latch and control logic, data-line precharge and write driver, column mux and bit-line
+# precharge. Side a of the amplifier (dl, na, d) lies left of the axis x = 2.6 and side b
+# is its mirror image. Supplies run on metal2 along the edges, vss left and vdd right, so
+# neighbouring slices must be placed mirrored.
 
 set width 5.2
 set axis 2.6
@@ -641,7 +644,7 @@ proc drivers {y0} {
     return $top
 }
 
-# Via stack from metal1 up to metal3 (top 3) or metal4 (top 4)
+# Via stacks from metal1 up to metal3 and metal4
 proc stack3 {x y} {
     via12 $x $y
 }
@@ -658,8 +661,8 @@ proc stack4 {x y} {
 # hold_b and isolate_b reach row B's gates on two metal1 lines under it, and the
 # latch is cross-coupled on two metal1 lines in the gap between row A and the n row, d_b
 # on the upper line and d on the lower, so each side's crossing is the other's mirror
-# image turned over. Control nets come down on metal3 buses: isolate_b at 1.46, hold_b
-# on the axis, fire at 3.5. ptie is the tie row above the pair; returns the tie row on top.
+# image turned over. Control nets come down on metal3 buses (isox, firex, the axis for
+# hold_b). ptie is the tie row above the pair; returns the tie row on top.
 proc upper {ptie} {
     set ax $::axis
 
