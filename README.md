@@ -101,6 +101,10 @@ configuration in `signoff/` and prints the pending list):
 
 `.ci/run` installs what the build needs and then calls `make check`.
 
+Draw the column slice and check it (DRC, LVS and extraction):
+
+    make layout && signoff run signoff/column_slice.toml --only drc,lvs,pex
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -111,7 +115,8 @@ configuration in `signoff/` and prints the pending list):
 | benches/ | ngspice decks, their cycle plans and measurement scripts |
 | tools/ | waveform reading and measurements shared by the benches |
 | tests/ | unit tests of the measurements, the engine's testbench, test inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the Magic script that draws the column slice, and the script that pictures it |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | design review, design notes |
 
 `spice/array.sp` and `spice/bukcal_macro.sp` are typed out by `spice/make_netlists.py`, and
