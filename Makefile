@@ -7,9 +7,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists rtl test test-python test-rtl rules signoff check crossings clean
+.PHONY: all netlists rtl layout layout-picture test test-python test-rtl rules signoff check crossings clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # Leaf cells
 #
@@ -28,6 +28,20 @@ rtl: build/rtl/bukcal_calibration.vvp
 build/rtl/bukcal_calibration.vvp: rtl/bukcal_calibration.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# Column slice layout, drawn by a Magic script
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/column_slice.gds
+
+build/layout/column_slice.gds: layout/column_slice.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
+
+# Picture of the slice for the design notes, committed with its generator
+layout-picture: build/layout/column_slice.gds layout/plot_layout.py
+	$$PYTHON_EXE layout/plot_layout.py $< column_slice doc/column_slice_layout.png --segments 3 --width 640
 
 # Tests of our own measurement code and logic
 test: test-python test-rtl
@@ -48,7 +62,7 @@ test-rtl: rtl
 SLICE_GDS := build/layout/column_slice.gds
 KLAYOUT_PYTHON = $(firstword $(foreach python,$(PYTHON) $(PYTHON_EXE),$(shell $(python) -c 'import klayout.db, numpy' 2>/dev/null && echo $(python))))
 
-rules:
+rules: layout
 	@python="$(KLAYOUT_PYTHON)"; \
 	if [ -z "$$python" ]; then echo "make rules needs a Python with klayout and numpy, and neither $(PYTHON) nor PYTHON_EXE ($(PYTHON_EXE)) has them" >&2; exit 2; fi; \
 	echo "$$python tools/rules.py $(SLICE_GDS)"; \
@@ -61,7 +75,7 @@ signoff: all
 	@status=0; for config in $(CONFIGURATIONS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-check: test signoff
+check: test rules signoff
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.
 # About an hour of CPU, two simulations at a time; writes doc/crossings.rst, failures too.

@@ -133,10 +133,15 @@ configuration in `signoff/` and prints the pending list):
 
 `.ci/run` installs what the build needs and then calls `make check`.
 
+Draw the column slice and check it (DRC, LVS and extraction):
+
+    make layout && signoff run signoff/column_slice.toml --only drc,lvs,pex
+
 Our own measurement of LU.b and of the space beside wide metal lines runs on the drawn slice
-(`build/layout/column_slice.gds`) with `make rules`. It prints the worst figure of each rule with
-its place in um, and exits 1 where a rule is broken and 2 where it can't run. It needs KLayout's
-Python module, so the Makefile takes python3 or `$PYTHON_EXE`, whichever has it.
+(`build/layout/column_slice.gds`) with `make rules`, which `make check` runs too. It prints the
+worst figure of each rule with its place in um, and exits 1 where a rule is broken and 2 where it
+can't run. It needs KLayout's Python module, so the Makefile takes python3 or `$PYTHON_EXE`,
+whichever has it.
 
 ## Layout of the repository
 
@@ -148,8 +153,9 @@ Python module, so the Makefile takes python3 or `$PYTHON_EXE`, whichever has it.
 | benches/ | ngspice decks, their cycle plans and measurement scripts |
 | tools/ | waveform reading and measurements shared by the benches |
 | tests/ | unit tests of the measurements, the engine's testbench, test inputs in tests/cases/ |
+| layout/ | the Magic script that draws the column slice, and the script that pictures it |
 | signoff/ | the sign-off configurations (macro and column slice), the locked limits and the pending list |
-| doc/ | design review, design notes, crossings results (written by `make crossings`) |
+| doc/ | design review, design notes, crossings results (written by `make crossings`), layout picture |
 
 `spice/array.sp` and `spice/bukcal_macro.sp` are typed out by `spice/make_netlists.py`,
 `benches/access.sp`, `benches/march.sp` and `benches/slice_write.sp` by `benches/make_decks.py`,
