@@ -682,9 +682,10 @@ proc upper {ptie} {
     }
     set yfire $ygate
 
-    # hold_b (line 1) and isolate_b (line 2) under row B
+    # hold_b (line 1) and isolate_b (line 2) under row B, the src pull-up between them
     set line2 [expr {$ysrc + 0.40}]
-    set line1 [expr {$line2 + 0.40}]
+    set ypull [expr {$ysrc + 0.77}]
+    set line1 [expr {$ypull + 1.1}]
     set bottom [expr {$line1 + 0.27}]
     set rowb [expr {$bottom + 1.0}]
 
@@ -702,6 +703,18 @@ proc upper {ptie} {
     gatecol $xia $line2 [expr {$rowb + 0.18}] 0.13
     gatecol [mirror $xia] $line2 [expr {$rowb + 0.18}] 0.13
     pcon $xia $line2; pcon [mirror $xia] $line2
+
+    # src pull-up on the axis
+    lassign [stack p [expr {$ax - 0.15}] $ypull 0.3 {{c} {g 0.13} {c}}] pull
+    lassign $pull ypsrc ypg ypvdd
+    gaterow [expr {$xnp - 0.065}] [expr {[mirror $xnp] + 0.065}] $ypg 0.13
+    gatecol $xnp [expr {$ypg - 0.065}] $line1 0.13
+    gatecol [mirror $xnp] [expr {$ypg - 0.065}] $line1 0.13
+    via1 $ax $ypsrc h v
+    rect m1 [expr {$ax - 0.15}] [expr {$ypsrc - 0.16}] [expr {$ax + 0.15}] [expr {$ypsrc + 0.16}]
+    vwire m2 $ax $ysrc $ypsrc
+    hwire m1 $ax $::width $ypvdd 0.22
+    lappend ::vdd_ties $ypvdd
     hwire m1 $::isox [mirror $::isox] $line2 0.22
     stack3 $::isox $line2
     stack3 [mirror $::isox] $line2
@@ -803,7 +816,7 @@ proc upper {ptie} {
         via1 $x [expr {$rown + 0.3}] h v
         vwire m2 $x [expr {$rown + 0.15}] [expr {$vtie + 1}]
     }
-    wellband [expr {$bottom - 0.31}] [expr {$gap + 0.31}]
+    wellband [expr {$ypull - 0.31}] [expr {$gap + 0.31}]
     return [list $vtie $yfire $line1 $line2]
 }
 
