@@ -262,6 +262,37 @@ Access bench stopped in its supply ramp at the slow, cold, high-supply crossing
    The read energy at the crossing is over 2.0 pJ, but the specification sets that row at the
    typical corner alone.
 
+Column slice layout
+-------------------
+
+The slice is drawn by layout/column_slice.tcl in Magic at 5.2 um, the pitch of two bit-cell
+columns of 2.6 um that the wire-load estimates assumed, and 85.32 um tall (443.66 um2, the
+figure column_slice.area_um2 of signoff's extraction). It is built from the bottom up: trim
+drivers, trim legs, input pair, the rest of the sense amplifier, output latch and control logic,
+data-line precharge and write driver, column mux and bit-line precharge. Supplies run on metal2
+along the edges, vss on the left and vdd on the right, so neighbouring slices are placed
+mirrored. doc/column_slice_layout.png shows it in three pieces, made by layout/plot_layout.py.
+
+Matching. The amplifier is drawn as mirror images about the axis x = 2.6 um: side a (dl, na,
+d) on the left and side b on the right, with the common source, the tail and the source
+precharge on the axis. The input pair is one strip of eight 1.5 x 0.25 um fingers in the order
+A A B B B B A A, so both devices share one centroid, with a shorted dummy on its own diffusion
+at each end. The trim legs are four strips of 0.15 x 0.8 um units on each side, 33 units a side,
+the rows of each side the mirror image of the other's. The latch pair is mirrored, and its
+cross-coupling runs on two metal1 lines so that each side's crossing is the other's mirror
+image turned over. dl, dlb, na, nb, d and d_b run on the same layers on both sides.
+
+Checks. `signoff run signoff/column_slice.toml --only drc,lvs,pex` passed drc (the kit's
+KLayout deck, one thread), lvs (141 devices a side) and pex on the slice of commit 4e36cf6.
+The rule script (make rules) gave LU.b 7.18 um at worst against 20 um and M1.e 0.25 um against
+0.22 um; the slice has no line wide enough for the other wide-line rules. Once drawn, the slice
+lost the estimated wire loads of its schematic, and every bench of signoff/bukcal.toml
+simulates its extraction. The extraction holds 184 devices (fingers apart) and 488
+capacitors.
+
+A first DRC of the source precharge device failed M1.d, the minimum area of metal1, on its
+source pad (0.066 um2). Fix: a 0.30 x 0.32 um pad.
+
 Simulation economy
 ------------------
 
