@@ -549,6 +549,15 @@ def cell_sources(netlist_text):
     return sources + [path for cell, path in LEVELS.items() if cell not in defined]
 
 
+def slice_view(netlist_text):
+    """Which column slice signoff's netlist holds: its extraction, its schematic, or none."""
+    if not re.search(r"^\s*\.subckt\s+column_slice\s", netlist_text, re.IGNORECASE | re.MULTILINE):
+        return "schematic of spice/column_slice.sp"
+    if re.search(r"^\*\s*column_slice, extracted", netlist_text, re.IGNORECASE | re.MULTILINE):
+        return "extracted layout"
+    return "schematic"
+
+
 def cell_files(netlist):
     files = [ROOT / source for source in cell_sources(pathlib.Path(netlist).read_text())]
     missing = [str(path) for path in files if not path.is_file()]
@@ -587,8 +596,9 @@ def main():
     env = environment()
     write_run_files(env)
     vdd = env["vdd"]
+    view = slice_view(pathlib.Path(env["netlist"]).read_text())
     print(f"offset bench at {env['corner']} ({vdd:g} V, {env['temp']} C), {env['sample']}: access timing, "
-          f"column slice of bit 0 on two 16-cell columns, engine RTL in d_cosim", flush=True)
+          f"column slice of bit 0 ({view}) on two 16-cell columns, engine RTL in d_cosim", flush=True)
 
     started = time.monotonic()
     missing = []

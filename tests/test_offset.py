@@ -247,6 +247,14 @@ class EnvironmentTest(unittest.TestCase):
             with self.assertRaisesRegex(SimulationError, "SIGNOFF_VDD is '1.2V', not a number"):
                 offset.environment()
 
+    def test_slice_view(self):
+        extracted = "* column_slice, extracted by Magic\n.subckt column_slice bl0 blb0\nX0 a b c d m\n.ends\n"
+        schematic = ".subckt column_slice bl0 blb0\nxsense dl dlb sense_amp\n.ends\n"
+        self.assertEqual(offset.slice_view(extracted), "extracted layout")
+        self.assertEqual(offset.slice_view(schematic), "schematic")
+        self.assertEqual(offset.slice_view(".subckt sense_amp dl dlb\n.ends\n"),
+                         "schematic of spice/column_slice.sp")
+
     def test_netlist_cells_are_not_included_twice(self):
         sources = offset.cell_sources(reply("offset_netlist.spice"))
         self.assertNotIn("build/cells/sense_amp.spice", sources)
