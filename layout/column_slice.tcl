@@ -728,7 +728,7 @@ proc upper {ptie} {
     }
 
     # row A, standing on rowa: q q_p vdd | vdd latch_pa d d_equal d_b latch_pb vdd | vdd q_bp q_b
-    set rowa [expr {$ytie + 0.7}]
+    set rowa [expr {$ytie + 0.9}]
     lassign [hrow p 0.385 $rowa b {{c} {g 0.13 0.3} {c}}] a1
     hrow p [mirror 1.255] $rowa b {{c} {g 0.13 0.3} {c}}
     lassign [hrow p 1.525 $rowa b {{c} {g 0.2 0.6} {c} {g 0.13 0.3} {c} {g 0.2 0.6} {c}}] a2
@@ -742,40 +742,46 @@ proc upper {ptie} {
     # n row, standing on rown: q q_n vss foot foot latch_na d, and its mirror image
     set gap [expr {$rowa + 0.6}]
     set c2 [expr {$gap + 0.29}]; set c1 [expr {$gap + 0.73}]
-    set rown [expr {$gap + 1.02}]
+    # n row held 0.4 um further off the crossing lines, so the foot contacts above them
+    # couple into d and d_b by fewer fF
+    set rown [expr {$gap + 1.42}]
     set items {{c} {g 0.13 0.6} {c} {g 0.13 0.5} {c} {g 0.2 1.0} {c}}
     lassign [hrow n 0.385 $rown b $items] nrow
     hrow n [mirror 2.465] $rown b [lreverse $items]
     lassign $nrow xq2 xqn xvss xfg xfoot xln xd2
 
-    # shared gate columns of rows A and n
-    gatecol $xqp [expr {$rowa - 0.18}] [expr {$rown + 0.78}] 0.13
-    gatecol [mirror $xqp] [expr {$rowa - 0.18}] [expr {$rown + 0.78}] 0.13
+    # shared gate columns of rows A and n; the q buffers take d and d_b under row A
+    set yq [expr {$ytie + 0.5}]
+    gatecol $xqp [expr {$yq - 0.15}] [expr {$rown + 0.78}] 0.13
+    gatecol [mirror $xqp] [expr {$yq - 0.15}] [expr {$rown + 0.78}] 0.13
     gatecol $xlp [expr {$rowa - 0.18}] [expr {$rown + 1.18}] 0.2
     gatecol [mirror $xlp] [expr {$rowa - 0.18}] [expr {$rown + 1.18}] 0.2
-    pcon $xqp $c2 0.12; pcon [mirror $xqp] $c1 -0.12
+    pcon $xqp $yq -0.12; pcon [mirror $xqp] $yq 0.12
     pcon $xlp $c1; pcon [mirror $xlp] $c2
 
-    # cross-coupling: d_b on line c1, d on line c2
-    hwire m1 [expr {$xqp + 0.12}] [mirror $xlp] $c2 0.22
-    hwire m1 $xlp [mirror [expr {$xqp + 0.12}]] $c1 0.22
+    # cross-coupling over the middle only: d_b on line c1, d on line c2
+    hwire m1 $xdd [mirror $xlp] $c2 0.22
+    hwire m1 $xlp [mirror $xdd] $c1 0.22
     foreach {x y} [list $xdd $c2 [mirror $xdd] $c1] {
         via1 $x [expr {$rowa + 0.3}] h v
         via1 $x $y h v
         via1 $x [expr {$rown + 0.25}] h v
-        vwire m2 $x [expr {$rowa + 0.15}] [expr {$rown + 0.4}]
+        vwire m2 $x [expr {$yq - 0.1}] [expr {$rown + 0.4}]
     }
     # q and q_b straight through the gap
     stub $xq [expr {$rowa + 0.15}] [expr {$rown + 0.3}]
     stub [mirror $xq] [expr {$rowa + 0.15}] [expr {$rown + 0.3}]
 
-    # d of row B to line c2, d_b to line c1
-    via1 $xd [expr {$rowb - 0.5}] h v
-    via1 $xd $c2 h v
-    vwire m2 $xd [expr {$rowb - 0.65}] [expr {$c2 + 0.15}]
-    via1 [mirror $xd] [expr {$rowb - 0.5}] h v
-    via1 [mirror $xd] $c1 h v
-    vwire m2 [mirror $xd] [expr {$rowb - 0.65}] [expr {$c1 + 0.15}]
+    # d of row B and of the q buffer's gate to the latch on metal2 under row A, d_b the same
+    foreach x [list $xd [mirror $xd]] xg [list $xqp [mirror $xqp]] xm [list $xdd [mirror $xdd]] {
+        via1 $x [expr {$rowb - 0.5}] h v
+        vwire m2 $x [expr {$rowb - 0.65}] [expr {$yq + 0.1}]
+        set xv [expr {$xg < $::axis ? $xg - 0.12 : $xg + 0.12}]
+        via1 $xv $yq v v
+        set out [expr {$xg < $::axis ? -0.29 : 0.29}]
+        hwire m1 [expr {$xv + $out}] [expr {$xv - $out * 0.45}] $yq 0.22
+        hwire m2 $xv $xm $yq
+    }
 
     # foot nodes joined on f1, foot gates to latch on f2
     set ntop [expr {$rown + 1.0}]
@@ -786,7 +792,9 @@ proc upper {ptie} {
     gatecol [mirror $xfg] [expr {$rown - 0.18}] $f2 0.13
     pcon $xfg $f2; pcon [mirror $xfg] $f2
     hwire m1 $xfg [mirror $xfg] $f2 0.22
+    # two via stacks, mirror images, so latch couples into d and d_b alike
     stack4 2.19 $f2
+    stack4 [mirror 2.19] $f2
     hwire m4 0 $::width $f2 0.3
     label_at latch m4 0.3 $f2
 
