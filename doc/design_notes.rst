@@ -266,7 +266,7 @@ Column slice layout
 -------------------
 
 The slice is drawn by layout/column_slice.tcl in Magic at 5.2 um, the pitch of two bit-cell
-columns of 2.6 um that the wire-load estimates assumed, and 85.32 um tall (443.66 um2, the
+columns of 2.6 um that the wire-load estimates assumed, and 85.92 um tall (446.78 um2, the
 figure column_slice.area_um2 of signoff's extraction). It is built from the bottom up: trim
 drivers, trim legs, input pair, the rest of the sense amplifier, output latch and control logic,
 data-line precharge and write driver, column mux and bit-line precharge. Supplies run on metal2
@@ -289,6 +289,30 @@ The rule script (make rules) gave LU.b 7.18 um at worst against 20 um and M1.e 0
 lost the estimated wire loads of its schematic, and every bench of signoff/bukcal.toml
 simulates its extraction. The extraction holds 184 devices (fingers apart) and 488
 capacitors.
+
+Extracted wiring capacitance of the matched nets, in fF (pex of the slice, before the source
+precharge device was added):
+
+=========  ======  ======
+Net        side a  side b
+=========  ======  ======
+dl, dlb    8.12    7.83
+na, nb     12.07   12.15
+d, d_b     2.83    2.83
+q, q_b     2.14    2.28
+=========  ======  ======
+
+The remaining differences come from static nets beside them (vdd, vss, the write driver's
+header and the fixed and half-step leg tracks). The schematic's estimates were 3 fF on dl and
+1 fF on q, for a slice about 25 um tall.
+
+Layout offset. The first drawn slice moved the amplifier's switch point by +7.9 mV against the
+schematic (hand ngspice run at tt without mismatch, code 16, a 0.2 ns fire pulse from ideal
+edges), mostly because the latch foot and the latch's own nets coupled into d and d_b by
+amounts about 0.01 fF apart; the decision moves about 1 mV for every 0.005 fF of difference
+between d and d_b. Fix: via stacks and bus branches drawn in mirror image, the latch crossing
+kept in the middle and the n row held 0.4 um further off it. The same run then gave -3.8 mV on
+the extraction against -2.3 mV on the schematic, about -1.6 mV from the layout.
 
 A first DRC of the source precharge device failed M1.d, the minimum area of metal1, on its
 source pad (0.066 um2). Fix: a 0.30 x 0.32 um pad.
