@@ -60,11 +60,24 @@ LEVELS = {"control_timing": "spice/control.sp", "column_slice": "spice/column_sl
 ENGINE_BUFFERS = ["cal", "done", "trim0", "trim1", "trim2", "trim3", "trim4"]
 OUTPUT_LOAD = "w=3.65u l=3.65u"     # 20 fF of cap_cmim
 BITLINE_WIRE = "5.6f"
-# The macro's other seven slices load the control's outputs. Their input charge over the swing,
-# simulated for one slice at tt and multiplied by seven.
-OTHER_SLICES = {"precharge_b": "58f", "select0": "16f", "select0_b": "16f", "select1": "16f",
-                "select1_b": "16f", "write_enable": "45f", "fire": "37f", "latch": "15f",
-                "calibrate": "6f"}
+# The macro's other seven slices load the control's outputs: seven times one slice's charge
+# over the swing at tt. The schematic's loads are the first measurement of it, in the bench's
+# read sequence; benches/slice_loads.py, which steps each input alone, gives 37, 10, 9.8, 10,
+# 9.8, 44, 48, 15 and 6.3 fF for them (design notes). The extracted slice's are from that script.
+OTHER_SLICES = {
+    "schematic": {"precharge_b": "58f", "select0": "16f", "select0_b": "16f", "select1": "16f",
+                  "select1_b": "16f", "write_enable": "45f", "fire": "37f", "latch": "15f",
+                  "calibrate": "6f"},
+    "extracted layout": {"precharge_b": "65f", "select0": "22f", "select0_b": "20f", "select1": "21f",
+                         "select1_b": "26f", "write_enable": "63f", "fire": "120f", "latch": "31f",
+                         "calibrate": "8.6f"}}
+
+
+def other_slices(view):
+    """Loads of the other seven slices for a view that slice_view names."""
+    return OTHER_SLICES["extracted layout" if view == "extracted layout" else "schematic"]
+
+
 # The bench leaves out the control's address and data latches, which sit idle here, and puts
 # their load on hold in their place: 2.9 fC per latch over the swing at tt, thirteen latches.
 ADDRESS_LATCHES = "32f"
@@ -141,7 +154,8 @@ def deck(env, engine_path, cells):
               "xslice bl0 blb0 bl1 blb1 precharge_b select0 select0_b select1 select1_b low",
               "+ write_enable fire latch calibrate trim4 trim3 trim2 trim1 trim0 dout0 vdd 0 column_slice", ""]
     lines += ["* the other seven slices' inputs"]
-    lines += [f"xother_{node} {node} 0 cparasitic c={load}" for node, load in OTHER_SLICES.items()]
+    view = slice_view(pathlib.Path(env["netlist"]).read_text())
+    lines += [f"xother_{node} {node} 0 cparasitic c={load}" for node, load in other_slices(view).items()]
 
     lines += ["", "* two columns of 16 cells, word lines held low"]
     for column in (0, 1):

@@ -53,7 +53,8 @@ def deck(env, cells):
               f"xother_latches hold 0 cparasitic c={offset.ADDRESS_LATCHES}",
               "xslice bl0 blb0 bl1 blb1 precharge_b select0 select0_b select1 select1_b low",
               "+ write_enable fire latch calibrate trim4 trim3 trim2 trim1 trim0 dout0 vdd 0 column_slice"]
-    lines += [f"xother_{node} {node} 0 cparasitic c={load}" for node, load in offset.OTHER_SLICES.items()]
+    view = offset.slice_view(pathlib.Path(env["netlist"]).read_text())
+    lines += [f"xother_{node} {node} 0 cparasitic c={load}" for node, load in offset.other_slices(view).items()]
     for column in (0, 1):
         for row in range(offset.ROWS):
             lines.append(f"xcell_r{row}_c{column} bl{column} blb{column} 0 vdd 0 bitcell")

@@ -178,7 +178,7 @@ proc portpad {name x y} {
 }
 
 # Metal2 tracks of the amplifier core, left half; side b uses their mirror images.
-# Track 5 carries na, the axis carries src.
+# Track 5 carries na; src runs on metal3 on the axis.
 set track {0 0.55 0.96 1.37 1.78 2.19}
 proc tx {n} { return [lindex $::track $n] }
 set dlx 0.3
@@ -251,14 +251,15 @@ proc legs {y0 ybottom} {
             via1 [tx 5] $y; via1 [mirror [tx 5]] $y
         } else {
             rect m1 0.56 [expr {$y - 0.11}] [mirror 0.56] [expr {$y + 0.11}]
-            via1 $::axis $y
+            via12 $::axis $y
         }
         incr k
     }
     set ylow [lindex $pads 0]; set yhigh [lindex $pads end]
     vwire m2 [tx 5] [expr {$ylow - 0.15}] [expr {$yhigh + 0.15}]
     vwire m2 [mirror [tx 5]] [expr {$ylow - 0.15}] [expr {$yhigh + 0.15}]
-    vwire m2 $::axis [expr {$ylow - 0.15}] [expr {$yhigh + 0.15}]
+    # src rises on metal3: on metal2 it ran 0.21 um from na and nb all the way, 6.7 fF a side
+    vwire m3 $::axis [expr {$ylow - 0.15}] [expr {$yhigh + 0.15}]
     return [list $ytop $pads $gates]
 }
 
@@ -327,7 +328,7 @@ proc pair {y0} {
     }
     foreach y $pads net {src na src nb src nb src na src} {
         switch $net {
-            src { via1 $::axis $y h v }
+            src { via12 $::axis $y }
             na  { via1 [tx 5] $y h v }
             nb  { via1 [mirror [tx 5]] $y h v }
         }
@@ -343,7 +344,7 @@ proc pair {y0} {
     hwire m3 [mirror $::dlx] [mirror [tx 3]] $g7
 
     set first [lindex $pads 0]; set last [lindex $pads end]
-    vwire m2 $::axis [expr {$y0 - 1}] [expr {$last + 0.15}]
+    vwire m3 $::axis [expr {$y0 - 1}] [expr {$last + 0.15}]
     vwire m2 [tx 5] [expr {$y0 - 1}] [expr {[lindex $pads 7] + 0.15}]
     vwire m2 [mirror [tx 5]] [expr {$y0 - 1}] [expr {[lindex $pads 7] + 0.15}]
     return [list $ytie $g7]
@@ -670,8 +671,8 @@ proc upper {ptie} {
     lassign [stack n 2.35 [expr {$ptie + 0.36}] 0.5 {{c} {g 0.5} {c}}] tail
     lassign $tail yvss ygate ysrc
     rect m1 2.37 $ptie 2.83 $yvss
-    via1 $ax $ysrc h v
-    vwire m2 $ax [expr {$ptie - 3}] $ysrc
+    via12 $ax $ysrc
+    vwire m3 $ax [expr {$ptie - 3}] $ysrc
     # fire contacted at both ends, under na and nb alike, onto the fire bus and its mirror
     set xf [mirror $::firex]
     gaterow [expr {$::firex - 0.15}] [expr {$xf + 0.15}] $ygate 0.5

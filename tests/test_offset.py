@@ -255,6 +255,12 @@ class EnvironmentTest(unittest.TestCase):
         self.assertEqual(offset.slice_view(".subckt sense_amp dl dlb\n.ends\n"),
                          "schematic of spice/column_slice.sp")
 
+    def test_other_slices_follow_the_view(self):
+        self.assertEqual(offset.other_slices("extracted layout")["fire"], "120f")
+        self.assertEqual(offset.other_slices("schematic")["fire"], "37f")
+        self.assertEqual(offset.other_slices("schematic of spice/column_slice.sp")["fire"], "37f")
+        self.assertEqual(set(offset.other_slices("schematic")), set(offset.other_slices("extracted layout")))
+
     def test_netlist_cells_are_not_included_twice(self):
         sources = offset.cell_sources(reply("offset_netlist.spice"))
         self.assertNotIn("build/cells/sense_amp.spice", sources)
