@@ -61,15 +61,13 @@ ENGINE_BUFFERS = ["cal", "done", "trim0", "trim1", "trim2", "trim3", "trim4"]
 OUTPUT_LOAD = "w=3.65u l=3.65u"     # 20 fF of cap_cmim
 BITLINE_WIRE = "5.6f"
 # The macro's other seven slices load the control's outputs: seven times one slice's charge
-# over the swing at tt. The schematic's loads are the first measurement of it, in the bench's
-# read sequence; benches/slice_loads.py, which steps each input alone, gives 37, 10, 9.8, 10,
-# 9.8, 44, 48, 15 and 6.3 fF for them (design notes). The extracted slice's are from that script.
+# over the swing at tt, from benches/slice_loads.py, for the view of the slice simulated.
 OTHER_SLICES = {
-    "schematic": {"precharge_b": "58f", "select0": "16f", "select0_b": "16f", "select1": "16f",
-                  "select1_b": "16f", "write_enable": "45f", "fire": "37f", "latch": "15f",
-                  "calibrate": "6f"},
-    "extracted layout": {"precharge_b": "65f", "select0": "22f", "select0_b": "20f", "select1": "21f",
-                         "select1_b": "26f", "write_enable": "63f", "fire": "120f", "latch": "31f",
+    "schematic": {"precharge_b": "37f", "select0": "10f", "select0_b": "9.8f", "select1": "10f",
+                  "select1_b": "9.8f", "write_enable": "44f", "fire": "69f", "latch": "15f",
+                  "calibrate": "6.3f"},
+    "extracted layout": {"precharge_b": "61f", "select0": "22f", "select0_b": "20f", "select1": "21f",
+                         "select1_b": "26f", "write_enable": "63f", "fire": "141f", "latch": "31f",
                          "calibrate": "8.6f"}}
 
 

@@ -667,10 +667,10 @@ proc stack4 {x y} {
 proc upper {ptie} {
     set ax $::axis
 
-    # tail
-    lassign [stack n 2.35 [expr {$ptie + 0.36}] 0.5 {{c} {g 0.5} {c}}] tail
+    # tail, 1 um wide on the axis
+    lassign [stack n 2.1 [expr {$ptie + 0.36}] 1.0 {{c} {g 0.5} {c}}] tail
     lassign $tail yvss ygate ysrc
-    rect m1 2.37 $ptie 2.83 $yvss
+    rect m1 2.12 $ptie 3.08 $yvss
     via12 $ax $ysrc
     vwire m3 $ax [expr {$ptie - 3}] $ysrc
     # fire contacted at both ends, under na and nb alike, onto the fire bus and its mirror

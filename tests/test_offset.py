@@ -256,9 +256,9 @@ class EnvironmentTest(unittest.TestCase):
                          "schematic of spice/column_slice.sp")
 
     def test_other_slices_follow_the_view(self):
-        self.assertEqual(offset.other_slices("extracted layout")["fire"], "120f")
-        self.assertEqual(offset.other_slices("schematic")["fire"], "37f")
-        self.assertEqual(offset.other_slices("schematic of spice/column_slice.sp")["fire"], "37f")
+        self.assertEqual(offset.other_slices("extracted layout")["fire"], "141f")
+        self.assertEqual(offset.other_slices("schematic")["fire"], "69f")
+        self.assertEqual(offset.other_slices("schematic of spice/column_slice.sp")["fire"], "69f")
         self.assertEqual(set(offset.other_slices("schematic")), set(offset.other_slices("extracted layout")))
 
     def test_netlist_cells_are_not_included_twice(self):
