@@ -287,8 +287,8 @@ KLayout deck, one thread), lvs (141 devices a side) and pex on the slice of comm
 The rule script (make rules) gave LU.b 7.18 um at worst against 20 um and M1.e 0.25 um against
 0.22 um; the slice has no line wide enough for the other wide-line rules. Once drawn, the slice
 lost the estimated wire loads of its schematic. signoff/column_slice.toml simulates its
-extraction (slice_write); the benches of signoff/bukcal.toml went back to its schematic (see
-Extracted slice in the macro, below). The extraction holds 184 devices (fingers apart) and 488 capacitors.
+extraction (slice_write), and so does every bench of signoff/bukcal.toml (see Extracted slice in
+the macro, below). The extraction holds 184 devices (fingers apart) and 488 capacitors.
 
 Extracted wiring capacitance of the matched nets, in fF (pex of the slice, before the source
 precharge device was added):
@@ -317,63 +317,81 @@ the extraction against -2.3 mV on the schematic, about -1.6 mV from the layout.
 A first DRC of the source precharge device failed M1.d, the minimum area of metal1, on its
 source pad (0.066 um2). Fix: a 0.30 x 0.32 um pad.
 
-Extracted slice in the macro (open)
+Extracted slice in the macro
    With the extracted slice of commit 0b21ec8 in the access bench at tt, every read gave 0x00
-   and dout never rose. The control drives fire through one x4 inverter, and the slice's
+   and dout never rose. The control drove fire through one x4 inverter, and the slice's
    extraction takes 17.1 fF a slice from fire against 6.9 fF for its schematic
-   (benches/slice_loads.py, one slice at tt): the fire bus and its mirror branch run on metal3
-   beside isolate_b (3.8 fF) and hold_b (2.1 fF). With eight slices and the 10 fF wire that is
-   147 fF, and the 0.3 ns pulse peaked at 0.74 V at the control's output, so the amplifiers'
-   hold latch never set and the isolation switch never opened. Four x4 outputs in parallel
-   brought the pulse to 1.13 V, and the reads of address 0 then gave 0x7f where 0x00 was written:
-   the seven bits with a full split read 1, and bit 7, whose cell is the 4-sigma-weak one and
-   splits less, read 0. Address 30 read right.
+   (benches/slice_loads.py, one slice at tt, 0.5 um tail): the fire bus and its mirror branch
+   run on metal3 beside isolate_b (3.8 fF) and hold_b (2.1 fF). With eight slices and the 10 fF
+   wire that was 147 fF, and the 0.3 ns pulse peaked at 0.74 V at the control's output, so the
+   amplifiers' hold latch never set and the isolation switch never opened. Four x4 outputs in
+   parallel brought the pulse to 1.13 V, and the reads of address 0 then gave 0x7f where 0x00
+   was written: the seven bits with a full split read 1, and bit 7, whose cell is the
+   4-sigma-weak one and splits less, read 0. Address 30 read right.
 
    Cause, from the same run with the amplifier's nodes saved (bit 0, first read of address 0):
    dl falls from 1.30 to 0.93 V in the 0.2 ns before fire while na is held only by its 0.3 um
    pull-up, and through the pair's gate-drain capacitance it leaves na 25 mV below nb when fire
-   rises. The pull-ups let go 0.25 ns into the 0.3 ns pulse, because hold_b's NOR (two 0.6 um
-   PMOS in series) now drives 11 fF, 7 fF of it wiring. And na and nb each had 6.7 fF of wiring
-   to src, whose metal2 line on the axis ran 0.21 um from their tracks through the legs and the
-   pair, so they followed src down and the pair ran with little drain voltage. The pair then
-   undid the 25 mV only as the pulse ended, and the latch took the wrong side.
+   rises. The extraction puts about 10 fF of wiring on each of na and nb, 6.7 fF of it to src,
+   whose metal2 line on the axis ran 0.21 um from their tracks through the legs and the pair,
+   and 14 to 19 fF on src. With the same 0.5 um tail, na fell only to about 1.07 V by the end of the
+   pulse where the schematic's fell to 0.90 V, so the pair undid the 25 mV only as the pulse
+   ended and the latch took the wrong side. The pull-ups also let go late, 0.25 ns into the
+   pulse, because hold_b's NOR (two 0.6 um PMOS in series) now drives 11 fF, 7 fF of it wiring.
 
-   Tried on the extracted netlist, sizes edited in the run's deck, the read run to 45 ns; the
-   figure is d minus d_b when the isolation switch closes, positive being the right decision:
+   Tried on the extracted netlist with sizes edited in the run's deck (the circuit of the
+   control in the deck for the pulse length), the read run to 45 ns; the figure is d minus d_b
+   0.1 ns after fire falls, positive being the right decision. The schematic slice in the same
+   deck gives +100 mV.
 
-   ===================================================================  ======
-   Change (all with the four fire drivers)                              mV
-   ===================================================================  ======
-   none                                                                 -3
-   hold_b's NOR PMOS 1.8 um, the set NOR's fire NMOS 0.6 um             -2
-   the na-src and nb-src wiring left out                                +30
-   both of the above                                                    +40
-   src on metal3 on the axis, drawn (na-src 3.3 fF)                     +4
-   that, with hold_b's NOR PMOS 1.5 um                                  +6
-   that, with the set NOR's fire NMOS 0.6 um                            +6
-   that, with na's and nb's pull-ups 1 um                               +17
-   that, with d's and d_b's pull-ups 1 um too                           +18
-   ===================================================================  ======
+   =====================================================================  ======
+   Change (all with the four fire drivers)                                mV
+   =====================================================================  ======
+   none                                                                   -3
+   hold_b's NOR PMOS 1.8 um, the set NOR's fire NMOS 0.6 um               -2
+   the na-src and nb-src wiring left out                                  +30
+   both of the above                                                      +40
+   (D) src on metal3 on the axis, drawn (na-src 3.3 fF)                   +4
+   D, hold_b's NOR PMOS 1.5 um                                            +6
+   D, hold_b's NOR PMOS 1.5 um, set NOR's fire NMOS 0.6 um (E)            +6
+   E, na's and nb's pull-ups 1 um (F)                                     +17
+   E, na's and nb's pull-ups 2 um                                         +20
+   F, d's and d_b's pull-ups 1 um too                                     +18
+   D, a 3 um MOS capacitor from dl to nb and from dlb to na               +11
+   F, the same capacitors                                                 +19
+   F, fire pulse about 70 ps longer (20 fF on the pulse chain's output)   +80
+   F, fire pulse longer still (40 fF): na and nb reach 0.7 V, d 0.71 V    +181
+   F, tail 1 um                                                           +116
+   F, tail 1 um and the 70 ps longer pulse: na and nb reach 0.48 V        +117
+   D, tail 1 um                                                           +93
+   D, tail 1 um, hold_b's NOR PMOS 1.5 um                                 +102
+   D, tail 1 um, na's and nb's pull-ups 1 um                              +101
+   =====================================================================  ======
 
-   The drawn slice now carries src on metal3 (na-src 3.3 fF a side; drc and lvs pass). A margin
-   of 20 mV against a split of 450 mV is no fix: the preamplifier gives too little gain before
-   the latch decides, which is V3 of the design review, and the extracted wiring takes the rest.
-   Until the amplifier is redesigned with its pull-ups and hold latch sized for the drawn wiring
-   and the fire driver for 147 fF, the macro benches simulate the schematic slice, and the item
-   stays pending (macro_extracted). The stronger fire driver was not kept alone: it changes the
-   schematic's fire pulse, which no corner run has judged.
+   Fix: src on metal3 on the axis (na-src 3.3 fF a side), the tail 1 um wide, which gives the
+   drawn wiring the schematic's fall of na (to 0.85 V) and margin (+93 against +100 mV), and
+   four x4 outputs driving fire, whose load is now 20 fF a slice, 171 fF in all. The longer
+   pulse was not taken: it works by bringing na and nb further down, toward the region where the
+   latch's own offset decides. drc and lvs pass on the slice with the 1 um tail.
 
-   The offset bench's stand-in loads for the other seven slices now follow the view: the
-   extraction's are from benches/slice_loads.py (seven times 65, 22, 20, 21, 26, 63, 120, 31 and
-   8.6 fF on precharge_b, select0, select0_b, select1, select1_b, write_enable, fire, latch and
-   calibrate); the schematic keeps its first figures (58, 16, 16, 16, 16, 45, 37, 15 and 6 fF),
-   where the script, which steps each input alone, gives 37, 10, 9.8, 10, 9.8, 44, 48, 15 and
-   6.3 fF.
+   The access bench with the extracted slice (signoff sim signoff/bukcal.toml access
+   --samples 0, the tree of commit e0e151c, five corners) then read every word right at every
+   corner: read access 1.703 ns at tt and 2.896 ns at ss_cold, write 0.156 and 0.248 ns, the
+   weak cell's split 303 and 246 mV, read energy 3.38 pJ at tt. The offset bench at tt without
+   mismatch on the same tree calibrated to code 16, trimmed 0.173 mV, untrimmed -0.174 mV.
 
-   The offset of one draw moved between the views (offset bench at tt without mismatch, on the
-   tree of commit 0b21ec8): the schematic calibrated to code 16, trimmed 1.513 mV, untrimmed
-   -1.472 mV; the extraction to code 14, trimmed 1.414 mV, untrimmed +1.973 mV. Those offset
-   runs did fire: the offset bench has one slice and 37 fF of stand-in load on fire, not 120 fF.
+   The offset bench's stand-in loads for the other seven slices now follow the view, both from
+   benches/slice_loads.py with the 1 um tail: 61, 22, 20, 21, 26, 63, 141, 31 and 8.6 fF for the
+   extraction and 37, 10, 9.8, 10, 9.8, 44, 69, 15 and 6.3 fF for the schematic, on
+   precharge_b, select0, select0_b, select1, select1_b, write_enable, fire, latch and calibrate.
+   The bench's first figures for the schematic (58, 16, 16, 16, 16, 45, 37, 15 and 6 fF) came
+   from the read sequence; the script steps each input alone.
+
+   The offset of one amplifier without mismatch moved between the views (offset bench at tt, on
+   the tree of commit 0b21ec8, 0.5 um tail, one fire driver): the schematic calibrated to code
+   16, trimmed 1.513 mV, untrimmed -1.472 mV; the extraction to code 14, trimmed 1.414 mV,
+   untrimmed +1.973 mV. Those offset runs did fire: the bench had one slice and 37 fF of
+   stand-in load on fire, not the 120 fF of seven extracted slices.
 
 Simulation economy
 ------------------

@@ -161,8 +161,9 @@ specification and the design. Each finding is listed with where it stands.
      - serious
      - Open. Longer trim legs (1.2 um) cut the step at tt from about 4 to under 1 mV and made it
        non-monotonic at code 16, because the legs run near threshold; a leg whose current is set
-       in strong inversion is the next step. The same lack of gain before the latch decides is
-       what failed the reads on the extracted slice (design notes, Extracted slice in the macro).
+       in strong inversion is the next step. The same thin gain before the latch decides failed
+       the reads on the first extracted slice, until the tail was widened (design notes,
+       Extracted slice in the macro).
      - offset modes design bench; trim_cover with the model
    * - V4
      - The access bench stopped with "timestep too small" in its supply ramp at ss, 1.32 V and
@@ -194,10 +195,10 @@ specification and the design. Each finding is listed with where it stands.
      - serious
      - The benches take column_slice only from signoff's netlist (a test checks that no deck
        includes its own copy), and the offset bench prints which view it simulated. The
-       offset of one draw moved between the views (code 16 to 14 at tt). Open: with the
-       extraction the access bench failed its reads at tt, so the macro benches simulate the
-       schematic slice until the amplifier is redesigned (pending macro_extracted).
-     - tests/test_decks.py; offset runs on both views and the access runs on the extraction,
+       offset without mismatch moved between the views (code 16 to 14 at tt). The first
+       access run on the extraction failed its reads: the fire driver and the amplifier's tail
+       were sized for the schematic's loads; both were resized for the drawn wiring.
+     - tests/test_decks.py; offset runs on both views and access runs on the extraction,
        design notes (Extracted slice in the macro)
    * - V9
      - A circuit fault inside the drawn slice changes the schematic but not the extraction.
