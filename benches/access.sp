@@ -397,6 +397,8 @@ xload_gate7 next7 dout7 vbench 0 sg13g2_inv_1
 alter @n.xmacro.xarray.xcell_r0_c14.xmpass_q.nsg13_lv_nmos[delvto] = 0.106
 alter @n.xmacro.xarray.xcell_r0_c14.xmpass_q_b.nsg13_lv_nmos[delvto] = 0.106
 run
+* the run's time, for the CPU budget
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata access.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(xmacro.wl15) v(xmacro.xarray.xcell_r15_c14.q) v(xmacro.xarray.xcell_r15_c14.q_b) i(vmacro) v(xmacro.fire) v(xmacro.xslice7.dl) v(xmacro.xslice7.dlb)

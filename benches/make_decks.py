@@ -129,6 +129,8 @@ def access():
               f"alter @n.{weak}.xmpass_q.nsg13_lv_nmos[delvto] = {plan.ACCESS_WEAK_SHIFT}",
               f"alter @n.{weak}.xmpass_q_b.nsg13_lv_nmos[delvto] = {plan.ACCESS_WEAK_SHIFT}",
               "run",
+              "* the run's time, for the CPU budget",
+              "rusage time",
               "set wr_singlescale",
               "set wr_vecnames",
               f"wrdata access.dat {vectors}",
