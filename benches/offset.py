@@ -182,8 +182,11 @@ def deck(env, engine_path, cells):
 
     # KLU and a relative tolerance of 3e-4 took 42% off the CPU time at tt. Both bisections of two
     # samples moved by at most 0.05 mV against 1e-4; 1e-3 moved one trimmed figure 0.15 mV.
+    # With the extracted slice, 6 of 60 samples stopped with "timestep too small", in the supply
+    # ramp or between trials; 1 Gohm from every node to ground (a 15 us time constant on the
+    # integration nodes) let all six run.
     stop = edge_time(last_edge()) + PERIOD
-    lines += ["", ".options klu reltol=3e-4", f".tran 0.5n {nano(stop)}",
+    lines += ["", ".options klu reltol=3e-4 rshunt=1e9", f".tran 0.5n {nano(stop)}",
               ".save v(clk) v(precharge_b) v(fire) v(latch) v(dout0) v(cal) v(done) v(split_p)",
               "+ v(xslice.dl) v(xslice.dlb) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)",
               ".end"]

@@ -434,6 +434,20 @@ Offset bench tolerance
    of zero, so the calibration decision between them is within about 0.15 mV of its threshold.
    KLU with 3e-4 is kept.
 
+Offset bench stopped on the extracted slice
+   In CI of commit e0e151c, 6 of the 60 offset samples stopped with "timestep too small": three
+   at 0.32 ns in the supply ramp (sf_cold samples 9 and 11) and the others between trials, at
+   228 to 343 ns (ff_hot 10, fs_hot 4, sf_cold 1, ss_cold 5). Each failure repeated when the
+   sample was run again alone. The extraction adds nodes that only femtofarad couplings and
+   off devices hold, such as the midpoints of the NOR gates' series PMOS. Tried on the failing
+   samples, one run each: the engine's trtol of 1 instead of 3 (sf_cold 11 still stopped, and
+   the others took about 20% more CPU); 2 (sf_cold 9 stopped); a 3 ns supply ramp (sf_cold 11
+   ran); supplies at vdd from time 0 (the three tried ran, but with the shunts below as well
+   ff_hot 10 stopped in its operating point); 1 Gohm from every node to ground
+   (.options rshunt=1e9), with which all six ran, at 169 to 193 s of CPU. The shunts are kept:
+   their time constant on the integration nodes is about 15 us against a 10 ns cycle. They moved
+   sf_cold sample 3 from 4.540 to 4.688 mV and left tt sample 10 at 3.547 mV.
+
 Access bench tolerance and solver
    reltol 1e-3 moved read_access_ns from 1.6153 to 1.658 ns, write_ns from 0.1390 to 0.1545 ns
    and read_energy_pj from 2.6975 to 2.7338 pJ, so the access bench keeps 1e-4. KLU gave every
