@@ -435,10 +435,10 @@ Offset bench tolerance
    KLU with 3e-4 is kept.
 
 Offset bench stopped on the extracted slice
-   In CI of commit e0e151c, 6 of the 60 offset samples stopped with "timestep too small": three
-   at 0.32 ns in the supply ramp (sf_cold samples 9 and 11) and the others between trials, at
-   228 to 343 ns (ff_hot 10, fs_hot 4, sf_cold 1, ss_cold 5). Each failure repeated when the
-   sample was run again alone. The extraction adds nodes that only femtofarad couplings and
+   In CI of commit e0e151c, 6 of the 60 offset samples stopped with "timestep too small": two
+   at 0.32 ns in the supply ramp (sf_cold samples 9 and 11) and four in the runs between trials
+   that end at 233 to 383 ns (ss_cold 5, ff_hot 10, fs_hot 4, sf_cold 1). The two in the ramp
+   stopped again when run alone with the same settings. The extraction adds nodes that only femtofarad couplings and
    off devices hold, such as the midpoints of the NOR gates' series PMOS. Tried on the failing
    samples, one run each: the engine's trtol of 1 instead of 3 (sf_cold 11 still stopped, and
    the others took about 20% more CPU); 2 (sf_cold 9 stopped); a 3 ns supply ramp (sf_cold 11
