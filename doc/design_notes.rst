@@ -437,7 +437,7 @@ Offset bench tolerance
 Offset bench stopped on the extracted slice
    In CI of commit e0e151c, 6 of the 60 offset samples stopped with "timestep too small": two
    at 0.32 ns in the supply ramp (sf_cold samples 9 and 11) and four in the runs between trials
-   that end at 233 to 383 ns (ss_cold 5, ff_hot 10, fs_hot 4, sf_cold 1). The two in the ramp
+   that end at 233 to 383 ns (ss_cold 5, ff_hot 10, fs_hot 4, sf_cold 1). sf_cold 9
    stopped again when run alone with the same settings. The extraction adds nodes that only femtofarad couplings and
    off devices hold, such as the midpoints of the NOR gates' series PMOS. Tried on the failing
    samples, one run each: the engine's trtol of 1 instead of 3 (sf_cold 11 still stopped, and
