@@ -126,8 +126,9 @@ def deck(env, engine_path, cells):
     lines += [f".include {stdcells}", f".include {engine_path}", ""]
 
     lines += ["* supplies: the circuit on vdd, bench drivers and engine buffers on vbench",
-              "vmacro vdd 0 pwl(0 0 1n {vdd})",
-              "vbench vbench 0 pwl(0 0 1n {vdd})", ""]
+              "* a 3 ns ramp: with 1 ns, three extracted samples at sf_cold stopped 0.32 ns in",
+              "vmacro vdd 0 pwl(0 0 3n {vdd})",
+              "vbench vbench 0 pwl(0 0 3n {vdd})", ""]
 
     lines += ["* bench drivers",
               f"vsource_clk source_clk 0 pulse(0 {{vdd}} {nano(FIRST_EDGE - EDGE / 2)} {nano(EDGE)} "

@@ -446,7 +446,12 @@ Offset bench stopped on the extracted slice
    ff_hot 10 stopped in its operating point); 1 Gohm from every node to ground
    (.options rshunt=1e9), with which all six ran, at 169 to 193 s of CPU. The shunts are kept:
    their time constant on the integration nodes is about 15 us against a 10 ns cycle. They moved
-   sf_cold sample 3 from 4.540 to 4.688 mV and left tt sample 10 at 3.547 mV.
+   sf_cold sample 3 from 4.540 to 4.688 mV and left tt sample 10 at 3.547 mV. In the next CI
+   (commit 3557de2, stopped after its offset samples), sf_cold sample 4, which had run before,
+   stopped 0.32 ns into the ramp with the shunts. A 3 ns ramp let sf_cold samples 4, 9 and 11
+   through the ramp with and without the shunts, and so did supplies at vdd from time 0 (one
+   run each, stopped after 23 ns). The 3 ns ramp is kept with the shunts; the first clock edge
+   comes at 5 ns, with the engine in reset.
 
 Access bench tolerance and solver
    reltol 1e-3 moved read_access_ns from 1.6153 to 1.658 ns, write_ns from 0.1390 to 0.1545 ns
