@@ -153,8 +153,11 @@ specification and the design. Each finding is listed with where it stands.
        without mismatch); the half-step leg moves the offset by 0.6 to 0.75 of a step rather
        than half; the step itself changes by up to 1.6 times across the code 15 to 16
        transition. Fix of the first: the common source is precharged to vdd with the other
-       amplifier nodes. The other two stay open with the trim legs of V3.
-     - offset modes design bench (read, spaced, calibration and switched modes); design notes
+       amplifier nodes. The other two stay open with the trim legs of V3. On the extracted
+       slice with the 1 um tail the step is larger, and sf_cold sample 3 ends at 4.69 mV,
+       beyond the 4 mV limit (pending).
+     - offset modes design bench (read, spaced, calibration and switched modes); design notes;
+       offset_trimmed
    * - V3
      - The code step is 3.1 to 5.8 mV from ss_cold to ff_hot, not the 2.9 mV of the design's
        comment, and the untrimmed sigma reaches 13.2 mV at ff_hot.
