@@ -154,8 +154,9 @@ specification and the design. Each finding is listed with where it stands.
        than half; the step itself changes by up to 1.6 times across the code 15 to 16
        transition. Fix of the first: the common source is precharged to vdd with the other
        amplifier nodes. The other two stay open with the trim legs of V3. On the extracted
-       slice with the 1 um tail the step is larger, and sf_cold sample 3 ends at 4.69 mV,
-       beyond the 4 mV limit (pending).
+       slice with the 1 um tail the final codes and untrimmed offsets put the step near 5 to
+       6 mV at tt (not yet measured by a bench), and sf_cold sample 3 ends at 4.69 mV, beyond
+       the 4 mV limit (pending).
      - offset modes design bench (read, spaced, calibration and switched modes); design notes;
        offset_trimmed
    * - V3
