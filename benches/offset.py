@@ -80,6 +80,15 @@ def other_slices(view):
 # their load on hold in their place: 2.9 fC per latch over the swing at tt, thirteen latches.
 ADDRESS_LATCHES = "32f"
 
+# Numerical settings of the deck, each tried in turn on a sample whose run stops with "timestep
+# too small": with the extracted slice about one sample in ten stops so under any one setting,
+# in the ramp or between trials, and not again under another (design notes, Offset bench
+# stopped on the extracted slice). Only a sample run to its end gives figures.
+SETTINGS = [".options klu reltol=3e-4 rshunt=1e9",   # 42% less CPU than reltol 1e-4
+            ".options rshunt=1e9",                   # the header's reltol of 1e-4, no KLU
+            ".options klu rshunt=1e9"]
+NUMERICAL_STOP = "Timestep too small"
+
 TIMEOUT = 900
 MARKER = "@@offset"
 
@@ -116,7 +125,8 @@ def last_edge():
 
 # Deck
 
-def deck(env, engine_path, cells):
+def deck(env, engine_path, cells, options=None):
+    options = options or SETTINGS[0]
     stdcells = pathlib.Path(env["pdk_root"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     cen_on = edge_time(DONE_EDGE) - SETUP
     lines = ["* BUKCAL offset bench: access timing, one column slice on two 16-cell columns, engine in d_cosim",
@@ -187,7 +197,7 @@ def deck(env, engine_path, cells):
     # ramp or between trials; 1 Gohm from every node to ground (a 15 us time constant on the
     # integration nodes) let all six run.
     stop = edge_time(last_edge()) + PERIOD
-    lines += ["", ".options klu reltol=3e-4 rshunt=1e9", f".tran 0.5n {nano(stop)}",
+    lines += ["", options, f".tran 0.5n {nano(stop)}",
               ".save v(clk) v(precharge_b) v(fire) v(latch) v(dout0) v(cal) v(done) v(split_p)",
               "+ v(xslice.dl) v(xslice.dlb) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)",
               ".end"]
@@ -595,7 +605,7 @@ def check_built(product, sources):
         raise SimulationError(f"{product} is older than {', '.join(stale)}; run make")
 
 
-def write_run_files(env):
+def write_run_files(env, options=None):
     folder = pathlib.Path(env["dir"])
     check_built(ROOT / "build/rtl/bukcal_calibration.vvp", [ROOT / "rtl/bukcal_calibration.sv"])
     engine = folder / "engine.inc"
@@ -605,47 +615,64 @@ def write_run_files(env):
     init = pathlib.Path(env["pdk_root"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     text = init.read_text().replace("$PDK/", "ihp-sg13g2/")
     (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
-    (folder / "offset.sp").write_text(deck(env, engine, cell_files(env["netlist"])))
+    (folder / "offset.sp").write_text(deck(env, engine, cell_files(env["netlist"]), options))
+
+
+def measure_sample(env, log):
+    """Code, trimmed and untrimmed offset of one sample; figures in print order, and what is missing."""
+    figures, missing = [], []
+    spice = Ngspice(env["dir"], "offset.sp", log)
+    try:
+        bench = Bench(spice, env["vdd"])
+        code = bench.calibrate()
+        figures.append(f"code = {code}")
+        bench.place_split()
+
+        trimmed = search(bench, "trimmed", TRIMMED_BRACKET, SPLIT_GAIN)
+        bench.timing(bench.trials[0])
+        if trimmed is None:
+            missing.append("trimmed_mv")
+        else:
+            figures.append(f"trimmed_mv = {abs(trimmed) / MV:.3f}")
+
+        # untrimmed, with the engine held in reset
+        bench.hold_reset()
+        untrimmed = search(bench, "untrimmed", UNTRIMMED_BRACKET, fit_gain(bench.trials, SPLIT_GAIN)[0])
+        if untrimmed is None:
+            missing.append("untrimmed_mv")
+        else:
+            figures.append(f"untrimmed_mv = {untrimmed / MV:.3f}")
+    finally:
+        spice.close()
+    return figures, missing, bench.next_edge
 
 
 def main():
     env = environment()
-    write_run_files(env)
     vdd = env["vdd"]
     view = slice_view(pathlib.Path(env["netlist"]).read_text())
     print(f"offset bench at {env['corner']} ({vdd:g} V, {env['temp']} C), {env['sample']}: access timing, "
           f"column slice of bit 0 ({view}) on two 16-cell columns, engine RTL in d_cosim", flush=True)
 
     started = time.monotonic()
-    missing = []
-    with open(pathlib.Path(env["dir"]) / "ngspice.log", "w") as log:
-        spice = Ngspice(env["dir"], "offset.sp", log)
-        try:
-            bench = Bench(spice, vdd)
-            code = bench.calibrate()
-            print(f"code = {code}", flush=True)
-            bench.place_split()
-
-            trimmed = search(bench, "trimmed", TRIMMED_BRACKET, SPLIT_GAIN)
-            bench.timing(bench.trials[0])
-            if trimmed is None:
-                missing.append("trimmed_mv")
-            else:
-                print(f"trimmed_mv = {abs(trimmed) / MV:.3f}", flush=True)
-
-            # untrimmed, with the engine held in reset
-            bench.hold_reset()
-            untrimmed = search(bench, "untrimmed", UNTRIMMED_BRACKET, fit_gain(bench.trials, SPLIT_GAIN)[0])
-            if untrimmed is None:
-                missing.append("untrimmed_mv")
-            else:
-                print(f"untrimmed_mv = {untrimmed / MV:.3f}", flush=True)
-        finally:
-            spice.close()
+    for attempt, options in enumerate(SETTINGS):
+        write_run_files(env, options)
+        name = "ngspice.log" if attempt == 0 else f"ngspice_{attempt + 1}.log"
+        with open(pathlib.Path(env["dir"]) / name, "w") as log:
+            try:
+                figures, missing, cycles = measure_sample(env, log)
+                break
+            except SimulationError as error:
+                if NUMERICAL_STOP not in str(error) or attempt == len(SETTINGS) - 1:
+                    raise
+                print(f"stopped under '{options}': {error}", flush=True)
+                print(f"the sample runs again from the start under '{SETTINGS[attempt + 1]}'", flush=True)
+    for line in figures:
+        print(line, flush=True)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"simulated {bench.next_edge} clock cycles in {used.ru_utime + used.ru_stime:.1f} s of CPU "
-          f"({time.monotonic() - started:.1f} s of wall time)", flush=True)
+    print(f"simulated {cycles} clock cycles in {used.ru_utime + used.ru_stime:.1f} s of CPU "
+          f"({time.monotonic() - started:.1f} s of wall time, {attempt + 1} run(s))", flush=True)
     if missing:
         print(f"offset bench: no {' and no '.join(missing)} in this sample", file=sys.stderr)
         return 1

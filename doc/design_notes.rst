@@ -451,7 +451,14 @@ Offset bench stopped on the extracted slice
    stopped 0.32 ns into the ramp with the shunts. A 3 ns ramp let sf_cold samples 4, 9 and 11
    through the ramp with and without the shunts, and so did supplies at vdd from time 0 (one
    run each, stopped after 23 ns). The 3 ns ramp is kept with the shunts; the first clock edge
-   comes at 5 ns, with the engine in reset.
+   comes at 5 ns, with the engine in reset. The CI after that (commit e33145f, stopped after 38
+   of the offset samples) lost ff_hot sample 1 the same way at 206 ns, a sample that had run in
+   both earlier CIs. Each setting lets through the samples that another stopped and stops about
+   one in ten others, so the bench now runs a sample that stops with "timestep too small" again
+   from the start under the next of three settings (KLU at 3e-4; reltol 1e-4 without KLU; KLU
+   at 1e-4, all with the shunts), and prints its figures only from a run that ended. Any other
+   failure, or a stop under the last setting, still fails the sample. The figures of such a
+   sample come from a slower setting; CI's logs say which ("runs again from the start").
 
 Access bench tolerance and solver
    reltol 1e-3 moved read_access_ns from 1.6153 to 1.658 ns, write_ns from 0.1390 to 0.1545 ns
