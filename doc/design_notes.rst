@@ -391,7 +391,20 @@ Extracted slice in the macro
    the tree of commit 0b21ec8, 0.5 um tail, one fire driver): the schematic calibrated to code
    16, trimmed 1.513 mV, untrimmed -1.472 mV; the extraction to code 14, trimmed 1.414 mV,
    untrimmed +1.973 mV. Those offset runs did fire: the bench had one slice and 37 fF of
-   stand-in load on fire, not the 120 fF of seven extracted slices.
+   stand-in load on fire, not the 120 fF of seven extracted slices. With the 1 um tail and the
+   four fire drivers the views give, at tt without mismatch: the schematic code 16, trimmed
+   2.406 mV, untrimmed -2.420 mV (`--schematic` on the tree of commit 4185fb3); the extraction
+   code 16, trimmed 0.173 mV, untrimmed -0.174 mV (tree of commit e0e151c, the same circuit
+   with the bench's earlier 1 ns ramp and no shunts). The access bench at tt gives 1.591 ns,
+   0.138 ns, 3.01 pJ and 362 mV on the schematic (`--schematic`, tree of commit 4185fb3) and
+   1.703 ns, 0.156 ns, 3.38 pJ and 303 mV on the extraction (CI of commit 4185fb3).
+
+   A sample's seed does not draw the same mismatch in both views: the extraction lists its
+   devices in another order, so sample k is another draw there. tt samples 1 and 2 gave
+   untrimmed offsets of +1.771 and -14.000 mV on the schematic (`--schematic --samples 2`,
+   tree of commit 4185fb3) and -15.746 and -18.989 mV on the extraction (CI of commit 4185fb3),
+   while the spreads agree (sigma 11.2 mV of two samples against 11.7 mV of twelve). Offsets
+   of one draw can therefore be compared between the views only without mismatch.
 
 Simulation economy
 ------------------
