@@ -399,8 +399,8 @@ Extracted slice in the macro
    0.138 ns, 3.01 pJ and 362 mV on the schematic (`--schematic`, tree of commit 4185fb3) and
    1.703 ns, 0.156 ns, 3.38 pJ and 303 mV on the extraction (CI of commit 4185fb3).
 
-   A sample's seed does not draw the same mismatch in both views: the extraction lists its
-   devices in another order, so sample k is another draw there. tt samples 1 and 2 gave
+   A sample's seed does not seem to draw the same mismatch in both views, which fits the
+   extraction listing its devices in another order (not checked device by device). tt samples 1 and 2 gave
    untrimmed offsets of +1.771 and -14.000 mV on the schematic (`--schematic --samples 2`,
    tree of commit 4185fb3) and -15.746 and -18.989 mV on the extraction (CI of commit 4185fb3),
    while the spreads agree (sigma 11.2 mV of two samples against 11.7 mV of twelve). Offsets
