@@ -141,8 +141,9 @@ specification and the design. Each finding is listed with where it stands.
      - serious
      - The offset bench simulates only the control's timing part and runs with KLU at a
        relative tolerance of 3e-4, which took a sample from about 6 to about 2.5 CPU minutes.
-       The access bench takes KLU. Three levers on the march gave no clear gain. Open: the
-       march at about 39 CPU minutes a corner against 20, and the 30-minute aim.
+       The access bench takes KLU. Three levers on the march gave no clear gain. Open: with
+       the extracted slice CI's benches take about 420 CPU minutes, the march 42 to 44 a
+       corner against 20, and the clean-clone CI about an hour on 8 cores (pending cpu_budget).
      - CPU table in the README; design notes, Simulation economy
    * - V2
      - Trimmed residuals beyond half a step (-3.00 mV at tt where the step is about 4.3 mV,
