@@ -472,6 +472,10 @@ Offset bench stopped on the extracted slice
    at 1e-4, all with the shunts), and prints its figures only from a run that ended. Any other
    failure, or a stop under the last setting, still fails the sample. The figures of such a
    sample come from a slower setting; CI's logs say which ("runs again from the start").
+   In CI of commit 4185fb3 all 60 samples ended, ff_hot 1 and 11 under the second setting, but
+   signoff voids a run whose output shows an ngspice stop, so it counted those two as giving no
+   value and offset_trimmed as an error. The bench keeps printing the stop: the rerun's
+   figures are for reading, and the row stays pending until no sample stops.
 
 Access bench tolerance and solver
    reltol 1e-3 moved read_access_ns from 1.6153 to 1.658 ns, write_ns from 0.1390 to 0.1545 ns

@@ -26,82 +26,107 @@ trimmed bitline split.
 
 ## Results
 
-Every figure below comes from the schematic: the leaf cells' xschem netlists with estimated wire
-loads, no layout drawn or extracted. Runs named:
+The column slice is drawn and extracted, and every bench of the macro simulates its extraction
+(Magic, wiring capacitance to ground and between nets); the bit cells, row drivers, control and
+predecoders are simulated from their schematics, with estimated wire loads. signoff prints such
+rows as "met on the schematic", because those other cells have no layout. Runs named:
 
-- **CI ec0a257**: `.ci/run` on a clean clone of commit ec0a257 (march from an .ic start), HOME
-  empty: SIGNOFF OPEN, exit 0, 89 min; every failure was on the pending list. Its access, offset
-  and snm figures, read from its table.md and values.csv, are the ones this README quotes from
-  CI 994ffd3; the march met at all five corners (0 errors, 36 words, all eight codes 16, no
-  unknown engine outputs).
-- **CI 994ffd3**: `signoff run signoff/bukcal.toml` on a clean clone of commit 994ffd3 (CI set-up,
-  HOME empty). Its access, offset and snm benches ran to the end; it was stopped during the march.
-- **march tt 994ffd3**: `signoff sim signoff/bukcal.toml march --corner tt --samples 0` on commit
-  994ffd3 (largest time step 0.5 ns).
+- **CI 4185fb3**: `.ci/run` on a clean clone of commit 4185fb3, HOME empty, on this machine's 8
+  cores: SIGNOFF OPEN for bukcal and SIGNOFF OPEN for column_slice, exit 0, 67 min; during its five marches two workers of
+  `make crossings` and three short design runs, one after another, took the other three cores. Every figure below is from its `build/signoff/*/spec/table.md` and the benches' logs
+  unless another run is named. Two of its 60 offset samples (ff_hot 1 and 11) stopped with
+  "timestep too small" under the bench's first setting and ran to the end under its second;
+  signoff voids a run whose output shows an ngspice stop, so it gave offset_trimmed and the
+  sigma no value (error, on the pending list). The offset figures below are read from the 60
+  samples' printed figures, those two included (design notes, Offset bench stopped on the
+  extracted slice).
+- **CI e0e151c**: the same on commit e0e151c, 69 min with other runs beside it, red: 6 of its
+  60 offset samples stopped. Its access, march, snm and slice_write figures are the same as
+  CI 4185fb3's, and its marches took 2499 to 2652 s of CPU, beside other runs too.
 
-| Row | Limit | Value | Corner | Status | Run |
+Binding rows of the specification, on the extracted slice:
+
+| Row | Limit | Worst | Margin | Corner | Status |
 |---|---|---|---|---|---|
-| read_access | at most 3.2 ns | 2.657 ns (worst) | ss_cold | met on the schematic; the specification asks for the extracted slice | CI 994ffd3 |
-| read_access_stretch | at most 2.5 ns | 2.657 ns | ss_cold | stretch, not met | CI 994ffd3 |
-| write_time | at most 1.0 ns | 0.221 ns (worst) | ss_cold | met | CI 994ffd3 |
-| read_energy | at most 2.0 pJ | 2.70 pJ | tt | pending (split by block in the design notes) | CI 994ffd3; CI ec0a257 |
-| offset_trimmed | at most 4.0 mV, 12 samples a corner | 3.897 mV (worst of 60) | tt sample 10 | met on the schematic; the specification asks for the extracted slice | CI 994ffd3 |
-| offset_trimmed_stretch | at most 2.0 mV | 3.897 mV | tt sample 10 | stretch, not met | CI 994ffd3 |
-| offset_untrimmed_sigma | reported | 6.7 (ss_cold) to 13.2 mV (ff_hot) | all | reported | CI 994ffd3 |
-| trim_cover | at least 4 sigma | none | - | pending: the model is not built | - |
-| read_snm | at least 140 mV | 199.5 mV (worst) | fs_hot | met | CI 994ffd3 |
-| read_snm_mismatch | reported, 30 samples a corner | 172.0 mV (worst of 150) | fs_hot sample 3 | reported | CI 994ffd3 |
-| function_typical | 0 errors | 0 | tt | met | CI ec0a257 |
-| function | 0 errors | 0 at every corner | all | met | CI ec0a257 |
-| function_words | at least 36 | 36 at every corner | all | met | CI ec0a257 |
-| model_agreement | at most 10 % | none | - | pending: the model is not built | - |
-| calibrated_yield | reported | none | - | pending: the model is not built | - |
-| calibration_cycles | at most 16 | none | - | pending: the logic bench is not built | - |
-| logic_bench | 0 failures | none | - | pending: the logic bench is not built | - |
-| reset_unknowns | 0 | none | - | pending: the reset test is not built | - |
-| route_violations | 0 | none | - | pending: the engine's flow is not built | - |
-| setup_slack_slow, hold_slack_slow, setup_slack_fast, hold_slack_fast | at least 0 ns | none | - | pending: the engine's flow is not built | - |
-| slice_area | reported | none | - | stretch: the column slice is not drawn | - |
+| read_access | at most 3.2 ns | 2.896 ns | 0.304 ns | ss_cold | met |
+| write_time | at most 1.0 ns | 0.248 ns | 0.752 ns | ss_cold | met |
+| read_energy | at most 2.0 pJ | 3.380 pJ | -1.380 pJ | tt | not met, pending |
+| offset_trimmed | at most 4.0 mV, 12 samples a corner | 4.688 mV | -0.688 mV | sf_cold sample 3 (code 11) | not met, pending; next worst 3.547 mV (tt sample 10); signoff: error, two runs void |
+| read_snm | at least 140 mV | 199.5 mV | 59.5 mV | fs_hot | met (bit cell, schematic) |
+| function_typical | 0 errors | 0 | - | tt | met |
+| function | 0 errors | 0 at every corner | - | all | met |
+| function_words | at least 36 | 36 at every corner | - | all | met |
+| slice_write_time (column_slice.toml) | at most 1.0 ns | 0.219 ns | 0.781 ns | ss_cold | met on the extracted slice; held open by signoff while its load has no layout, pending |
+| trim_cover, model_agreement | at least 4 sigma; at most 10 % | none | - | - | pending: the model is not built |
+| calibration_cycles, logic_bench, reset_unknowns | at most 16; 0; 0 | none | - | - | pending: the logic bench and reset test are not built |
+| route_violations and the four slacks | 0; at least 0 ns | none | - | - | pending: the engine's flow is not built |
 
-Rows of the column slice's configuration (signoff/column_slice.toml, kind analog), run on the
-schematic because the slice is not drawn yet (`signoff run signoff/column_slice.toml` at commit
-1018fe6, SIGNOFF OPEN; the five figures below are from the same command at commit 933743e, which
-has the same deck):
+Stretch and reported rows:
 
-| Row | Limit | Value | Corner | Status | Run |
-|---|---|---|---|---|---|
-| slice_write_time | at most 1.0 ns | 0.222 ns (worst) | ss_cold | met on the schematic; pending until the slice is drawn and extracted | signoff run column_slice |
+| Row | Limit | Value | Corner | Status |
+|---|---|---|---|---|
+| read_access_stretch | at most 2.5 ns | 2.896 ns | ss_cold | not met |
+| offset_trimmed_stretch | at most 2.0 mV | 4.688 mV | sf_cold sample 3 (code 11) | not met |
+| offset_untrimmed_sigma | reported | 11.7 (tt), 26.8 (ss_cold), 13.0 (ff_hot), 12.3 (sf_cold), 14.8 mV (fs_hot), over 12 samples each | all | read from the printed figures; signoff gave no value |
+| read_snm_mismatch | reported, 30 samples a corner | 172.0 mV (worst of 150) | fs_hot sample 3 | reported |
+| calibrated_yield | reported | none | - | pending: the model is not built |
+| slice_area | reported | 446.78 um2 (5.2 x 85.92 um) | - | reported |
 
-slice_write at each corner, with the analysis time from each run's ngspice log (about 12 s of
-CPU per run with signoff's own work):
+Rows of the project's own (signoff/bukcal.toml), extracted slice:
 
-| Corner | write_ns | Analysis time |
-|---|---|---|
-| tt | 0.135 | 9.1 s |
-| ss_cold | 0.222 | 7.8 s |
-| ff_hot | 0.099 | 12.7 s |
-| sf_cold | 0.184 | 11.3 s |
-| fs_hot | 0.170 | 8.3 s |
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| access_read_errors | 0 | 0 at every corner | all | met |
+| weak_cell_split | at least 40 mV | 246.4 mV | ss_cold | met |
+| codes_nominal | codes within 2 of 16 | all eight at 16 | every corner | met |
+| engine_unknowns | 0 | 0 at every corner | all | met |
 
-Rows of the project's own (signoff/bukcal.toml):
-
-| Row | Limit | Value | Corner | Status | Run |
-|---|---|---|---|---|---|
-| access_read_errors | 0 | 0 at every corner | all | met | CI 994ffd3; CI ec0a257 |
-| weak_cell_split | at least 40 mV | 256.7 mV (worst) | ss_cold | met | CI 994ffd3 |
-| codes_nominal | codes within 2 of 16 | all eight at 16 | tt | met | CI ec0a257 |
-| engine_unknowns | 0 | 0 at every corner | all | met | CI ec0a257 |
-
-Access figures at each corner (CI 994ffd3, access bench, no mismatch). The access bench has
-since moved to the march's .ic start; at tt it gives the same figures (design notes):
+Access bench at each corner, no mismatch, extracted slice (CI 4185fb3; the same figures in the
+run `signoff sim signoff/bukcal.toml access --samples 0` on the tree of commit e0e151c):
 
 | Corner | read_access_ns | write_ns | read_energy_pj | weak_split_mv |
 |---|---|---|---|---|
-| tt | 1.615 | 0.139 | 2.70 | 323 |
-| ss_cold | 2.657 | 0.221 | 2.16 | 257 |
-| ff_hot | 1.133 | 0.105 | 3.38 | 376 |
-| sf_cold | 2.079 | 0.187 | 2.22 | 268 |
-| fs_hot | 2.068 | 0.173 | 2.15 | 292 |
+| tt | 1.703 | 0.156 | 3.38 | 303 |
+| ss_cold | 2.896 | 0.248 | 2.76 | 246 |
+| ff_hot | 1.189 | 0.119 | 4.14 | 338 |
+| sf_cold | 2.203 | 0.224 | 2.79 | 248 |
+| fs_hot | 2.186 | 0.191 | 2.70 | 276 |
+
+Before the slice was drawn, the schematic gave 1.640 ns, 0.139 ns, 2.74 pJ and 324 mV at tt
+(access bench at commit 0f5c09f); the drawn wiring, the 1 um tail and the stronger fire driver
+that it needed (design notes, Extracted slice in the macro) cost 0.06 ns and 0.64 pJ there.
+
+The same circuit with the column slice from its schematic (`--schematic`, tree of commit
+4185fb3) gives 1.591 ns, 0.138 ns, 3.01 pJ and 362 mV at tt, and the offset bench without
+mismatch code 16, trimmed 2.406 mV, untrimmed -2.420 mV, where the extraction gives code 16,
+0.173 and -0.174 mV (tree of commit e0e151c, design notes).
+
+slice_write on the extracted slice (CI 4185fb3, signoff/column_slice.toml): write_ns 0.137 (tt),
+0.219 (ss_cold), 0.100 (ff_hot), 0.183 (sf_cold), 0.171 (fs_hot).
+
+## Simulation time
+
+CPU time of each bench in one CI run, one ngspice thread a run, from CI 4185fb3: the offset bench
+prints each sample's CPU time, and the march, access and slice_write decks print ngspice's
+"Total analysis time"; snm's are taken from its runs' logs. The plan's targets are the
+specification's budget of 200 CPU minutes for all benches and 25 for the longest run.
+
+| Bench | Runs a CI | CPU a run | CPU in all | Plan's target a run | Run |
+|---|---|---|---|---|---|
+| access | 5 | 6.1 to 7.1 min (368 to 425 s) | 33.5 min | 3 min | CI 4185fb3 |
+| offset | 60 | 2.3 to 3.1 min (136 to 184 s); 5.1 and 5.2 min for the two that ran twice | 173.1 min | 0.8 min | CI 4185fb3 |
+| march | 5 | 37.5 to 39.5 min (2251 to 2372 s) | 193.5 min | 20 min | CI 4185fb3 |
+| snm | 155 | under 1.5 s | 1.7 min (wall time of the runs) | - | CI 4185fb3 |
+| slice_write | 5 | 6.1 to 7.5 s | 0.6 min | 1 min | CI 4185fb3 |
+| all benches | 230 | | 402 min | 200 min in all, 25 min a run | CI 4185fb3 |
+
+The faults rerun read_snm for one bit-cell draw (3 s) and the layout's LVS; the build, the unit
+tests and DRC, LVS and extraction of the slice were not timed apart. Every
+target is missed: the march by about twice, one offset sample three to four times, all benches together by about
+2.0 times, so on a 2-core machine this CI would need about 3.4 hours against the
+120-minute limit. It stays open (pending cpu_budget); the levers tried are in the design notes
+(Simulation economy). The wall time of the clean-clone CI on 8 cores was 67 min
+(CI 4185fb3), against the specification's aim of 30.
 
 ## Getting started
 
@@ -121,10 +146,21 @@ of CPU on two workers and writes `doc/crossings.rst`, failures too:
 
     make crossings
 
-Its last run (doc/crossings.rst) ended at all four crossings, and every binding row that signoff
-judged there was met. The access runs took 7.3 to 9.6 CPU min each, the offset runs 4.9 to 6.7,
-slice_write 0.2 and snm under 0.1, about 58 CPU min in all. The offset bench ran without mismatch,
-because `signoff sim` takes no single sample, so signoff judged none of its rows there.
+Its last run (doc/crossings.rst, commit 4185fb3, extracted column slice, the other cells from
+their schematics) ended at all four crossings, and every binding row that signoff judged there
+was met; read energy is reported there only, and read_access_stretch was missed at ss_cold_bcs
+(2.837 ns). The access runs took 5.8 to 6.7 CPU min each, the offset runs 2.3 to 2.9, slice_write
+0.2 and snm under 0.1, 35.7 CPU min in all, with five CI marches beside them. The offset bench ran
+without mismatch, because `signoff sim` takes no single sample, so signoff judged none of its
+rows there.
+
+Two design runs stand outside CI. `benches/offset_modes.py` measures one amplifier's offset in
+read and in calibration mode at codes that the bench sets, and prints the trim range
+(`signoff sim benches/design/offset_modes.toml modes --corner tt --samples 0`; MODES, MODES_CODES
+and MODES_SWITCH choose what it runs). `benches/slice_loads.py schematic|extracted` prints the
+charge that one column slice takes from each control line over its swing, for the offset bench's
+stand-in loads; the extracted view needs `signoff extract signoff/column_slice.toml column_slice`
+first.
 
 Run the tests as CI does (builds everything, runs the unit tests, then `signoff run` on every
 configuration in `signoff/` and prints the pending list):
@@ -162,25 +198,3 @@ whichever has it.
 and `cells/sense_amp.sch` with its symbol by `cells/gen/sense_amp.py`; rerun those scripts after
 changing them.
 
-## March CPU time
-
-One march run (reset, calibration, checkerboard and its inverse, 860 ns) on one ngspice thread,
-from "Total analysis time" in each run's log of CI ec0a257 (five marches side by side on the
-machine's 8 workers):
-
-| Corner | CPU time |
-|---|---|
-| tt | 39.5 min (2373 s) |
-| ff_hot | 37.2 min (2231 s) |
-| sf_cold | 39.6 min (2376 s) |
-| fs_hot | 37.0 min (2221 s) |
-| ss_cold | 39.5 min (2372 s) |
-
-The sf_cold march deck that signoff wrote for commit 4e6c1a0, with the supplies and .ic lines of
-commit ec0a257 put in and run by hand alone with ngspice, took 36.6 min (2198 s).
-
-A whole `.ci/run` on a clean clone of commit ec0a257 took 89 min (19:29:40 to 20:58:48) on this
-machine's 8 workers, with one other ngspice run of the access bench beside it for about 9 of
-those minutes. The plan estimated about 45 minutes and the specification aims at 30: the 60
-offset samples take about 5.9 CPU min each (354 CPU min in all, from the "simulated ... of CPU"
-line of each sample's log) and the five marches then run side by side for about 40 min. Bringing CI time down is open work.
