@@ -78,8 +78,8 @@ Rows of the project's own (signoff/bukcal.toml), extracted slice:
 |---|---|---|---|---|
 | access_read_errors | 0 | 0 at every corner | all | met |
 | weak_cell_split | at least 40 mV | 246.4 mV | ss_cold | met |
-| codes_nominal | codes within 2 of 16 | all eight at 16 | every corner | met |
-| engine_unknowns | 0 | 0 at every corner | all | met |
+| codes_nominal | codes within 2 of 16 | all eight at 16 | tt | met |
+| engine_unknowns | 0 | 0 | tt | met |
 
 Access bench at each corner, no mismatch, extracted slice (CI 4185fb3; the same figures in the
 run `signoff sim signoff/bukcal.toml access --samples 0` on the tree of commit e0e151c):
