@@ -285,7 +285,9 @@ image turned over. dl, dlb, na, nb, d and d_b run on the same layers on both sid
 Checks. `signoff run signoff/column_slice.toml --only drc,lvs,pex` passed drc (the kit's
 KLayout deck, one thread), lvs (141 devices a side) and pex on the slice of commit 4e36cf6.
 The rule script (make rules) gave LU.b 7.18 um at worst against 20 um and M1.e 0.25 um against
-0.22 um; the slice has no line wide enough for the other wide-line rules. Once drawn, the slice
+0.22 um; the slice has no line wide enough for the other wide-line rules. On the redrawn
+slice (1 um tail, src on metal3) make rules in CI of commit 4185fb3 gave the same: LU.b 7.180 um
+at (2.600, 27.610) and M1.e 0.250 um at (1.320, 34.665), ten rules not measured. Once drawn, the slice
 lost the estimated wire loads of its schematic. signoff/column_slice.toml simulates its
 extraction (slice_write), and so does every bench of signoff/bukcal.toml (see Extracted slice in
 the macro, below). The extraction holds 184 devices (fingers apart) and 488 capacitors.
