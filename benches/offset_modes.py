@@ -28,6 +28,12 @@ BRACKET = (-BRACKET_MV * MV, BRACKET_MV * MV)
 RESOLUTION = 0.1 * MV
 
 
+def driver(name):
+    return [f"vsource_{name} source_{name} 0 dc 0",
+            f"rsource_{name} source_{name} in_{name} 1k",
+            f"xdrive_{name} {name} in_{name} vbench 0 sg13g2_buf_2"]
+
+
 def deck(env, cells):
     """The offset bench's circuit, with cal, cen and the trim code from bench drivers."""
     stdcells = pathlib.Path(env["pdk_root"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -36,23 +42,25 @@ def deck(env, cells):
              f".include {env['netlist']}"]
     lines += [f".include {path}" for path in cells]
     lines += [f".include {stdcells}", ""]
-    lines += ["vmacro vdd 0 pwl(0 0 1n {vdd})", "vbench vbench 0 pwl(0 0 1n {vdd})", ""]
+    lines += ["vmacro vdd 0 pwl(0 0 3n {vdd})", "vbench vbench 0 pwl(0 0 3n {vdd})", ""]
 
     lines += ["* bench drivers",
               f"vsource_clk source_clk 0 pulse(0 {{vdd}} {nano(offset.FIRST_EDGE - offset.EDGE / 2)} "
               f"{nano(offset.EDGE)} {nano(offset.EDGE)} {nano(PERIOD / 2 - offset.EDGE)} {nano(PERIOD)})",
               "rsource_clk source_clk in_clk 1k",
               "xdrive_clk clk in_clk vbench 0 sg13g2_buf_4"]
-    for name in ["cen", "cal", "low"] + [f"trim{bit}" for bit in range(5)]:
-        lines += [f"vsource_{name} source_{name} 0 dc 0",
-                  f"rsource_{name} source_{name} in_{name} 1k",
-                  f"xdrive_{name} {name} in_{name} vbench 0 sg13g2_buf_2"]
+    for name in ["cen", "cal", "low"]:
+        lines += driver(name)
 
     lines += ["", "xcontrol clk cen low cal low precharge_b select0 select0_b select1 select1_b write_enable fire",
               "+ latch calibrate hold wl_enable vdd 0 control_timing",
               f"xother_latches hold 0 cparasitic c={offset.ADDRESS_LATCHES}",
               "xslice bl0 blb0 bl1 blb1 precharge_b select0 select0_b select1 select1_b low",
               "+ write_enable fire latch calibrate trim4 trim3 trim2 trim1 trim0 dout0 vdd 0 column_slice"]
+    # The trim drivers come after the slice, so that the slice's devices take the same mismatch
+    # draws as in the offset bench of the same seed, whose cal driver is rst_n's here.
+    for bit in range(5):
+        lines += driver(f"trim{bit}")
     view = offset.slice_view(pathlib.Path(env["netlist"]).read_text())
     lines += [f"xother_{node} {node} 0 cparasitic c={load}" for node, load in offset.other_slices(view).items()]
     for column in (0, 1):

@@ -81,6 +81,81 @@ Calibration decisions that differ from read decisions (open in part)
    because the legs run near threshold with their gates at vdd and their sources at the common
    source. They were not kept.
 
+Worst trimmed draws on the extracted slice
+   The two worst samples of CI of commit 4185fb3 were rerun in the offset modes design bench
+   (benches/offset_modes.py on commit b13db60 with CI's extracted netlist and header, KLU, reltol
+   3e-4 and the 1 Gohm shunts). The bench places its trim drivers after the slice, so the slice
+   takes the same mismatch draws as in the offset bench of that seed. The read offsets agree
+   with the offset bench's to 0.07 to 0.3 mV (sf_cold seed 3 at code 11, -4.390 against
+   -4.688 mV; tt seed 10 at code 16, -2.706 against -2.771 mV).
+
+   ===============  ====  ==========  ============  ==========  ==============
+   Sample           Code  Read (mV)   Calibration   Switched    Local step
+                                      (mV)          (mV)        (mV)
+   ===============  ====  ==========  ============  ==========  ==============
+   sf_cold seed 3   11    -4.390      -7.566                    7.39 (11 to 12)
+   sf_cold seed 3   12    +3.003      -0.024,       -0.025
+                                      +0.024
+   tt seed 10       16    -2.706      -5.833                    6.50 (16 to 17)
+   tt seed 10       17    +3.795      +0.418        +0.469      6.50 (17 to 18)
+   tt seed 10       18    +10.295     +7.020
+   ===============  ====  ==========  ============  ==========  ==============
+
+   The engine ended on code 11 (sf_cold seed 3) and 17 (tt seed 10). The half-step leg moves the
+   offset by 3.0 to 3.4 mV in both draws, close to half of the local step, and a calibration
+   fire that follows a fire at the search's previous code (switched) sits within 0.05 mV of one
+   that does not. At sf_cold the calibration offset at code 12 lies within 0.03 mV of zero, so
+   the choice between codes 11 and 12 is a tie, and even the better code leaves 3.0 mV. At tt
+   seed 10 the engine kept code 17 although the bench puts its calibration offset at +0.42 mV,
+   which would reject it; that 0.4 mV difference between the engine's fire and the bench's is
+   not explained yet. So V2 on the extracted slice comes from the step, 6.5 to 7.4 mV here,
+   whose half alone is 3.3 to 3.7 mV, and not from the calibration fire.
+
+   Without mismatch at tt the steps from code 15 to 16 and from 16 to 17 are 3.18 and 6.60 mV on
+   the extraction and 3.72 and 6.20 mV on the schematic (same bench, commit b13db60), so the
+   extracted wiring is not what makes the step large. The 1 um tail and the leg gate drivers
+   are. Two probes of the drivers on the schematic (same bench and corner, not kept):
+
+   ============================================  ==========  ==========
+   Gate drivers of the legs                      15 to 16    16 to 17
+   ============================================  ==========  ==========
+   as built (bit 0 PMOS 0.3 um, others 0.15 um   3.72 mV     6.20 mV
+   a unit)
+   0.15 um of PMOS a unit for every bit          3.97 mV     5.95 mV
+   0.6 um of PMOS a unit for every bit           5.90 mV     6.35 mV
+   ============================================  ==========  ==========
+
+   src falls by 0.3 to 0.5 V in the first part of fire and pulls the on legs' gates down through
+   their gate-source capacitance. The legs run in subthreshold, so a few millivolts of droop
+   change their current by tens of percent, and the bits whose drivers are weaker per unit
+   carry less current per unit. With stiff drivers the steps are even but about 6.1 mV. This is
+   also why the 1.2 um legs above looked non-monotonic: their larger gates drooped more.
+
+   The units are poorly matched as well. A DC operating point of 150 seeded draws of each
+   device at the leg's bias (gate at vdd, source at 0.66 vdd, drain at 0.83 vdd) gives:
+
+   ==================  ======  ======  ======  ======  ======
+   Device              tt      ss_cold ff_hot  sf_cold fs_hot
+   ==================  ======  ======  ======  ======  ======
+   unit 0.15 x 0.8 um  4.48%   4.46%   2.73%   7.29%   2.68%
+   of one pair device
+   its sigma           18.6%   46.7%   8.7%    39.4%   10.2%
+   0.15 x 0.5 um       4.52%   2.60%   3.57%   4.84%   3.36%
+   two 0.15 x 0.8 um   2.18%   1.11%   1.80%   2.10%   1.69%
+   in series
+   0.3 x 1.6 um        5.3%    9.6%    2.5%    14.4%   2.5%
+   ==================  ======  ======  ======  ======  ======
+
+   Longer legs have a lower threshold than the 0.25 um pair, so they grow stronger against the
+   pair at the cold corners, and at the cold corners a unit's current varies by 40 to 47%. The
+   transition from code 15 to 16 moves 62 units, so its step has a spread of about 1.5 steps at
+   sf_cold and ss_cold from the units alone, and the 33 units a side add roughly as much to the
+   untrimmed spread there as the pair does. A 4 mV residual in every sample needs a local step
+   under about 6 mV, while at ss_cold, where the untrimmed sigma is 26.8 mV (CI of commit
+   4185fb3), covering four sigma with 15.5 codes each way needs a step of 6.9 mV. Both hold only
+   once the untrimmed sigma at the cold corners comes down, so the next design step is the gain
+   before the latch decides together with trim units that are matched and held stiffly (V3).
+
 Trim range and step
    Read offsets without mismatch at codes 0, 15, 16, 17 and 31, with the common-source
    precharge (offset modes design bench, KLU and reltol 3e-4, signoff sim at each corner). A
