@@ -132,7 +132,8 @@ Worst trimmed draws on the extracted slice
    also why the 1.2 um legs above looked non-monotonic: their larger gates drooped more.
 
    The units are poorly matched as well. A DC operating point of 150 seeded draws of each
-   device at the leg's bias (gate at vdd, source at 0.66 vdd, drain at 0.83 vdd) gives:
+   device at the leg's bias (gate at vdd, source at 0.66 vdd, drain at 0.83 vdd, seed 7, each
+   corner's supply and temperature) gives the unit's current as a share of one pair device's:
 
    ==================  ======  ======  ======  ======  ======
    Device              tt      ss_cold ff_hot  sf_cold fs_hot
@@ -143,7 +144,7 @@ Worst trimmed draws on the extracted slice
    0.15 x 0.5 um       4.52%   2.60%   3.57%   4.84%   3.36%
    two 0.15 x 0.8 um   2.18%   1.11%   1.80%   2.10%   1.69%
    in series
-   0.3 x 1.6 um        5.3%    9.6%    2.5%    14.4%   2.5%
+   0.3 x 1.6 um        5.3%    not run 2.5%    14.4%   not run
    ==================  ======  ======  ======  ======  ======
 
    Longer legs have a lower threshold than the 0.25 um pair, so they grow stronger against the
