@@ -135,17 +135,15 @@ Worst trimmed draws on the extracted slice
    device at the leg's bias (gate at vdd, source at 0.66 vdd, drain at 0.83 vdd, seed 7, each
    corner's supply and temperature) gives the unit's current as a share of one pair device's:
 
-   ==================  ======  ======  ======  ======  ======
-   Device              tt      ss_cold ff_hot  sf_cold fs_hot
-   ==================  ======  ======  ======  ======  ======
-   unit 0.15 x 0.8 um  4.48%   4.46%   2.73%   7.29%   2.68%
-   of one pair device
-   its sigma           18.6%   46.7%   8.7%    39.4%   10.2%
-   0.15 x 0.5 um       4.52%   2.60%   3.57%   4.84%   3.36%
-   two 0.15 x 0.8 um   2.18%   1.11%   1.80%   2.10%   1.69%
-   in series
-   0.3 x 1.6 um        5.3%    not run 2.5%    14.4%   not run
-   ==================  ======  ======  ======  ======  ======
+   ==================  =======  =======  =======  =======  =======
+   Device              tt       ss_cold  ff_hot   sf_cold  fs_hot
+   ==================  =======  =======  =======  =======  =======
+   unit, 0.15 x 0.8    4.48%    4.46%    2.73%    7.29%    2.68%
+   unit's sigma        18.6%    46.7%    8.7%     39.4%    10.2%
+   0.15 x 0.5          4.52%    2.60%    3.57%    4.84%    3.36%
+   2 units in series   2.18%    1.11%    1.80%    2.10%    1.69%
+   0.3 x 1.6           5.3%     not run  2.5%     14.4%    not run
+   ==================  =======  =======  =======  =======  =======
 
    Longer legs have a lower threshold than the 0.25 um pair, so they grow stronger against the
    pair at the cold corners, and at the cold corners a unit's current varies by 40 to 47%. The
