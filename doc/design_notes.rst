@@ -136,7 +136,7 @@ Worst trimmed draws on the extracted slice
    corner's supply and temperature) gives the unit's current as a share of one pair device's:
 
    ==================  =======  =======  =======  =======  =======
-   Device              tt       ss_cold  ff_hot   sf_cold  fs_hot
+   Device (W x L, um)  tt       ss_cold  ff_hot   sf_cold  fs_hot
    ==================  =======  =======  =======  =======  =======
    unit, 0.15 x 0.8    4.48%    4.46%    2.73%    7.29%    2.68%
    unit's sigma        18.6%    46.7%    8.7%     39.4%    10.2%
