@@ -174,7 +174,7 @@ C {lab_pin.sym} 1240 0 0 0 {name=l113 lab=gate_b0}
 C {lab_pin.sym} 1280 -30 0 1 {name=l114 lab=nb}
 C {lab_pin.sym} 1280 30 0 1 {name=l115 lab=src}
 C {lab_pin.sym} 1280 0 0 1 {name=l116 lab=vss}
-T {one unit per finger: 1.4 mV of offset, so a code step of two units is about 2.9 mV at tt} 1350 -20 0 0 0.2 0.2 {}
+T {one unit per finger; a code step is two units, 3.2 to 6.6 mV at tt without mismatch} 1350 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 120 0 0 {name=Mleg_b1 l=0.8u w=0.30u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1240 120 0 0 {name=l117 lab=gate_b1}
 C {lab_pin.sym} 1280 90 0 1 {name=l118 lab=nb}

@@ -155,9 +155,12 @@ specification and the design. Each finding is listed with where it stands.
        than half; the step itself changes by up to 1.6 times across the code 15 to 16
        transition. Fix of the first: the common source is precharged to vdd with the other
        amplifier nodes. The other two stay open with the trim legs of V3. On the extracted
-       slice with the 1 um tail the final codes and untrimmed offsets put the step near 5 to
-       6 mV at tt (not yet measured by a bench), and sf_cold sample 3 ends at 4.69 mV, beyond
-       the 4 mV limit (pending).
+       slice the modes bench, rerunning the two worst draws of the offset bench, measured local
+       steps of 7.39 mV (sf_cold seed 3) and 6.50 mV (tt seed 10), with the half-step leg at
+       3.0 to 3.4 mV and calibration fires within 0.05 mV of one another with and without a
+       code switch before them. sf_cold sample 3 ends at 4.69 mV, beyond the 4 mV limit, on a
+       tie at code 12 where the better code still leaves 3.0 mV, so the cause is the step
+       (V3), pending.
      - offset modes design bench (read, spaced, calibration and switched modes); design notes;
        offset_trimmed
    * - V3

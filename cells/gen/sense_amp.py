@@ -39,7 +39,7 @@ iso=[('Mpre_n','n','precharge','precharge_b','vss','vss','0.15u',L13,1,''),
 pair=[('Mtail','n','src','fire','vss','vss','1u','0.5u',1,'long tail, 1 um wide for the drawn wiring on src, na and nb: na falls about 0.35 V per fire at tt'),
       ('Mpair_a','n','na','dl','src','vss','6u','0.25u',1,'1.5 um2: 4.5 mV sigma of the pair'),
       ('Mpair_b','n','nb','dlb','src','vss','6u','0.25u',1,'')]
-legs_b=[(f'Mleg_b{k}','n','nb',f'gate_b{k}','src','vss',f'{0.15*2**k:.2f}u','0.8u',2**k,('one unit per finger: 1.4 mV of offset, so a code step of two units is about 2.9 mV at tt' if k==0 else '')) for k in range(5)]
+legs_b=[(f'Mleg_b{k}','n','nb',f'gate_b{k}','src','vss',f'{0.15*2**k:.2f}u','0.8u',2**k,('one unit per finger; a code step is two units, 3.2 to 6.6 mV at tt without mismatch' if k==0 else '')) for k in range(5)]
 legs_b+=[('Mleg_bdummy1','n','nb','vss','src','vss','0.15u','0.8u',1,'off units: both sides carry 33 units of drain'),
          ('Mleg_bdummy2','n','nb','vss','src','vss','0.15u','0.8u',1,'')]
 legs_a=[(f'Mleg_a{k}','n','na',f'gate_a{k}','src','vss',f'{0.15*2**k:.2f}u','0.8u',2**k,('complement legs' if k==0 else '')) for k in range(5)]
