@@ -560,6 +560,12 @@ Access bench tolerance and solver
    4f10741 with `.options klu`), so it is kept. Its CPU time, 483.6 s, was taken under load and
    can't be set against the 457 s of the unloaded run without KLU.
 
+   On the extracted slice, reltol 3e-4 with KLU (CI's access deck of commit 4185fb3 at tt, rerun
+   by hand) gave read_access_ns 1.7226 against 1.7034 ns, write_ns 0.1579 against 0.1560 ns,
+   read_energy_pj 3.3973 against 3.3803 pJ and weak_split_mv 304.4 against 303.1 mV, in 264 s of
+   CPU against CI's 401 s (both on a shared machine). The 19 ps on read access is more than the
+   figure's resolution, so the bench keeps 1e-4.
+
 March levers gave nothing clear
    Three marches at tt ran side by side from commit 4f10741, each with one lever: KLU, xtrtol
    raised from 3 to 7 (possible now that the march has no supply ramp), and no 0.1 ns cap on
