@@ -155,6 +155,36 @@ Worst trimmed draws on the extracted slice
    once the untrimmed sigma at the cold corners comes down, so the next design step is the gain
    before the latch decides together with trim units that are matched and held stiffly (V3).
 
+Where the untrimmed spread comes from at ss_cold
+   The untrimmed offset at code 16 was bisected in the offset modes design bench on the
+   schematic slice at ss_cold (commit 63521f1, res and cap typical, seeds 1 to 12, bracket
+   60 mV), with the kit's mismatch switched off (mm_ok=0) on one group of the amplifier's devices
+   at a time in a scratch copy of its netlist. Switching a device off also shifts the draws of
+   the devices after it, so each line is a sigma over its own draws, with a standard error of
+   about 20%, and not a paired difference. Runs that stopped with "timestep too small" (2 to 4 of
+   12 in some lines, at the bench's clock driver) are left out.
+
+   =========================================  =======  ===========
+   Mismatch on                                Runs     Sigma (mV)
+   =========================================  =======  ===========
+   every device                               10       30.0
+   every device but the trim legs             11       35.1
+   every device but the input pair            10       29.2
+   every device but the latch                 12       24.0
+   every device but the isolation switches    11       21.9
+   every device but the trim gate drivers     8        38.1
+   every device but the precharge devices     8        39.4
+   the input pair and the trim legs only      12       3.6
+   the input pair only                        9        3.3
+   =========================================  =======  ===========
+
+   The pair and the legs give only 3.6 mV at ss_cold. Nearly all of the 30 mV comes after the
+   preamplifier, mostly from the latch and the isolation switches between na, nb and d, d_b.
+   At ss_cold the preamplifier gives almost no gain before the latch decides, so the latch's own
+   offset and the switches' mismatch reach the input nearly undivided. The spread is therefore
+   fixed by gain before the latch at the cold corners, or by a latch and switches that match
+   much better, and not by the size of the pair.
+
 Trim range and step
    Read offsets without mismatch at codes 0, 15, 16, 17 and 31, with the common-source
    precharge (offset modes design bench, KLU and reltol 3e-4, signoff sim at each corner). A
