@@ -167,11 +167,16 @@ specification and the design. Each finding is listed with where it stands.
      - The code step is 3.1 to 5.8 mV from ss_cold to ff_hot, not the 2.9 mV of the design's
        comment, and the untrimmed sigma reaches 13.2 mV at ff_hot.
      - serious
-     - Open. Longer trim legs (1.2 um) cut the step at tt from about 4 to under 1 mV and made it
-       non-monotonic at code 16, because the legs run near threshold; a leg whose current is set
-       in strong inversion is the next step. The same thin gain before the latch decides failed
-       the reads on the first extracted slice, until the tail was widened (design notes,
-       Extracted slice in the macro).
+     - Open. Measured since: the legs' gates droop as src falls, so the current of a unit
+       depends on its driver's strength, and the code 16 to 17 step is 6.2 to 6.6 mV against 3.2
+       to 3.7 mV from 15 to 16 at tt (the 1.2 um legs drooped more, which made them look
+       non-monotonic); a unit's current spreads by 40 to 47% at the cold corners. At ss_cold
+       the pair and legs alone give 3.6 mV of the 30 mV untrimmed sigma, and the latch and the
+       isolation switches most of the rest, because the preamplifier gives almost no gain before
+       the latch there. The next design step is gain before the latch at the cold corners with
+       stiffly held, better matched trim units (design notes, Where the untrimmed spread comes
+       from at ss_cold). The same thin gain failed the reads on the first extracted slice, until
+       the tail was widened (design notes, Extracted slice in the macro).
      - offset modes design bench; trim_cover with the model
    * - V4
      - The access bench stopped with "timestep too small" in its supply ramp at ss, 1.32 V and
