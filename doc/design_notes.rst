@@ -183,7 +183,10 @@ Where the untrimmed spread comes from at ss_cold
    At ss_cold the preamplifier gives almost no gain before the latch decides, so the latch's own
    offset and the switches' mismatch reach the input nearly undivided. The spread is therefore
    fixed by gain before the latch at the cold corners, or by a latch and switches that match
-   much better, and not by the size of the pair.
+   much better, and not by the size of the pair. Two probes with every device mismatched, same
+   bench and seeds: latch devices twice as wide and 0.4 um long with 0.4 um isolation switches
+   gave 22.6 mV over the 9 runs that ended, within the error of the 30 mV; a 2 um tail ended only
+   5 of 12 runs and was not judged. Neither was kept.
 
 Trim range and step
    Read offsets without mismatch at codes 0, 15, 16, 17 and 31, with the common-source
