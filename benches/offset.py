@@ -80,14 +80,11 @@ def other_slices(view):
 # their load on hold in their place: 2.9 fC per latch over the swing at tt, thirteen latches.
 ADDRESS_LATCHES = "32f"
 
-# Numerical settings of the deck, each tried in turn on a sample whose run stops with "timestep
-# too small": with the extracted slice about one sample in ten stops so under any one setting,
-# in the ramp or between trials, and not again under another (design notes, Offset bench
-# stopped on the extracted slice). Only a sample run to its end gives figures.
-SETTINGS = [".options klu reltol=3e-4 rshunt=1e9",   # 42% less CPU than reltol 1e-4
-            ".options rshunt=1e9",                   # the header's reltol of 1e-4, no KLU
-            ".options klu rshunt=1e9"]
-NUMERICAL_STOP = "Timestep too small"
+# The kit's default charge tolerance of 1e-14 C is more than a latch node of a few fF holds, so the
+# truncation error of those nodes never limited the step. In a decision near the flip the step then
+# grew past the regeneration time constant of the amplifier's latch and ngspice stopped with
+# "timestep too small" (design notes, Offset bench stopped in near-balanced decisions).
+OPTIONS = ".options klu reltol=3e-4 rshunt=1e9 chgtol=1e-16"
 
 TIMEOUT = 900
 MARKER = "@@offset"
@@ -125,8 +122,7 @@ def last_edge():
 
 # Deck
 
-def deck(env, engine_path, cells, options=None):
-    options = options or SETTINGS[0]
+def deck(env, engine_path, cells):
     stdcells = pathlib.Path(env["pdk_root"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     cen_on = edge_time(DONE_EDGE) - SETUP
     lines = ["* BUKCAL offset bench: access timing, one column slice on two 16-cell columns, engine in d_cosim",
@@ -191,13 +187,11 @@ def deck(env, engine_path, cells, options=None):
                   f"xsplit_filter_{side} split_{side} 0 cap_cmim {SPLIT_FILTER[0]}",
                   f"xsplit_coupling_{side} split_{side} {bitline} cap_cmim {SPLIT_COUPLING[0]}"]
 
-    # KLU and a relative tolerance of 3e-4 took 42% off the CPU time at tt. Both bisections of two
-    # samples moved by at most 0.05 mV against 1e-4; 1e-3 moved one trimmed figure 0.15 mV.
-    # With the extracted slice, 6 of 60 samples stopped with "timestep too small", in the supply
-    # ramp or between trials; 1 Gohm from every node to ground (a 15 us time constant on the
-    # integration nodes) let all six run.
+    # KLU and a relative tolerance of 3e-4 took 42% off the CPU time at tt. 1 Gohm from every node
+    # to ground (a 15 us time constant on the integration nodes) got six extracted samples through
+    # the supply ramp.
     stop = edge_time(last_edge()) + PERIOD
-    lines += ["", options, f".tran 0.5n {nano(stop)}",
+    lines += ["", OPTIONS, f".tran 0.5n {nano(stop)}",
               ".save v(clk) v(precharge_b) v(fire) v(latch) v(dout0) v(cal) v(done) v(split_p)",
               "+ v(xslice.dl) v(xslice.dlb) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)",
               ".end"]
@@ -412,9 +406,8 @@ class Bench:
         commands = ["delete all"] + list(changes) + [f"stop when time > {nano(when)}"]
         if not self.started:
             # With any XSPICE device ngspice cuts trtol from 7 to 1, which nearly doubles the time
-            # points here. Every trimmed trial at tt split within 2 uV and decided alike under 1
-            # and 7, but 7 stopped some runs with "timestep too small", so we take 3.
-            commands += ["set xtrtol=3", "run"]
+            # points here, so we set it back to 7. Under 3 and 7 the trials split within 2 uV.
+            commands += ["set xtrtol=7", "run"]
         else:
             commands.append("resume")
         reply = self.spice.send("\n".join(commands))
@@ -605,7 +598,7 @@ def check_built(product, sources):
         raise SimulationError(f"{product} is older than {', '.join(stale)}; run make")
 
 
-def write_run_files(env, options=None):
+def write_run_files(env):
     folder = pathlib.Path(env["dir"])
     check_built(ROOT / "build/rtl/bukcal_calibration.vvp", [ROOT / "rtl/bukcal_calibration.sv"])
     engine = folder / "engine.inc"
@@ -615,7 +608,7 @@ def write_run_files(env, options=None):
     init = pathlib.Path(env["pdk_root"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     text = init.read_text().replace("$PDK/", "ihp-sg13g2/")
     (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
-    (folder / "offset.sp").write_text(deck(env, engine, cell_files(env["netlist"]), options))
+    (folder / "offset.sp").write_text(deck(env, engine, cell_files(env["netlist"])))
 
 
 def measure_sample(env, log):
@@ -655,24 +648,15 @@ def main():
           f"column slice of bit 0 ({view}) on two 16-cell columns, engine RTL in d_cosim", flush=True)
 
     started = time.monotonic()
-    for attempt, options in enumerate(SETTINGS):
-        write_run_files(env, options)
-        name = "ngspice.log" if attempt == 0 else f"ngspice_{attempt + 1}.log"
-        with open(pathlib.Path(env["dir"]) / name, "w") as log:
-            try:
-                figures, missing, cycles = measure_sample(env, log)
-                break
-            except SimulationError as error:
-                if NUMERICAL_STOP not in str(error) or attempt == len(SETTINGS) - 1:
-                    raise
-                print(f"stopped under '{options}': {error}", flush=True)
-                print(f"the sample runs again from the start under '{SETTINGS[attempt + 1]}'", flush=True)
+    write_run_files(env)
+    with open(pathlib.Path(env["dir"]) / "ngspice.log", "w") as log:
+        figures, missing, cycles = measure_sample(env, log)
     for line in figures:
         print(line, flush=True)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"simulated {cycles} clock cycles in {used.ru_utime + used.ru_stime:.1f} s of CPU "
-          f"({time.monotonic() - started:.1f} s of wall time, {attempt + 1} run(s))", flush=True)
+          f"({time.monotonic() - started:.1f} s of wall time)", flush=True)
     if missing:
         print(f"offset bench: no {' and no '.join(missing)} in this sample", file=sys.stderr)
         return 1

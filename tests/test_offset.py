@@ -288,61 +288,58 @@ class BuiltTest(unittest.TestCase):
             offset.check_built(CASES / "offset_absent.vvp", [])
 
 
-if __name__ == "__main__":
-    unittest.main()
+class MainTest(unittest.TestCase):
+    """One run a sample: its figures when it ends, and a failure when ngspice stops."""
 
-
-class RetryTest(unittest.TestCase):
-    """A sample stopped by 'timestep too small' runs again under the next setting, and only then."""
-
-    def run_main(self, outcomes):
+    def run_main(self, outcome):
         calls = []
 
         def fake_measure(env, log):
-            outcome = outcomes[len(calls)]
-            calls.append(written[-1])
+            calls.append(env["dir"])
             if isinstance(outcome, Exception):
                 raise outcome
             return outcome
 
-        written = []
         with tempfile.TemporaryDirectory() as folder:
             netlist = Path(folder) / "cells.spice"
             netlist.write_text("* column_slice, extracted by Magic\n.subckt column_slice a\n.ends\n")
-            env = {"corner": "tt", "vdd": 1.2, "temp": "25", "sample": "seed 1", "dir": folder,
+            env = {"corner": "ff_hot", "vdd": 1.32, "temp": "85", "sample": "seed 1", "dir": folder,
                    "netlist": str(netlist)}
-            out = io.StringIO()
+            out, err = io.StringIO(), io.StringIO()
             with mock.patch.object(offset, "environment", return_value=env), \
-                    mock.patch.object(offset, "write_run_files", side_effect=lambda e, o: written.append(o)), \
+                    mock.patch.object(offset, "write_run_files") as write, \
                     mock.patch.object(offset, "measure_sample", side_effect=fake_measure), \
-                    contextlib.redirect_stdout(out), contextlib.redirect_stderr(io.StringIO()):
+                    contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
                 try:
                     code = offset.main()
                 except SimulationError as error:
                     code = error
-        return code, calls, out.getvalue()
+        self.assertEqual(write.call_count, 1)
+        return code, calls, out.getvalue(), err.getvalue()
 
-    def test_numerical_stop_runs_again_under_the_next_setting(self):
-        stop = SimulationError("ngspice failed while running to 213.00 ns: doAnalyses: TRAN:  Timestep too small")
-        code, calls, out = self.run_main([stop, (["code = 17", "trimmed_mv = 0.620"], [], 38)])
+    def test_figures_of_a_run_that_ended(self):
+        code, calls, out, _ = self.run_main((["code = 18", "trimmed_mv = 0.621", "untrimmed_mv = -12.763"], [], 38))
         self.assertEqual(code, 0)
-        self.assertEqual(calls, offset.SETTINGS[:2])
-        self.assertEqual(out.count("code = 17"), 1)
-        self.assertIn("runs again from the start", out)
+        self.assertEqual(len(calls), 1)
+        self.assertIn("trimmed_mv = 0.621\nuntrimmed_mv = -12.763\n", out)
+        self.assertIn("simulated 38 clock cycles", out)
 
-    def test_other_failures_are_not_run_again(self):
-        other = SimulationError("ngspice did not answer within 900 s")
-        code, calls, _ = self.run_main([other, (["code = 16"], [], 38)])
-        self.assertIs(code, other)
-        self.assertEqual(calls, offset.SETTINGS[:1])
-
-    def test_the_last_setting_failing_fails(self):
-        stop = SimulationError("Timestep too small")
-        code, calls, out = self.run_main([stop] * len(offset.SETTINGS))
+    def test_numerical_stop_fails_the_sample(self):
+        stop = SimulationError("ngspice failed while running to 213.00 ns: doAnalyses: TRAN:  Timestep too small")
+        code, calls, out, _ = self.run_main(stop)
         self.assertIs(code, stop)
-        self.assertEqual(calls, offset.SETTINGS)
+        self.assertEqual(len(calls), 1)
         self.assertNotIn("code =", out)
 
-    def test_deck_takes_the_setting(self):
-        self.assertIn("klu reltol=3e-4", offset.SETTINGS[0])
-        self.assertEqual(len(set(offset.SETTINGS)), len(offset.SETTINGS))
+    def test_missing_figure_fails(self):
+        code, _, out, err = self.run_main((["code = 18", "trimmed_mv = 0.621"], ["untrimmed_mv"], 38))
+        self.assertEqual(code, 1)
+        self.assertIn("no untrimmed_mv", err)
+
+    def test_deck_options(self):
+        self.assertEqual(offset.OPTIONS.split()[0], ".options")
+        self.assertIn("chgtol=1e-16", offset.OPTIONS.split())
+
+
+if __name__ == "__main__":
+    unittest.main()
