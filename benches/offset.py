@@ -80,10 +80,11 @@ def other_slices(view):
 # their load on hold in their place: 2.9 fC per latch over the swing at tt, thirteen latches.
 ADDRESS_LATCHES = "32f"
 
-# The kit's default charge tolerance of 1e-14 C is more than a latch node of a few fF holds, so the
-# truncation error of those nodes never limited the step. In a decision near the flip the step then
-# grew past the regeneration time constant of the amplifier's latch and ngspice stopped with
-# "timestep too small" (design notes, Offset bench stopped in near-balanced decisions).
+# ngspice's default charge tolerance of 1e-14 C is more than a latch node of a few fF holds, so
+# the truncation error of those nodes never limited the step. In a decision near the flip the
+# step then grew past the regeneration time constant of the amplifier's latch, and ngspice
+# stopped with "timestep too small" (design notes, Offset bench stopped in near-balanced
+# decisions).
 OPTIONS = ".options klu reltol=3e-4 rshunt=1e9 chgtol=1e-16"
 
 TIMEOUT = 900
@@ -598,16 +599,21 @@ def check_built(product, sources):
         raise SimulationError(f"{product} is older than {', '.join(stale)}; run make")
 
 
+def write_spiceinit(folder, pdk_root):
+    """The kit's .spiceinit in a run folder, with ngspice on one thread."""
+    # The kit's .spiceinit reads $PDK, which may name another kit in this shell.
+    init = pathlib.Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    text = init.read_text().replace("$PDK/", "ihp-sg13g2/")
+    (pathlib.Path(folder) / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+
+
 def write_run_files(env):
     folder = pathlib.Path(env["dir"])
     check_built(ROOT / "build/rtl/bukcal_calibration.vvp", [ROOT / "rtl/bukcal_calibration.sv"])
     engine = folder / "engine.inc"
     engine.write_text(engine_text((ROOT / "benches/engine.inc").read_text(), ROOT))
 
-    # The kit's .spiceinit reads $PDK, which may name another kit in this shell.
-    init = pathlib.Path(env["pdk_root"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    text = init.read_text().replace("$PDK/", "ihp-sg13g2/")
-    (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+    write_spiceinit(folder, env["pdk_root"])
     (folder / "offset.sp").write_text(deck(env, engine, cell_files(env["netlist"])))
 
 

@@ -152,8 +152,7 @@ def search(bench, mode, code):
 def main():
     env = offset.environment()
     folder = pathlib.Path(env["dir"])
-    init = pathlib.Path(env["pdk_root"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    (folder / ".spiceinit").write_text(init.read_text().replace("$PDK/", "ihp-sg13g2/") + "\nset num_threads=1\n")
+    offset.write_spiceinit(folder, env["pdk_root"])
     (folder / "modes.sp").write_text(deck(env, offset.cell_files(env["netlist"])))
     codes = [int(code) for code in os.environ.get("MODES_CODES", "15 16 17").split()]
     modes = os.environ.get("MODES", "read cal spaced").split()

@@ -16,6 +16,10 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches.offset import write_spiceinit  # noqa: E402
+
 VDD = 1.2
 WINDOW = 2e-9          # each input's window; its active edge comes 1 ns in
 RAMP = 50e-12
@@ -107,8 +111,7 @@ def run(view, folder, root=ROOT):
         raise LoadError(f"no IHP SG13G2 models under {pdk}; set PDK_ROOT")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    init = (pdk / ".spiceinit").read_text().replace("$PDK/", "ihp-sg13g2/")
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    write_spiceinit(folder, pdk.parents[2])
     (folder / "slice_loads.sp").write_text(deck(pdk / "models", slice_files(view, root)))
     done = subprocess.run(["ngspice", "-b", "slice_loads.sp"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, PDK_ROOT=str(pdk.parent.parent.parent)), timeout=600)

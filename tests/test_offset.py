@@ -336,9 +336,37 @@ class MainTest(unittest.TestCase):
         self.assertEqual(code, 1)
         self.assertIn("no untrimmed_mv", err)
 
-    def test_deck_options(self):
-        self.assertEqual(offset.OPTIONS.split()[0], ".options")
+
+class DeckTest(unittest.TestCase):
+    def test_one_set_of_options_before_the_transient(self):
+        env = {"pdk_root": "/pdk", "header": "/run/header.spice", "netlist": str(CASES / "offset_netlist.spice")}
+        lines = offset.deck(env, Path("/run/engine.inc"), []).splitlines()
+        options = [k for k, line in enumerate(lines) if line.lower().startswith(".option")]
+        self.assertEqual(len(options), 1)
+        self.assertEqual(lines[options[0]], offset.OPTIONS)
+        self.assertTrue(lines[options[0] + 1].startswith(".tran 0.5n "))
         self.assertIn("chgtol=1e-16", offset.OPTIONS.split())
+
+
+class SpiceinitTest(unittest.TestCase):
+    def test_kit_paths_and_one_thread(self):
+        with tempfile.TemporaryDirectory() as folder:
+            kit = Path(folder) / "pdk/ihp-sg13g2/libs.tech/ngspice"
+            kit.mkdir(parents=True)
+            (kit / ".spiceinit").write_text("osdi '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/psp103.osdi'\n")
+            run = Path(folder) / "run"
+            run.mkdir()
+            offset.write_spiceinit(run, Path(folder) / "pdk")
+            text = (run / ".spiceinit").read_text()
+        self.assertIn("'$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'", text)
+        self.assertNotIn("$PDK/", text)
+        self.assertEqual(text.splitlines()[-1], "set num_threads=1")
+
+    def test_missing_kit(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(OSError):
+                offset.write_spiceinit(folder, Path(folder) / "nokit")
+            self.assertFalse((Path(folder) / ".spiceinit").exists())
 
 
 if __name__ == "__main__":
