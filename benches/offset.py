@@ -41,13 +41,11 @@ SPLIT_SETTLE = 5 * SPLIT_RESISTOR * (SPLIT_FILTER[1] + SPLIT_COUPLING[1])
 SPLIT_GAIN = 0.07
 
 # Searches
-# Both brackets end within 0.05 mV after a whole number of halvings: 11 trials trimmed, 13 untrimmed.
-# The untrimmed one covers the trim range (about 45 mV each way at tt).
-RESOLUTION = 0.1 * MV
-# The search halves the requested split to half the resolution, because the split that reaches
-# the data lines differs from the request by a few tens of uV; the measured bracket must still end
-# within RESOLUTION.
-SEARCH_RESOLUTION = RESOLUTION / 2
+# The trimmed bracket ends within 0.05 mV after 11 trials. The untrimmed one covers the trim range
+# (about 45 mV each way at tt) and ends within 0.2 mV after 11, since its figure spreads with a
+# sigma of 12 to 27 mV.
+TRIMMED_RESOLUTION = 0.1 * MV
+UNTRIMMED_RESOLUTION = 0.4 * MV
 TRIMMED_BRACKET = (-12.7 * MV, 12.7 * MV)
 UNTRIMMED_BRACKET = (-51.1 * MV, 51.1 * MV)
 UNTRIMMED_CODE = 16
@@ -108,7 +106,8 @@ def edge_time(k):
     return FIRST_EDGE + k * PERIOD
 
 
-def trials_needed(low, high, resolution=SEARCH_RESOLUTION):
+def trials_needed(low, high, resolution):
+    """Trials of a search: both bracket ends, then halvings until the bracket is within resolution."""
     width = abs(high - low)
     count = 2
     while width > resolution:
@@ -118,7 +117,8 @@ def trials_needed(low, high, resolution=SEARCH_RESOLUTION):
 
 
 def last_edge():
-    return (DONE_EDGE + trials_needed(*TRIMMED_BRACKET) + 1 + trials_needed(*UNTRIMMED_BRACKET))
+    return (DONE_EDGE + trials_needed(*TRIMMED_BRACKET, TRIMMED_RESOLUTION / 2) + 1
+            + trials_needed(*UNTRIMMED_BRACKET, UNTRIMMED_RESOLUTION / 2))
 
 
 # Deck
@@ -515,8 +515,8 @@ class Bench:
               f"and falls {times['fire_fall'] / NS:.3f} ns, latch rises {times['latch'] / NS:.3f} ns", flush=True)
 
 
-def search(bench, name, bracket, guess):
-    """Bisect the split at fire to RESOLUTION; the offset, or None if the bracket holds no flip."""
+def search(bench, name, bracket, guess, resolution):
+    """Bisect the split at fire to resolution; the offset, or None if the bracket holds no flip."""
     print(f"{name} search from {bracket[0] / MV:+.1f} to {bracket[1] / MV:+.1f} mV of split at fire", flush=True)
     start = len(bench.trials)
 
@@ -528,15 +528,18 @@ def search(bench, name, bracket, guess):
         return trial.decision
 
     try:
-        bisect(decide, bracket[0], bracket[1], SEARCH_RESOLUTION)
+        # The bisection goes to half the resolution, because the split that reaches the data lines
+        # differs from the request by a few tens of uV; the measured bracket must still end within
+        # the resolution.
+        bisect(decide, bracket[0], bracket[1], resolution / 2)
     except BracketError as error:
         print(f"{name}: no figure, {error}", flush=True)
         return None
     trials = bench.trials[start:]
     if trials[0].decision or not trials[1].decision:
         raise MeasurementError(f"{name}: dout falls as the split rises, so the amplifier's sense is inverted")
-    offset, width = offset_of(trials, RESOLUTION)
-    if width > RESOLUTION:
+    offset, width = offset_of(trials, resolution)
+    if width > resolution:
         raise MeasurementError(f"{name}: the last bracket spans {width / MV:.3f} mV of split at fire")
     print(f"{name}: dout flips between {(offset - width / 2) / MV:+.3f} and {(offset + width / 2) / MV:+.3f} mV",
           flush=True)
@@ -627,7 +630,7 @@ def measure_sample(env, log):
         figures.append(f"code = {code}")
         bench.place_split()
 
-        trimmed = search(bench, "trimmed", TRIMMED_BRACKET, SPLIT_GAIN)
+        trimmed = search(bench, "trimmed", TRIMMED_BRACKET, SPLIT_GAIN, TRIMMED_RESOLUTION)
         bench.timing(bench.trials[0])
         if trimmed is None:
             missing.append("trimmed_mv")
@@ -636,7 +639,8 @@ def measure_sample(env, log):
 
         # untrimmed, with the engine held in reset
         bench.hold_reset()
-        untrimmed = search(bench, "untrimmed", UNTRIMMED_BRACKET, fit_gain(bench.trials, SPLIT_GAIN)[0])
+        guess = fit_gain(bench.trials, SPLIT_GAIN)[0]
+        untrimmed = search(bench, "untrimmed", UNTRIMMED_BRACKET, guess, UNTRIMMED_RESOLUTION)
         if untrimmed is None:
             missing.append("untrimmed_mv")
         else:

@@ -3,6 +3,7 @@
 import contextlib
 import io
 import os
+import re
 import sys
 import tempfile
 import unittest
@@ -45,10 +46,10 @@ class FakeBench:
         return trial
 
 
-def quiet_search(bench, bracket, guess=offset.SPLIT_GAIN):
+def quiet_search(bench, bracket, guess=offset.SPLIT_GAIN, resolution=offset.TRIMMED_RESOLUTION):
     printed = io.StringIO()
     with contextlib.redirect_stdout(printed):
-        result = offset.search(bench, "trimmed", bracket, guess)
+        result = offset.search(bench, "trimmed", bracket, guess, resolution)
     return result, printed.getvalue()
 
 
@@ -185,7 +186,7 @@ class SearchTest(unittest.TestCase):
         bench = FakeBench(flip=3.0 * MV)
         value, printed = quiet_search(bench, (-12.7 * MV, 12.7 * MV))
         self.assertAlmostEqual(value / MV, 3.0, delta=0.1)
-        self.assertEqual(len(bench.trials), offset.trials_needed(-12.7 * MV, 12.7 * MV))
+        self.assertEqual(len(bench.trials), offset.trials_needed(-12.7 * MV, 12.7 * MV, 0.05 * MV))
         self.assertIn("edge 13: source", printed)
 
     def test_negative_offset(self):
@@ -209,10 +210,20 @@ class SearchTest(unittest.TestCase):
         with self.assertRaisesRegex(MeasurementError, "sense is inverted"):
             quiet_search(FakeBench(flip=1 * MV, inverted=True), (-12.7 * MV, 12.7 * MV))
 
+    def test_untrimmed_resolution(self):
+        bench = FakeBench(flip=-21.4 * MV)
+        value, printed = quiet_search(bench, offset.UNTRIMMED_BRACKET, resolution=offset.UNTRIMMED_RESOLUTION)
+        self.assertAlmostEqual(value / MV, -21.4, delta=0.2)
+        self.assertEqual(len(bench.trials), 11)
+        low, high = [float(x) for x in re.findall(r"between ([-+\d.]+) and ([-+\d.]+) mV", printed)[0]]
+        self.assertLessEqual(high - low, 0.4)
+        self.assertGreater(high - low, 0.1)
+
     def test_trial_counts(self):
-        self.assertEqual(offset.trials_needed(*offset.TRIMMED_BRACKET), 11)
-        self.assertEqual(offset.trials_needed(*offset.UNTRIMMED_BRACKET), 13)
-        self.assertEqual(offset.last_edge(), 37)
+        self.assertEqual(offset.trials_needed(*offset.TRIMMED_BRACKET, offset.TRIMMED_RESOLUTION / 2), 11)
+        self.assertEqual(offset.trials_needed(*offset.UNTRIMMED_BRACKET, offset.UNTRIMMED_RESOLUTION / 2), 11)
+        self.assertEqual(offset.trials_needed(*offset.UNTRIMMED_BRACKET, 0.05 * MV), 13)
+        self.assertEqual(offset.last_edge(), 35)
 
 
 # Run files
@@ -335,6 +346,7 @@ class MainTest(unittest.TestCase):
         code, _, out, err = self.run_main((["code = 18", "trimmed_mv = 0.621"], ["untrimmed_mv"], 38))
         self.assertEqual(code, 1)
         self.assertIn("no untrimmed_mv", err)
+
 
 
 class DeckTest(unittest.TestCase):
