@@ -262,6 +262,102 @@ Access bench stopped in its supply ramp at the slow, cold, high-supply crossing
    The read energy at the crossing is over 2.0 pJ, but the specification sets that row at the
    typical corner alone.
 
+Offset bench stopped in near-balanced decisions
+   In CI of commit 4185fb3, ff_hot samples 1 and 11 stopped with "timestep too small" at
+   206.245 and 216.254 ns, 1.19 ns after the clock pin of the trimmed trials at edges 20 and 21.
+   Both stopped again at the same instants when run by hand from the CI's header and extracted
+   netlist with the bench of commit b13db60, which is that of 4185fb3. The run of sample 1 with
+   every node saved shows the cause. The trial's split, -0.40 mV, lay 0.22 mV from the flip, so
+   the amplifier's latch started near balance: 0.27 ns after latch rose, d and d_b still stood
+   at 0.51 and 0.57 V, and q and q_b both near mid-rail. The last accepted steps were these.
+
+   ==========  =========  =========
+   Time (ns)   Step (ps)  d_b - d
+   ==========  =========  =========
+   206.1254    23.9       2.1 mV
+   206.1570    31.6       4.1 mV
+   206.1978    40.9       12.4 mV
+   206.2454    47.6       61.6 mV
+   ==========  =========  =========
+
+   The step grew while the difference regenerated, and the last steps multiplied it by 3.0 and
+   5.0, so they were longer than the latch's time constant of 30 to 45 ps. The next step did not
+   converge, and ngspice cut it by eight at each try down to 6.25e-22 s. No source edge,
+   breakpoint or bridge event came within 0.8 ns of the stop: the clock rose at 205.0 ns, the
+   split stepped at 205.34 ns, and the engine's outputs hold once done is high. The step could
+   grow because ngspice's default charge tolerance, 1e-14 C, is more than the whole charge on a
+   latch node of a few fF, so the truncation error of those nodes never bounded it, and the
+   relative tolerance did not either, since a difference of a few mV rides on a level near
+   0.5 V. A larger Newton limit (itl4 = 100 in the first setting, `signoff sim ... offset
+   --corner ff_hot --samples 12` on the tree of commit b13db60, stopped after sample 2) left
+   sample 1 stopping at the same instant. Neither the slice's netlist nor a cell is at fault:
+   any latch that resolves from near balance does this.
+
+   Fix: `chgtol=1e-16` in the deck's options. The two samples then ran under the first
+   setting, and so did all twelve at ff_hot, so the three settings and the rerun are gone and a
+   stop fails its sample. The table compares CI of commit 4185fb3 (samples 1 and 11 from its
+   rerun under reltol 1e-4 without KLU) with `signoff sim signoff/bukcal.toml offset --corner
+   ff_hot --samples 12` at commit 0f07587, which also set trtol to 7 (next note), both on the
+   extracted slice. The figures are the engine's code, trimmed_mv and untrimmed_mv.
+
+   ======  =====================  =====================  ===========  ===========
+   Sample  CI 4185fb3             0f07587                CPU (s),     CPU (s),
+                                                         4185fb3      0f07587
+   ======  =====================  =====================  ===========  ===========
+   1       18, 0.621, -12.763     18, 0.621, -12.763     307.0        271.0
+   2       20, 1.562, -21.598     20, 1.215, -21.996     146.0        265.0
+   3       12, 0.768, 21.246      12, 0.718, 21.197      141.6        276.3
+   4       16, 0.076, 0.023       16, 0.124, -0.173      136.3        268.0
+   5       16, 1.563, 1.470       16, 1.562, 1.569       141.1        277.8
+   6       17, 1.513, -7.814      17, 1.712, -8.064      145.7        285.4
+   7       19, 2.555, -15.356     19, 2.505, -15.505     161.5        291.6
+   8       16, 0.768, 0.722       16, 0.867, 0.871       167.9        279.4
+   9       14, 0.671, 5.665       14, 0.867, 5.865       168.5        290.8
+   10      17, 0.620, -5.818      17, 0.620, -5.818      173.8        284.7
+   11      16, 1.116, -1.120      16, 1.117, -1.120      312.5        266.6
+   12      12, 2.356, 24.091      12, 2.505, 24.190      169.6        266.9
+   ======  =====================  =====================  ===========  ===========
+
+   Every code is unchanged, but trimmed figures moved by up to 0.35 mV and untrimmed ones by
+   up to 0.4 mV. The moves come from trials near the flip that now decide the other way: in
+   sample 2 the trial at +1.388 mV gave 0 in CI and 1 now. Samples 1 and 11, whose CI figures
+   came from reltol 1e-4, agree within 0.05 mV, and a hand run of sample 2's trimmed search
+   under reltol 1e-4 with the new charge tolerance gave 1.215 mV again, so the earlier figures
+   carried the error. The tighter tolerance costs CPU, 265 to 292 s a sample against 136 to
+   174 s in CI, where the two samples that ran twice took about 310 s. Both sets of times were
+   taken on a shared machine. The other four corners have not been run with the new setting.
+
+Offset bench CPU levers
+   Each lever was tried at ff_hot on the extracted slice, with the CI's headers and netlists,
+   and kept only where the code stayed the same, trimmed_mv within 0.1 mV and untrimmed_mv
+   within its resolution. Figures are code, trimmed_mv and untrimmed_mv. The first three rows
+   are hand runs of the bench of commit b13db60 with the options named. The row "untrimmed to
+   0.1 mV" is the signoff run of commit 0f07587, and the rows below it are hand runs of the tree
+   of commit 84ea3ff. The machine carried five to eight other simulations, so CPU times compare
+   only within a pair of rows.
+
+   ==========================  ======================  ======================  ==========  =====
+   Lever                       Sample 1                Sample 11 (2 below)     CPU (s)     Kept
+   ==========================  ======================  ======================  ==========  =====
+   trtol 3, chgtol 1e-16       18, 0.621, -12.763      16, 1.117, -1.070       341, 335
+   trtol 7                     18, 0.621, -12.763      16, 1.117, -1.120       300, 305    yes
+   chgtol 1e-15, trtol 7       18, 0.720, -12.763      16, 1.117, -1.120       178, 174    no
+   untrimmed to 0.1 mV         18, 0.621, -12.763      20, 1.215, -21.996      271, 265
+   untrimmed to 0.4 mV         18, 0.621, -12.688      20, 1.215, -22.072      260, 252    yes
+   reltol 1e-3                 18, 0.621, -12.688      20, 1.264, -21.874      196, 196    no
+   ==========================  ======================  ======================  ==========  =====
+
+   ngspice lowers trtol from 7 to 1 for any XSPICE device; the bench had set it back to 3,
+   because 7 stopped some runs before the charge tolerance was tightened. A charge tolerance of
+   1e-15 C moved sample 1's trimmed figure by 0.1 mV. The untrimmed search ends within 0.4 mV
+   after 11 trials instead of 0.1 mV after 13, which its sigma of 12 to 27 mV allows, and saves
+   two of 38 cycles. A relative tolerance of 1e-3 took about a quarter off and kept samples 1
+   and 2 within their resolutions, but on samples 6 and 9 it moved the trimmed figure from
+   1.712 to 1.761 mV and from 0.867 to 0.767 mV, a whole step of the search, so 3e-4 stays.
+
+   With the levers kept a sample takes about 4.3 CPU minutes at ff_hot under load, against the
+   plan's 0.8. Most of it goes to the charge tolerance that keeps the decisions right.
+
 Column slice layout
 -------------------
 
