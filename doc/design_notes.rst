@@ -325,7 +325,11 @@ Offset bench stopped in near-balanced decisions
    under reltol 1e-4 with the new charge tolerance gave 1.215 mV again, so the earlier figures
    carried the error. The tighter tolerance costs CPU, 265 to 292 s a sample against 136 to
    174 s in CI, where the two samples that ran twice took about 310 s. Both sets of times were
-   taken on a shared machine. The other four corners have not been run with the new setting.
+   taken on a shared machine. At tt, samples 1 and 2 (`signoff sim ... offset --corner tt
+   --samples 2` at commit c746755, with the levers of the next note) ran to their end with
+   codes 18 and 19, trimmed 3.151 and 1.860 mV and untrimmed -15.671 and -19.065 mV, in 282
+   and 284 s, against 3.200, 1.910, -15.746 and -18.989 mV and the same codes in 169 s each in
+   CI. ss_cold, sf_cold and fs_hot have not been run with the new setting.
 
 Offset bench CPU levers
    Each lever was tried at ff_hot on the extracted slice, with the CI's headers and netlists,
