@@ -41,13 +41,11 @@ SPLIT_SETTLE = 5 * SPLIT_RESISTOR * (SPLIT_FILTER[1] + SPLIT_COUPLING[1])
 SPLIT_GAIN = 0.07
 
 # Searches
-# Both brackets end within 0.05 mV after a whole number of halvings: 11 trials trimmed, 13 untrimmed.
-# The untrimmed one covers the trim range (about 45 mV each way at tt).
-RESOLUTION = 0.1 * MV
-# The search halves the requested split to half the resolution, because the split that reaches
-# the data lines differs from the request by a few tens of uV; the measured bracket must still end
-# within RESOLUTION.
-SEARCH_RESOLUTION = RESOLUTION / 2
+# The trimmed bracket ends within 0.05 mV after 11 trials. The untrimmed one covers the trim range
+# (about 45 mV each way at tt) and ends within 0.2 mV after 11, since its figure spreads with a
+# sigma of 12 to 27 mV.
+TRIMMED_RESOLUTION = 0.1 * MV
+UNTRIMMED_RESOLUTION = 0.4 * MV
 TRIMMED_BRACKET = (-12.7 * MV, 12.7 * MV)
 UNTRIMMED_BRACKET = (-51.1 * MV, 51.1 * MV)
 UNTRIMMED_CODE = 16
@@ -80,14 +78,12 @@ def other_slices(view):
 # their load on hold in their place: 2.9 fC per latch over the swing at tt, thirteen latches.
 ADDRESS_LATCHES = "32f"
 
-# Numerical settings of the deck, each tried in turn on a sample whose run stops with "timestep
-# too small": with the extracted slice about one sample in ten stops so under any one setting,
-# in the ramp or between trials, and not again under another (design notes, Offset bench
-# stopped on the extracted slice). Only a sample run to its end gives figures.
-SETTINGS = [".options klu reltol=3e-4 rshunt=1e9",   # 42% less CPU than reltol 1e-4
-            ".options rshunt=1e9",                   # the header's reltol of 1e-4, no KLU
-            ".options klu rshunt=1e9"]
-NUMERICAL_STOP = "Timestep too small"
+# ngspice's default charge tolerance of 1e-14 C is more than a latch node of a few fF holds, so
+# the truncation error of those nodes never limited the step. In a decision near the flip the
+# step then grew past the regeneration time constant of the amplifier's latch, and ngspice
+# stopped with "timestep too small" (design notes, Offset bench stopped in near-balanced
+# decisions).
+OPTIONS = ".options klu reltol=3e-4 rshunt=1e9 chgtol=1e-16"
 
 TIMEOUT = 900
 MARKER = "@@offset"
@@ -110,7 +106,8 @@ def edge_time(k):
     return FIRST_EDGE + k * PERIOD
 
 
-def trials_needed(low, high, resolution=SEARCH_RESOLUTION):
+def trials_needed(low, high, resolution):
+    """Trials of a search: both bracket ends, then halvings until the bracket is within resolution."""
     width = abs(high - low)
     count = 2
     while width > resolution:
@@ -120,13 +117,13 @@ def trials_needed(low, high, resolution=SEARCH_RESOLUTION):
 
 
 def last_edge():
-    return (DONE_EDGE + trials_needed(*TRIMMED_BRACKET) + 1 + trials_needed(*UNTRIMMED_BRACKET))
+    return (DONE_EDGE + trials_needed(*TRIMMED_BRACKET, TRIMMED_RESOLUTION / 2) + 1
+            + trials_needed(*UNTRIMMED_BRACKET, UNTRIMMED_RESOLUTION / 2))
 
 
 # Deck
 
-def deck(env, engine_path, cells, options=None):
-    options = options or SETTINGS[0]
+def deck(env, engine_path, cells):
     stdcells = pathlib.Path(env["pdk_root"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     cen_on = edge_time(DONE_EDGE) - SETUP
     lines = ["* BUKCAL offset bench: access timing, one column slice on two 16-cell columns, engine in d_cosim",
@@ -191,13 +188,11 @@ def deck(env, engine_path, cells, options=None):
                   f"xsplit_filter_{side} split_{side} 0 cap_cmim {SPLIT_FILTER[0]}",
                   f"xsplit_coupling_{side} split_{side} {bitline} cap_cmim {SPLIT_COUPLING[0]}"]
 
-    # KLU and a relative tolerance of 3e-4 took 42% off the CPU time at tt. Both bisections of two
-    # samples moved by at most 0.05 mV against 1e-4; 1e-3 moved one trimmed figure 0.15 mV.
-    # With the extracted slice, 6 of 60 samples stopped with "timestep too small", in the supply
-    # ramp or between trials; 1 Gohm from every node to ground (a 15 us time constant on the
-    # integration nodes) let all six run.
+    # KLU and a relative tolerance of 3e-4 took 42% off the CPU time at tt. 1 Gohm from every node
+    # to ground (a 15 us time constant on the integration nodes) got six extracted samples through
+    # the supply ramp.
     stop = edge_time(last_edge()) + PERIOD
-    lines += ["", options, f".tran 0.5n {nano(stop)}",
+    lines += ["", OPTIONS, f".tran 0.5n {nano(stop)}",
               ".save v(clk) v(precharge_b) v(fire) v(latch) v(dout0) v(cal) v(done) v(split_p)",
               "+ v(xslice.dl) v(xslice.dlb) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)",
               ".end"]
@@ -412,9 +407,8 @@ class Bench:
         commands = ["delete all"] + list(changes) + [f"stop when time > {nano(when)}"]
         if not self.started:
             # With any XSPICE device ngspice cuts trtol from 7 to 1, which nearly doubles the time
-            # points here. Every trimmed trial at tt split within 2 uV and decided alike under 1
-            # and 7, but 7 stopped some runs with "timestep too small", so we take 3.
-            commands += ["set xtrtol=3", "run"]
+            # points here, so we set it back to 7. Under 3 and 7 the trials split within 2 uV.
+            commands += ["set xtrtol=7", "run"]
         else:
             commands.append("resume")
         reply = self.spice.send("\n".join(commands))
@@ -521,8 +515,8 @@ class Bench:
               f"and falls {times['fire_fall'] / NS:.3f} ns, latch rises {times['latch'] / NS:.3f} ns", flush=True)
 
 
-def search(bench, name, bracket, guess):
-    """Bisect the split at fire to RESOLUTION; the offset, or None if the bracket holds no flip."""
+def search(bench, name, bracket, guess, resolution):
+    """Bisect the split at fire to resolution; the offset, or None if the bracket holds no flip."""
     print(f"{name} search from {bracket[0] / MV:+.1f} to {bracket[1] / MV:+.1f} mV of split at fire", flush=True)
     start = len(bench.trials)
 
@@ -534,15 +528,18 @@ def search(bench, name, bracket, guess):
         return trial.decision
 
     try:
-        bisect(decide, bracket[0], bracket[1], SEARCH_RESOLUTION)
+        # The bisection goes to half the resolution, because the split that reaches the data lines
+        # differs from the request by a few tens of uV; the measured bracket must still end within
+        # the resolution.
+        bisect(decide, bracket[0], bracket[1], resolution / 2)
     except BracketError as error:
         print(f"{name}: no figure, {error}", flush=True)
         return None
     trials = bench.trials[start:]
     if trials[0].decision or not trials[1].decision:
         raise MeasurementError(f"{name}: dout falls as the split rises, so the amplifier's sense is inverted")
-    offset, width = offset_of(trials, RESOLUTION)
-    if width > RESOLUTION:
+    offset, width = offset_of(trials, resolution)
+    if width > resolution:
         raise MeasurementError(f"{name}: the last bracket spans {width / MV:.3f} mV of split at fire")
     print(f"{name}: dout flips between {(offset - width / 2) / MV:+.3f} and {(offset + width / 2) / MV:+.3f} mV",
           flush=True)
@@ -605,17 +602,22 @@ def check_built(product, sources):
         raise SimulationError(f"{product} is older than {', '.join(stale)}; run make")
 
 
-def write_run_files(env, options=None):
+def write_spiceinit(folder, pdk_root):
+    """The kit's .spiceinit in a run folder, with ngspice on one thread."""
+    # The kit's .spiceinit reads $PDK, which may name another kit in this shell.
+    init = pathlib.Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    text = init.read_text().replace("$PDK/", "ihp-sg13g2/")
+    (pathlib.Path(folder) / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+
+
+def write_run_files(env):
     folder = pathlib.Path(env["dir"])
     check_built(ROOT / "build/rtl/bukcal_calibration.vvp", [ROOT / "rtl/bukcal_calibration.sv"])
     engine = folder / "engine.inc"
     engine.write_text(engine_text((ROOT / "benches/engine.inc").read_text(), ROOT))
 
-    # The kit's .spiceinit reads $PDK, which may name another kit in this shell.
-    init = pathlib.Path(env["pdk_root"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    text = init.read_text().replace("$PDK/", "ihp-sg13g2/")
-    (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
-    (folder / "offset.sp").write_text(deck(env, engine, cell_files(env["netlist"]), options))
+    write_spiceinit(folder, env["pdk_root"])
+    (folder / "offset.sp").write_text(deck(env, engine, cell_files(env["netlist"])))
 
 
 def measure_sample(env, log):
@@ -628,7 +630,7 @@ def measure_sample(env, log):
         figures.append(f"code = {code}")
         bench.place_split()
 
-        trimmed = search(bench, "trimmed", TRIMMED_BRACKET, SPLIT_GAIN)
+        trimmed = search(bench, "trimmed", TRIMMED_BRACKET, SPLIT_GAIN, TRIMMED_RESOLUTION)
         bench.timing(bench.trials[0])
         if trimmed is None:
             missing.append("trimmed_mv")
@@ -637,7 +639,8 @@ def measure_sample(env, log):
 
         # untrimmed, with the engine held in reset
         bench.hold_reset()
-        untrimmed = search(bench, "untrimmed", UNTRIMMED_BRACKET, fit_gain(bench.trials, SPLIT_GAIN)[0])
+        guess = fit_gain(bench.trials, SPLIT_GAIN)[0]
+        untrimmed = search(bench, "untrimmed", UNTRIMMED_BRACKET, guess, UNTRIMMED_RESOLUTION)
         if untrimmed is None:
             missing.append("untrimmed_mv")
         else:
@@ -655,24 +658,15 @@ def main():
           f"column slice of bit 0 ({view}) on two 16-cell columns, engine RTL in d_cosim", flush=True)
 
     started = time.monotonic()
-    for attempt, options in enumerate(SETTINGS):
-        write_run_files(env, options)
-        name = "ngspice.log" if attempt == 0 else f"ngspice_{attempt + 1}.log"
-        with open(pathlib.Path(env["dir"]) / name, "w") as log:
-            try:
-                figures, missing, cycles = measure_sample(env, log)
-                break
-            except SimulationError as error:
-                if NUMERICAL_STOP not in str(error) or attempt == len(SETTINGS) - 1:
-                    raise
-                print(f"stopped under '{options}': {error}", flush=True)
-                print(f"the sample runs again from the start under '{SETTINGS[attempt + 1]}'", flush=True)
+    write_run_files(env)
+    with open(pathlib.Path(env["dir"]) / "ngspice.log", "w") as log:
+        figures, missing, cycles = measure_sample(env, log)
     for line in figures:
         print(line, flush=True)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"simulated {cycles} clock cycles in {used.ru_utime + used.ru_stime:.1f} s of CPU "
-          f"({time.monotonic() - started:.1f} s of wall time, {attempt + 1} run(s))", flush=True)
+          f"({time.monotonic() - started:.1f} s of wall time)", flush=True)
     if missing:
         print(f"offset bench: no {' and no '.join(missing)} in this sample", file=sys.stderr)
         return 1

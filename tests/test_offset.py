@@ -3,6 +3,7 @@
 import contextlib
 import io
 import os
+import re
 import sys
 import tempfile
 import unittest
@@ -45,10 +46,10 @@ class FakeBench:
         return trial
 
 
-def quiet_search(bench, bracket, guess=offset.SPLIT_GAIN):
+def quiet_search(bench, bracket, guess=offset.SPLIT_GAIN, resolution=offset.TRIMMED_RESOLUTION):
     printed = io.StringIO()
     with contextlib.redirect_stdout(printed):
-        result = offset.search(bench, "trimmed", bracket, guess)
+        result = offset.search(bench, "trimmed", bracket, guess, resolution)
     return result, printed.getvalue()
 
 
@@ -185,7 +186,7 @@ class SearchTest(unittest.TestCase):
         bench = FakeBench(flip=3.0 * MV)
         value, printed = quiet_search(bench, (-12.7 * MV, 12.7 * MV))
         self.assertAlmostEqual(value / MV, 3.0, delta=0.1)
-        self.assertEqual(len(bench.trials), offset.trials_needed(-12.7 * MV, 12.7 * MV))
+        self.assertEqual(len(bench.trials), offset.trials_needed(-12.7 * MV, 12.7 * MV, 0.05 * MV))
         self.assertIn("edge 13: source", printed)
 
     def test_negative_offset(self):
@@ -209,10 +210,20 @@ class SearchTest(unittest.TestCase):
         with self.assertRaisesRegex(MeasurementError, "sense is inverted"):
             quiet_search(FakeBench(flip=1 * MV, inverted=True), (-12.7 * MV, 12.7 * MV))
 
+    def test_untrimmed_resolution(self):
+        bench = FakeBench(flip=-21.4 * MV)
+        value, printed = quiet_search(bench, offset.UNTRIMMED_BRACKET, resolution=offset.UNTRIMMED_RESOLUTION)
+        self.assertAlmostEqual(value / MV, -21.4, delta=0.2)
+        self.assertEqual(len(bench.trials), 11)
+        low, high = [float(x) for x in re.findall(r"between ([-+\d.]+) and ([-+\d.]+) mV", printed)[0]]
+        self.assertLessEqual(high - low, 0.4)
+        self.assertGreater(high - low, 0.1)
+
     def test_trial_counts(self):
-        self.assertEqual(offset.trials_needed(*offset.TRIMMED_BRACKET), 11)
-        self.assertEqual(offset.trials_needed(*offset.UNTRIMMED_BRACKET), 13)
-        self.assertEqual(offset.last_edge(), 37)
+        self.assertEqual(offset.trials_needed(*offset.TRIMMED_BRACKET, offset.TRIMMED_RESOLUTION / 2), 11)
+        self.assertEqual(offset.trials_needed(*offset.UNTRIMMED_BRACKET, offset.UNTRIMMED_RESOLUTION / 2), 11)
+        self.assertEqual(offset.trials_needed(*offset.UNTRIMMED_BRACKET, 0.05 * MV), 13)
+        self.assertEqual(offset.last_edge(), 35)
 
 
 # Run files
@@ -288,61 +299,87 @@ class BuiltTest(unittest.TestCase):
             offset.check_built(CASES / "offset_absent.vvp", [])
 
 
-if __name__ == "__main__":
-    unittest.main()
+class MainTest(unittest.TestCase):
+    """One run a sample: its figures when it ends, and a failure when ngspice stops."""
 
-
-class RetryTest(unittest.TestCase):
-    """A sample stopped by 'timestep too small' runs again under the next setting, and only then."""
-
-    def run_main(self, outcomes):
+    def run_main(self, outcome):
         calls = []
 
         def fake_measure(env, log):
-            outcome = outcomes[len(calls)]
-            calls.append(written[-1])
+            calls.append(env["dir"])
             if isinstance(outcome, Exception):
                 raise outcome
             return outcome
 
-        written = []
         with tempfile.TemporaryDirectory() as folder:
             netlist = Path(folder) / "cells.spice"
             netlist.write_text("* column_slice, extracted by Magic\n.subckt column_slice a\n.ends\n")
-            env = {"corner": "tt", "vdd": 1.2, "temp": "25", "sample": "seed 1", "dir": folder,
+            env = {"corner": "ff_hot", "vdd": 1.32, "temp": "85", "sample": "seed 1", "dir": folder,
                    "netlist": str(netlist)}
-            out = io.StringIO()
+            out, err = io.StringIO(), io.StringIO()
             with mock.patch.object(offset, "environment", return_value=env), \
-                    mock.patch.object(offset, "write_run_files", side_effect=lambda e, o: written.append(o)), \
+                    mock.patch.object(offset, "write_run_files") as write, \
                     mock.patch.object(offset, "measure_sample", side_effect=fake_measure), \
-                    contextlib.redirect_stdout(out), contextlib.redirect_stderr(io.StringIO()):
+                    contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
                 try:
                     code = offset.main()
                 except SimulationError as error:
                     code = error
-        return code, calls, out.getvalue()
+        self.assertEqual(write.call_count, 1)
+        return code, calls, out.getvalue(), err.getvalue()
 
-    def test_numerical_stop_runs_again_under_the_next_setting(self):
-        stop = SimulationError("ngspice failed while running to 213.00 ns: doAnalyses: TRAN:  Timestep too small")
-        code, calls, out = self.run_main([stop, (["code = 17", "trimmed_mv = 0.620"], [], 38)])
+    def test_figures_of_a_run_that_ended(self):
+        code, calls, out, _ = self.run_main((["code = 18", "trimmed_mv = 0.621", "untrimmed_mv = -12.763"], [], 38))
         self.assertEqual(code, 0)
-        self.assertEqual(calls, offset.SETTINGS[:2])
-        self.assertEqual(out.count("code = 17"), 1)
-        self.assertIn("runs again from the start", out)
+        self.assertEqual(len(calls), 1)
+        self.assertIn("trimmed_mv = 0.621\nuntrimmed_mv = -12.763\n", out)
+        self.assertIn("simulated 38 clock cycles", out)
 
-    def test_other_failures_are_not_run_again(self):
-        other = SimulationError("ngspice did not answer within 900 s")
-        code, calls, _ = self.run_main([other, (["code = 16"], [], 38)])
-        self.assertIs(code, other)
-        self.assertEqual(calls, offset.SETTINGS[:1])
-
-    def test_the_last_setting_failing_fails(self):
-        stop = SimulationError("Timestep too small")
-        code, calls, out = self.run_main([stop] * len(offset.SETTINGS))
+    def test_numerical_stop_fails_the_sample(self):
+        stop = SimulationError("ngspice failed while running to 213.00 ns: doAnalyses: TRAN:  Timestep too small")
+        code, calls, out, _ = self.run_main(stop)
         self.assertIs(code, stop)
-        self.assertEqual(calls, offset.SETTINGS)
+        self.assertEqual(len(calls), 1)
         self.assertNotIn("code =", out)
 
-    def test_deck_takes_the_setting(self):
-        self.assertIn("klu reltol=3e-4", offset.SETTINGS[0])
-        self.assertEqual(len(set(offset.SETTINGS)), len(offset.SETTINGS))
+    def test_missing_figure_fails(self):
+        code, _, out, err = self.run_main((["code = 18", "trimmed_mv = 0.621"], ["untrimmed_mv"], 38))
+        self.assertEqual(code, 1)
+        self.assertIn("no untrimmed_mv", err)
+
+
+
+class DeckTest(unittest.TestCase):
+    def test_one_set_of_options_before_the_transient(self):
+        env = {"pdk_root": "/pdk", "header": "/run/header.spice", "netlist": str(CASES / "offset_netlist.spice")}
+        lines = offset.deck(env, Path("/run/engine.inc"), []).splitlines()
+        options = [k for k, line in enumerate(lines) if line.lower().startswith(".option")]
+        self.assertEqual(len(options), 1)
+        self.assertEqual(lines[options[0]], offset.OPTIONS)
+        self.assertTrue(lines[options[0] + 1].startswith(".tran 0.5n "))
+        self.assertIn("chgtol=1e-16", offset.OPTIONS.split())
+
+
+class SpiceinitTest(unittest.TestCase):
+    def test_kit_paths_and_one_thread(self):
+        with tempfile.TemporaryDirectory() as folder:
+            kit = Path(folder) / "pdk/ihp-sg13g2/libs.tech/ngspice"
+            kit.mkdir(parents=True)
+            (kit / ".spiceinit").write_text("osdi '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/psp103.osdi'\n")
+            run = Path(folder) / "run"
+            run.mkdir()
+            offset.write_spiceinit(run, Path(folder) / "pdk")
+            text = (run / ".spiceinit").read_text()
+        self.assertIn("'$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'", text)
+        self.assertNotIn("$PDK/", text)
+        self.assertEqual(text.splitlines()[-1], "set num_threads=1")
+
+    def test_missing_kit(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(OSError):
+                offset.write_spiceinit(folder, Path(folder) / "nokit")
+            self.assertFalse((Path(folder) / ".spiceinit").exists())
+
+
+if __name__ == "__main__":
+    unittest.main()
