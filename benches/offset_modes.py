@@ -74,9 +74,8 @@ def deck(env, cells):
                   f"rsplit_{side} split_source_{side} split_{side} {offset.SPLIT_RESISTOR:g}",
                   f"xsplit_filter_{side} split_{side} 0 cap_cmim {offset.SPLIT_FILTER[0]}",
                   f"xsplit_coupling_{side} split_{side} {bitline} cap_cmim {offset.SPLIT_COUPLING[0]}"]
-    options = os.environ.get("MODES_OPTIONS", "")
-    if options:
-        lines.append(f".options {options}")
+    options = os.environ.get("MODES_OPTIONS")
+    lines.append(f".options {options}" if options else offset.OPTIONS)
     lines += ["", f".tran 0.5n {nano(edge_time(400))}",
               ".save v(clk) v(precharge_b) v(fire) v(latch) v(dout0) v(cal) v(split_p)",
               "+ v(xslice.dl) v(xslice.dlb)", ".end"]
