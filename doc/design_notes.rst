@@ -684,7 +684,9 @@ Offset bench stopped on the extracted slice
    In CI of commit 4185fb3 all 60 samples ended, ff_hot 1 and 11 under the second setting, but
    signoff voids a run whose output shows an ngspice stop, so it counted those two as giving no
    value and offset_trimmed as an error. The bench keeps printing the stop: the rerun's
-   figures are for reading, and the row stays pending until no sample stops.
+   figures are for reading, and the row stays pending until no sample stops. The cause was
+   found later in the latch's near-balanced decisions, and the settings and the rerun were
+   replaced by one setting (Offset bench stopped in near-balanced decisions, above).
 
 Access bench tolerance and solver
    reltol 1e-3 moved read_access_ns from 1.6153 to 1.658 ns, write_ns from 0.1390 to 0.1545 ns
