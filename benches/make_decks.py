@@ -166,12 +166,11 @@ def march():
               + " ".join(f"trim{i}" for i in range(5 * plan.BITS)) + " vbench 0 engine_cosim", ""]
     lines += macro_and_loads() + [""]
     # The march judges function, so it takes ngspice's default relative tolerance, which halves
-    # its CPU time. With that tolerance and ngspice's own largest step (0.5 ns) the supply ramp
-    # stopped it with "timestep too small" (1 ns ramp at tt, 3 ns ramp at ff_hot at 1.2 ns); a
-    # largest step of 0.1 ns ran through the ramp at ff_hot. The march has no ramp now; the 0.1 ns
-    # step is kept, since no march has been run without it since.
-    lines += [".options method=gear reltol=1e-3",
-              f".tran 0.5n {stop * NS:.1f}n 0 0.1n",
+    # its CPU time. KLU and ngspice's own largest step, the 0.5 ns print step, cut the window
+    # runs' CPU by a third with the same codes, done time and read edges (design notes, March
+    # solver and step cap). The 0.1 ns cap that the supply ramp once needed went with the ramp.
+    lines += [".options method=gear reltol=1e-3 klu",
+              f".tran 0.5n {stop * NS:.1f}n",
               f".save {vectors}",
               ".control",
               "* ngspice cuts trtol to 1 where XSPICE devices are present, which doubles the time points; 5 and 7 stopped at the supply ramp",
