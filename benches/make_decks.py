@@ -173,7 +173,7 @@ def march():
               f".tran 0.5n {stop * NS:.1f}n",
               f".save {vectors}",
               ".control",
-              "* ngspice cuts trtol to 1 where XSPICE devices are present, which doubles the time points; 5 and 7 stopped at the supply ramp",
+              "* ngspice cuts trtol to 1 where XSPICE devices are present, which doubles the time points; 5 and 7 moved the done edge by 5 to 6 ps",
               "set xtrtol=3",
               "run",
               "* the run's time, for the CPU times recorded in the README",

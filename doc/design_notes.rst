@@ -495,3 +495,72 @@ March levers gave nothing clear
    out of the noise of a shared machine, so the march deck is unchanged. Its cost is the macro's
    roughly 3,000 transistors over 86 cycles that the specification's pattern needs, about 28 s
    of CPU a cycle.
+
+March solver and step cap
+   The march's CPU was traced on a short march: the tt deck of CI of commit 4185fb3 (extracted
+   slice), run by hand with its cycle plan cut to reset, calibration, writes of words 0 to 3 and
+   their reads (21 edges, 220 ns), and with `rusage all` in place of `rusage time`. Point and
+   iteration counts do not depend on the machine's load. CPU times (ngspice's user time for the
+   whole run) were taken while five to seven other simulations shared the 8 cores, and two runs
+   that did exactly the same work (same points and iterations) took 366 and 327 s, so only
+   differences well above 10% count.
+
+   The window took 546 s of analysis, 462 s of them in the transient and the rest in the
+   operating point with gmin stepping. The transient made 17,777 Newton iterations for 4,241
+   accepted and 870 rejected points. An iteration cost 20.1 ms of device load (3,820 PSP
+   transistors, about 5.3 us each), 4.2 ms of Sparse factorisation and 0.8 ms of solve, which
+   is why the march costs about twice what 3,000 transistors at 4.6 us would suggest. Points
+   at the 0.1 ns cap were 38% of the accepted points, but they converge in about two
+   iterations. With the engine replaced by fixed outputs at code 16 (a diagnostic only, trtol
+   set to 3 by hand) the load per iteration was the same, 20.3 ms, and the window took 3,918
+   points. d_cosim and the bridges therefore cost points, not time per point. Most of the
+   difference comes from the amplifiers firing in every other calibration cycle, and about 8
+   points a cycle from the bridges' events.
+
+   Each lever was run once on that window. The shift columns give the move of the engine's done
+   edge and the largest move of any of the window's 24 dout crossings, against the first row,
+   which is the deck as CI ran it.
+
+   ==============================  ========  ========  ==========  =====  =========  ==========
+   Setting                         Accepted  Rejected  Iterations  CPU s  done (ps)  dout (ps)
+   ==============================  ========  ========  ==========  =====  =========  ==========
+   Sparse, 0.1 ns cap, xtrtol 3    4,241     870       17,777      549    reference  reference
+   KLU                             4,241     870       17,777      439    0.0        0.0
+   0.25 ns cap                     3,317     897       16,145      516    0.0        0.1
+   no cap (0.5 ns print step)      3,041     894       15,439      541    0.0        0.1
+   xtrtol 7                        3,420     400       13,638      419    +5.9       21.6
+   KLU, xtrtol 5                   3,700     551       15,169      367    -5.3       8.3
+   KLU, no cap                     3,041     894       15,439      366    0.0        0.1
+   KLU, no cap, abstol 1e-11       3,041     894       15,424      366    0.0        0.1
+   KLU, no cap, vntol 1e-5         3,051     898       15,287      324    0.0        see below
+   KLU, no cap, maxord 3           3,041     894       15,439      327    0.0        0.1
+   ==============================  ========  ========  ==========  =====  =========  ==========
+
+   KLU gives the same points and iterations and cuts factorisation from 4.2 to 0.8 ms an
+   iteration, and the operating point from about 84 to 26 s. Without the 0.1 ns cap ngspice
+   steps at up to the 0.5 ns print step. That removes 28% of the points but only 13% of the
+   iterations, because the longer steps need more iterations each. With Sparse the uncapped
+   run's CPU did not drop, which can't be told apart from the machine's load. A wider trtol
+   cuts the rejected points, but it moved the done edge by 5 to 6 ps, so xtrtol stays at 3.
+   vntol 1e-5 saved 1% of the iterations and changed one calibration decision (every amplifier
+   output rose once more at 41.9 ns, although the codes still ended at 16). abstol 1e-11 and
+   maxord 3 changed nothing. KLU without the cap is kept. Edge alignment of the bench's inputs
+   was not tried, since it would change the setup time the bench applies.
+
+   The kept deck (commit c94a9be) was run whole with signoff sim at tt and ss_cold, on the
+   extracted slice, while other simulations shared the machine. Both corners kept every code at
+   16, 0 errors, 36 words and no unknown engine output.
+
+   ========  ================  ======  ======  =========
+   Corner    Run               Points  CPU s   done (ns)
+   ========  ================  ======  ======  =========
+   tt        CI of 4185fb3     18,456  2,341   130.259
+   tt        commit c94a9be    14,116  1,691   130.259
+   ss_cold   CI of 4185fb3     17,639  2,365   130.325
+   ss_cold   commit c94a9be    14,237  1,751   130.325
+   ========  ================  ======  ======  =========
+
+   The done edge moved by less than 0.01 ps at both corners. Of the 152 dout crossings after
+   calibration, none moved by more than 0.7 ps at tt and 1.7 ps at ss_cold. One amplifier
+   output edge during calibration (63.17 ns at ss_cold, all eight bits together) moved by
+   12 ps. At 28 to 29 CPU-minutes a corner the march still takes more than 25 minutes.

@@ -61,6 +61,14 @@ class CellStartTest(unittest.TestCase):
         self.assertEqual(deck.count("\n.ic "), 256)
         self.assertNotIn("rshunt", deck)
 
+    def test_march_deck_solver_and_step(self):
+        # KLU, and no step cap below the 0.5 ns print step
+        deck = make_decks.march()
+        self.assertIn("\n.options method=gear reltol=1e-3 klu\n", deck)
+        self.assertIn("\n.tran 0.5n 860.0n\n", deck)
+        self.assertIn("\nset xtrtol=3\n", deck)
+        self.assertNotIn(" 0 0.1n", deck)
+
     def test_access_deck_starts_at_vdd(self):
         deck = make_decks.access()
         self.assertIn("vmacro vdd 0 {vdd}\n", deck)
