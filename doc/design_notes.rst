@@ -534,6 +534,7 @@ March solver and step cap
    KLU, no cap, abstol 1e-11       3,041     894       15,424      366    0.0        0.1
    KLU, no cap, vntol 1e-5         3,051     898       15,287      324    0.0        see below
    KLU, no cap, maxord 3           3,041     894       15,439      327    0.0        0.1
+   KLU, no cap, xtrtol 5           2,480     556       12,767      293    -5.4       8.4
    ==============================  ========  ========  ==========  =====  =========  ==========
 
    KLU gives the same points and iterations and cuts factorisation from 4.2 to 0.8 ms an
@@ -564,3 +565,9 @@ March solver and step cap
    calibration, none moved by more than 0.7 ps at tt and 1.7 ps at ss_cold. One amplifier
    output edge during calibration (63.17 ns at ss_cold, all eight bits together) moved by
    12 ps. At 28 to 29 CPU-minutes a corner the march still takes more than 25 minutes.
+
+   xtrtol 5 on top of the kept deck is the next step down, not taken. The whole march at tt
+   with it (CI's tt deck of commit 4185fb3 with KLU, no cap and xtrtol 5, run by hand) took
+   11,466 accepted and 2,970 rejected points, 61,696 iterations and 1,307 s of CPU, kept every
+   code at 16, 0 errors and 36 words, and moved the done edge from 130.259 to 130.254 ns and
+   dout crossings by up to 9.7 ps. It was not run at any other corner.
