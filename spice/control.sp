@@ -5,7 +5,7 @@
 + data0 data1 data2 data3 data4 data5 data6 data7 x0 x1 x2 x3 y0 y1 y2 y3 wl_enable vdd vss
 xtiming clk cen we cal a0 precharge_b select0 select0_b select1 select1_b write_enable fire latch
 + calibrate hold wl_enable vdd vss control_timing
-xinputs addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 hold a0
+xinputs we addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 hold a0
 + data0 data1 data2 data3 data4 data5 data6 data7 x0 x1 x2 x3 y0 y1 y2 y3 vdd vss control_inputs
 .ends control
 
@@ -14,8 +14,9 @@ xinputs addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 ho
 + fire latch calibrate hold wl_enable vdd vss
 
 * clock buffers
+* clock drives three small inverters only, so its buffer is no larger than they are.
 xclock1 clk clock_b vdd vss inverter
-xclock2 clock_b clock vdd vss inverter_x4
+xclock2 clock_b clock vdd vss inverter
 xclock3 clock clock_b2 vdd vss inverter
 
 * input latch hold
@@ -83,7 +84,7 @@ xwordline3 wordline wordline_n vdd vss inverter
 xwordline4 wordline_n wl_enable vdd vss inverter_x4
 
 * bitline and sense-amplifier precharge, released on every rising clock
-xprecharge1 clock precharge_n vdd vss inverter_x4
+xprecharge1 clock precharge_n vdd vss inverter
 xprecharge2 precharge_n precharge_b vdd vss inverter_x4
 
 * column select, also during calibration so the amplifier sees the bitline load
@@ -112,8 +113,16 @@ xwire_wordline wl_enable vss cparasitic c=10f
 .ends control_timing
 
 * address and data latches, row predecode
-.subckt control_inputs addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 hold a0
+.subckt control_inputs we addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 hold a0
 + data0 data1 data2 data3 data4 data5 data6 data7 x0 x1 x2 x3 y0 y1 y2 y3 vdd vss
+
+* data latch hold, on writes only
+* The data latches close only in a write cycle, so a read does not clock their eight loads. A
+* copy of the we latch, on the same hold, gates it: we_data is settled before hold rises and
+* stays so until hold has fallen, so hold_data does not glitch.
+xlatch_we_data we hold we_data vdd vss input_latch
+xhold_data1 hold we_data hold_data_b vdd vss nand2
+xhold_data2 hold_data_b hold_data vdd vss inverter
 
 * input latches
 xlatch_a0 addr0 hold a0 vdd vss input_latch
@@ -121,14 +130,14 @@ xlatch_a1 addr1 hold a1 vdd vss input_latch
 xlatch_a2 addr2 hold a2 vdd vss input_latch
 xlatch_a3 addr3 hold a3 vdd vss input_latch
 xlatch_a4 addr4 hold a4 vdd vss input_latch
-xlatch_d0 din0 hold data0 vdd vss input_latch
-xlatch_d1 din1 hold data1 vdd vss input_latch
-xlatch_d2 din2 hold data2 vdd vss input_latch
-xlatch_d3 din3 hold data3 vdd vss input_latch
-xlatch_d4 din4 hold data4 vdd vss input_latch
-xlatch_d5 din5 hold data5 vdd vss input_latch
-xlatch_d6 din6 hold data6 vdd vss input_latch
-xlatch_d7 din7 hold data7 vdd vss input_latch
+xlatch_d0 din0 hold_data data0 vdd vss input_latch
+xlatch_d1 din1 hold_data data1 vdd vss input_latch
+xlatch_d2 din2 hold_data data2 vdd vss input_latch
+xlatch_d3 din3 hold_data data3 vdd vss input_latch
+xlatch_d4 din4 hold_data data4 vdd vss input_latch
+xlatch_d5 din5 hold_data data5 vdd vss input_latch
+xlatch_d6 din6 hold_data data6 vdd vss input_latch
+xlatch_d7 din7 hold_data data7 vdd vss input_latch
 
 * row predecode, x from addr[2:1] and y from addr[4:3]
 xa1_b a1 a1_b vdd vss inverter
