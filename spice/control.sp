@@ -48,11 +48,16 @@ xwe1 enable write write_enable_b vdd vss nand2
 xwe2 write_enable_b write_enable vdd vss inverter_x4
 
 * sense timing
-* Two chains from the ungated enable time fire, so calibration fires with the same timing as a
-* read. A third sets the fire pulse, so the pulse also tracks the cell and the preamplifier. A
-* pulse much longer than about 0.4 ns drives the preamplifier into its linear region, where the
-* latch's own offset decides.
-xchain1 enable chain_half vdd vss delay_chain
+* Four inverters and a chain from the ungated enable time fire, so calibration fires with the
+* same timing as a read. A second chain sets the fire pulse, so the pulse also tracks the cell
+* and the preamplifier. A pulse much longer than about 0.4 ns drives the preamplifier into its
+* linear region, where the latch's own offset decides.
+* The first delay was a chain as well, and left the weak cell a split several times what it
+* needs at every corner. Four inverters end the word line and bring fire about 80 ps earlier.
+xchain1a enable chain1_a vdd vss inverter
+xchain1b chain1_a chain1_b vdd vss inverter
+xchain1c chain1_b chain1_c vdd vss inverter
+xchain1d chain1_c chain_half vdd vss inverter
 xchain chain_half chain vdd vss delay_chain
 xchain2 chain chain2 vdd vss delay_chain
 xchain3 chain2 chain2_b vdd vss inverter
@@ -74,7 +79,7 @@ xlatch4 latch_ready latch_ready_b vdd vss inverter
 xlatch5 latch_ready_b latch vdd vss inverter_x4
 
 * word-line enable
-* A read's word line is stopped by the first fire chain, so it falls as fire rises and the split
+* A read's word line is stopped by the first delay, so it falls as fire rises and the split
 * is frozen while the pair integrates. A write's word line stays up until the clock falls. cal
 * gates only this copy of the enable.
 xstop1 chain_half write_b stop_b vdd vss nand2
