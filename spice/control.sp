@@ -89,7 +89,10 @@ xwordline3 wordline wordline_n vdd vss inverter
 xwordline4 wordline_n wl_enable vdd vss inverter_x4
 
 * bitline and sense-amplifier precharge, released on every rising clock
-xprecharge1 clock precharge_n vdd vss inverter
+* Precharge starts only once latch has fallen. While the latch's foot is still on, precharging
+* d and d_b draws current straight through the latch, which took most of the amplifiers'
+* precharge charge when precharge started at the clock's fall.
+xprecharge1 clock latch precharge_n vdd vss nor2
 xprecharge2 precharge_n precharge_b vdd vss inverter_x4
 
 * column select, also during calibration so the amplifier sees the bitline load
