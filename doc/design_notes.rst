@@ -204,11 +204,148 @@ Read energy over the limit (open)
    A rerun of the same deck with the amplifier's nodes saved: in the amplifier of slice 0 at the
    read of edge 5, fire is high for 0.22 ns; na and nb fall from 1.2 to 0.8 V, src from 0.96
    to 0.66 V, and the losing latch node d_b to 0 V. The 81 fJ per amplifier that the node
-   precharge takes is the charge that the tail and the latch foot drew, times vdd; the tail's share is set by its current and the pulse width, which were not
-   saved apart. Both bear on the preamplifier's gain and so on the trimmed offset, which stands
-   0.1 mV inside its limit.
+   precharge takes was read then as the charge that the tail and the latch foot drew, times
+   vdd. Most of it was drawn later, through the latch while precharge overlapped it (see
+   Precharge overlapping the latch, below). The tail's current and the pulse width bear on the
+   preamplifier's gain and so on the trimmed offset, which stands 0.1 mV inside its limit.
    About 0.26 pJ of the total drives the output loads that the bench prescribes, with every bit
    toggling at each timed read.
+
+   Split on the extracted slice, measured before attempts 2 and 3: the signoff access deck at tt
+   of commit b13db60 (`signoff sim signoff/bukcal.toml access --corner tt`, 3.3803 pJ), run by
+   hand with a 0 V source in the supply of each block and, inside each extracted slice, in the
+   supply of each group of devices whose drain or source is on vdd, mean of the four timed
+   reads. With KLU the operating point failed once the sources were in, so these runs use the
+   default solver. They give 3.3802 pJ, 1.7038 ns and 303.1 mV against 3.3803 pJ, 1.7034 ns and
+   303.1 mV in the signoff run. The slice's coupling capacitance to vdd and its wells stay on
+   the slice's own supply and take under 1 fJ a read. The schematic column is the split above,
+   of a circuit before the 1 um tail and the four fire drivers.
+
+   ================================================  =========  =========
+   Part, pJ                                          schematic  extracted
+   ================================================  =========  =========
+   control                                           1.037      1.351
+   eight column slices                               1.603      1.971
+   row drivers                                       0.059      0.059
+   array                                             0.000      0.000
+   total                                             2.697      3.380
+   ================================================  =========  =========
+
+   The same split for each step below, each from a hand run of that tree's signoff deck at tt
+   with the 0 V sources, extracted slice. The slices' groups are summed over the eight slices.
+
+   ================================================  =======  =======  =======  =======
+   Part, pJ                                          b13db60  d717e96  b68c926  bf2cb7c
+   ================================================  =======  =======  =======  =======
+   fire pulse gates and the four fire drivers        0.350    0.350    0.350    0.350
+   precharge drivers                                 0.163    0.159    0.157    0.163
+   delay chains                                      0.134    0.134    0.120    0.120
+   select drivers                                    0.131    0.131    0.131    0.130
+   latch enable                                      0.119    0.119    0.119    0.119
+   hold and its reopening delay                      0.108    0.086    0.086    0.086
+   word-line enable                                  0.101    0.101    0.100    0.100
+   clock buffers                                     0.050    0.027    0.027    0.028
+   access, write and calibrate gates                 0.043    0.043    0.036    0.036
+   cen, we and cal latches                           0.010    0.010    0.010    0.010
+   address latches                                   0.047    0.047    0.047    0.047
+   data latches and their hold                       0.021    0.004    0.004    0.004
+   predecoders                                       0.074    0.074    0.074    0.074
+   control                                           1.351    1.285    1.261    1.267
+   amplifier node precharge                          0.682    0.611    0.677    0.392
+   amplifier gates (hold, set, isolate, precharge)   0.590    0.590    0.589    0.596
+   output latches with their 20 fF loads             0.336    0.335    0.336    0.336
+   bitline precharge                                 0.207    0.204    0.165    0.144
+   amplifier latch                                   0.102    0.098    0.102    0.077
+   data-line precharge                               0.053    0.055    0.039    0.059
+   trim drivers                                      0.001    0.001    0.001    0.001
+   eight column slices                               1.971    1.894    1.909    1.606
+   row drivers                                       0.059    0.059    0.058    0.058
+   total                                             3.380    3.238    3.228    2.931
+   ================================================  =======  =======  =======  =======
+
+   Swinging the slices' own input loads takes much of the control's share: 0.246 pJ on fire
+   (171 fF), 0.117 pJ on precharge_b (81 fF), 0.089 pJ on the select lines and 0.059 pJ on
+   latch, C times vdd squared with the loads of benches/slice_loads.py and the control's wire
+   estimates.
+
+   Attempt 2, the control's share (commit d717e96). The eight data latches close only in a
+   write cycle. A copy of the we latch on the same hold gates their hold through a NAND, so a
+   read no longer clocks them. The clock buffer's second stage and the precharge driver's first
+   stage are plain inverters, since each drives three small inverters or one x4 input. The
+   control fell by 0.066 pJ. The amplifiers' node precharge fell by 0.071 pJ as well, for the
+   reason given under Precharge overlapping the latch.
+
+   Attempt 3, an earlier fire (commit b68c926, on top of attempt 2). The first delay chain,
+   which ends the read's word line and starts the fire chain, is four inverters. At tt the word
+   line is up from 0.722 to 0.942 ns after the clock source's edge instead of 0.751 to
+   1.034 ns, and fire rises at 0.934 ns instead of 1.018 ns, 8 ps before the word line falls
+   (word line 15 and fire at the read of edge 4). Bitline and data-line precharge fell
+   by 0.055 pJ, but the amplifiers' node precharge rose by 0.066 pJ, so the read energy moved
+   by only 0.010 pJ. The pulse chain is unchanged, and calibration fires with the same timing
+   as a read, so the trimmed offset moves with this change. The offset bench was not run on it.
+
+   Precharge overlapping the latch, a failure that the split of attempts 2 and 3 showed. Most
+   of the amplifiers' node precharge was drawn between the clock's fall and the fall of latch,
+   65 and 68 fJ of 76 and 85 fJ per amplifier (slice 0, read of edge 6). Precharge started
+   0.33 ns after the clock source's fall, but the latch enable fell only at 0.86 ns (0.91 ns
+   with attempt 3, whose inverters reset chain_half later than the chain's own reset device
+   did), so hold_b pulled d and d_b up while the latch's foot
+   still held one of them low. A slower precharge driver (attempt 2) shortened the overlap and
+   an earlier fire chain reset (attempt 3) lengthened it, which is why the node precharge moved
+   the wrong way in each. Fix (commit bf2cb7c): the precharge driver's first stage is a NOR of
+   clock and latch, so precharge starts only once latch has fallen (at 1.10 and 0.91 ns at tt).
+   Its release on the rising clock comes 31 ps later, because the NOR loads the clock more.
+
+   =====================  =======  =======  =======  =======  =======  =======  =======
+   Figure                 b13db60  d717e96  d717e96  b68c926  b68c926  bf2cb7c  bf2cb7c
+                          tt       tt       ss_cold  tt       ss_cold  tt       ss_cold
+   =====================  =======  =======  =======  =======  =======  =======  =======
+   read_energy_pj         3.3803   3.2376   2.6527   3.2277   2.6345   2.9306   2.4425
+   read_access_ns         1.7034   1.6983   2.8862   1.6178   2.7340   1.6276   2.7563
+   write_ns               0.15596  0.15593  0.24917  0.15698  0.24949  0.15669  0.25023
+   weak_split_mv          303.07   303.04   246.63   231.87   181.95   231.72   182.28
+   read_errors            0        0        0        0        0        0        0
+   =====================  =======  =======  =======  =======  =======  =======  =======
+
+   Each column is `signoff sim signoff/bukcal.toml access --corner C` on the extracted slice, on
+   the tree of the commit named. Before these steps CI of commit 4185fb3 gave 2.896 ns,
+   0.248 ns, 246 mV and 2.76 pJ at ss_cold. The other corners were run on the trees of the last
+   two commits, and every read there was right. The ff_hot and fs_hot runs of commit bf2cb7c
+   are hand runs of the signoff decks of commit b68c926 with the precharge NOR put in, which is
+   the deck that signoff composes for bf2cb7c.
+
+   ===========  ==================  ==================  ==================  ===========
+   Tree,        read_access_ns      write_ns            weak_split_mv       run
+   corner
+   ===========  ==================  ==================  ==================  ===========
+   4185fb3      2.203               0.224               248                 CI
+   sf_cold
+   b68c926      2.0692              0.22442             176.96              signoff sim
+   sf_cold
+   b68c926      1.1286              0.11893             260.88              signoff sim
+   ff_hot
+   b68c926      2.0833              0.19115             215.05              signoff sim
+   fs_hot
+   bf2cb7c      2.0825              0.22381             177.67              signoff sim
+   sf_cold
+   bf2cb7c      1.1352              0.11894             260.61              hand run
+   ff_hot
+   bf2cb7c      2.0956              0.19124             214.87              hand run
+   fs_hot
+   ===========  ==================  ==================  ==================  ===========
+
+   The weak cell's split stays more than four times the 40 mV it needs at every corner run.
+   All three steps are kept. The trimmed offset was not rerun on any of them.
+
+   What is left. After the three steps the row stands at 2.93 pJ. The eight slices take
+   1.61 pJ. Their amplifiers take 1.07 pJ, 0.60 pJ of it driving the hold, set, isolate and
+   precharge gates, whose extracted wiring sets their charge (hold_b's NOR drove 11 fF, 7 fF
+   of it wiring, in the first drawn slice), and 0.39 pJ recharging the integration nodes and
+   the common source that each read discharges. The output latches take 0.34 pJ, most of it the bench's 20 fF loads
+   with every bit toggling, and the bitlines 0.14 pJ. Of the control's 1.27 pJ, about 0.51 pJ
+   swings the slices' own input loads, and the fire bus alone takes 0.25 pJ of that. The
+   remaining 0.93 pJ over the limit lies mostly in the amplifier's gates and their drawn
+   wiring and in the slices' loads on the control, which only the drawn slice can change.
 
 March stopped at the supply ramp at ff_hot
    With ngspice's default relative tolerance and its own largest step of 0.5 ns, the march at

@@ -14,7 +14,7 @@ xinputs we addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7
 + fire latch calibrate hold wl_enable vdd vss
 
 * clock buffers
-* clock drives three small inverters only, so its buffer is no larger than they are.
+* clock drives three small gates only, so its buffer is no larger than they are.
 xclock1 clk clock_b vdd vss inverter
 xclock2 clock_b clock vdd vss inverter
 xclock3 clock clock_b2 vdd vss inverter
