@@ -5,7 +5,7 @@
 + data0 data1 data2 data3 data4 data5 data6 data7 x0 x1 x2 x3 y0 y1 y2 y3 wl_enable vdd vss
 xtiming clk cen we cal a0 precharge_b select0 select0_b select1 select1_b write_enable fire latch
 + calibrate hold wl_enable vdd vss control_timing
-xinputs addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 hold a0
+xinputs we addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 hold a0
 + data0 data1 data2 data3 data4 data5 data6 data7 x0 x1 x2 x3 y0 y1 y2 y3 vdd vss control_inputs
 .ends control
 
@@ -14,8 +14,9 @@ xinputs addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 ho
 + fire latch calibrate hold wl_enable vdd vss
 
 * clock buffers
+* clock drives three small gates only, so its buffer is no larger than they are.
 xclock1 clk clock_b vdd vss inverter
-xclock2 clock_b clock vdd vss inverter_x4
+xclock2 clock_b clock vdd vss inverter
 xclock3 clock clock_b2 vdd vss inverter
 
 * input latch hold
@@ -47,11 +48,16 @@ xwe1 enable write write_enable_b vdd vss nand2
 xwe2 write_enable_b write_enable vdd vss inverter_x4
 
 * sense timing
-* Two chains from the ungated enable time fire, so calibration fires with the same timing as a
-* read. A third sets the fire pulse, so the pulse also tracks the cell and the preamplifier. A
-* pulse much longer than about 0.4 ns drives the preamplifier into its linear region, where the
-* latch's own offset decides.
-xchain1 enable chain_half vdd vss delay_chain
+* Four inverters and a chain from the ungated enable time fire, so calibration fires with the
+* same timing as a read. A second chain sets the fire pulse, so the pulse also tracks the cell
+* and the preamplifier. A pulse much longer than about 0.4 ns drives the preamplifier into its
+* linear region, where the latch's own offset decides.
+* The first delay was a chain as well, and left the weak cell a split several times what it
+* needs at every corner. Four inverters end the word line and bring fire about 80 ps earlier.
+xchain1a enable chain1_a vdd vss inverter
+xchain1b chain1_a chain1_b vdd vss inverter
+xchain1c chain1_b chain1_c vdd vss inverter
+xchain1d chain1_c chain_half vdd vss inverter
 xchain chain_half chain vdd vss delay_chain
 xchain2 chain chain2 vdd vss delay_chain
 xchain3 chain2 chain2_b vdd vss inverter
@@ -73,7 +79,7 @@ xlatch4 latch_ready latch_ready_b vdd vss inverter
 xlatch5 latch_ready_b latch vdd vss inverter_x4
 
 * word-line enable
-* A read's word line is stopped by the first fire chain, so it falls as fire rises and the split
+* A read's word line is stopped by the first delay, so it falls as fire rises and the split
 * is frozen while the pair integrates. A write's word line stays up until the clock falls. cal
 * gates only this copy of the enable.
 xstop1 chain_half write_b stop_b vdd vss nand2
@@ -83,7 +89,10 @@ xwordline3 wordline wordline_n vdd vss inverter
 xwordline4 wordline_n wl_enable vdd vss inverter_x4
 
 * bitline and sense-amplifier precharge, released on every rising clock
-xprecharge1 clock precharge_n vdd vss inverter_x4
+* Precharge starts only once latch has fallen. While the latch's foot is still on, precharging
+* d and d_b draws current straight through the latch, which took most of the amplifiers'
+* precharge charge when precharge started at the clock's fall.
+xprecharge1 clock latch precharge_n vdd vss nor2
 xprecharge2 precharge_n precharge_b vdd vss inverter_x4
 
 * column select, also during calibration so the amplifier sees the bitline load
@@ -112,8 +121,16 @@ xwire_wordline wl_enable vss cparasitic c=10f
 .ends control_timing
 
 * address and data latches, row predecode
-.subckt control_inputs addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 hold a0
+.subckt control_inputs we addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 hold a0
 + data0 data1 data2 data3 data4 data5 data6 data7 x0 x1 x2 x3 y0 y1 y2 y3 vdd vss
+
+* data latch hold, on writes only
+* The data latches close only in a write cycle, so a read does not clock their eight loads. A
+* copy of the we latch, on the same hold, gates it: we_data is settled before hold rises and
+* stays so until hold has fallen, so hold_data does not glitch.
+xlatch_we_data we hold we_data vdd vss input_latch
+xhold_data1 hold we_data hold_data_b vdd vss nand2
+xhold_data2 hold_data_b hold_data vdd vss inverter
 
 * input latches
 xlatch_a0 addr0 hold a0 vdd vss input_latch
@@ -121,14 +138,14 @@ xlatch_a1 addr1 hold a1 vdd vss input_latch
 xlatch_a2 addr2 hold a2 vdd vss input_latch
 xlatch_a3 addr3 hold a3 vdd vss input_latch
 xlatch_a4 addr4 hold a4 vdd vss input_latch
-xlatch_d0 din0 hold data0 vdd vss input_latch
-xlatch_d1 din1 hold data1 vdd vss input_latch
-xlatch_d2 din2 hold data2 vdd vss input_latch
-xlatch_d3 din3 hold data3 vdd vss input_latch
-xlatch_d4 din4 hold data4 vdd vss input_latch
-xlatch_d5 din5 hold data5 vdd vss input_latch
-xlatch_d6 din6 hold data6 vdd vss input_latch
-xlatch_d7 din7 hold data7 vdd vss input_latch
+xlatch_d0 din0 hold_data data0 vdd vss input_latch
+xlatch_d1 din1 hold_data data1 vdd vss input_latch
+xlatch_d2 din2 hold_data data2 vdd vss input_latch
+xlatch_d3 din3 hold_data data3 vdd vss input_latch
+xlatch_d4 din4 hold_data data4 vdd vss input_latch
+xlatch_d5 din5 hold_data data5 vdd vss input_latch
+xlatch_d6 din6 hold_data data6 vdd vss input_latch
+xlatch_d7 din7 hold_data data7 vdd vss input_latch
 
 * row predecode, x from addr[2:1] and y from addr[4:3]
 xa1_b a1 a1_b vdd vss inverter
