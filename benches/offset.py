@@ -74,9 +74,10 @@ def other_slices(view):
     return OTHER_SLICES["extracted layout" if view == "extracted layout" else "schematic"]
 
 
-# The bench leaves out the control's address and data latches, which sit idle here, and puts
-# their load on hold in their place: 2.9 fC per latch over the swing at tt, thirteen latches.
-ADDRESS_LATCHES = "32f"
+# The bench leaves out the control's address latches and the data latches' write gate, which sit
+# idle here, and puts their load on hold in their place: 2.9 fC per latch over the swing at tt,
+# six latches (five address bits and the copy of we) and one NAND input.
+ADDRESS_LATCHES = "16f"
 
 # ngspice's default charge tolerance of 1e-14 C is more than a latch node of a few fF holds, so
 # the truncation error of those nodes never limited the step. In a decision near the flip the
