@@ -421,25 +421,17 @@ Read energy over the limit (open)
    are hand runs of the signoff decks of commit b68c926 with the precharge NOR put in, which is
    the deck that signoff composes for bf2cb7c.
 
-   ===========  ==================  ==================  ==================  ===========
-   Tree,        read_access_ns      write_ns            weak_split_mv       run
-   corner
-   ===========  ==================  ==================  ==================  ===========
-   4185fb3      2.203               0.224               248                 CI
-   sf_cold
-   b68c926      2.0692              0.22442             176.96              signoff sim
-   sf_cold
-   b68c926      1.1286              0.11893             260.88              signoff sim
-   ff_hot
-   b68c926      2.0833              0.19115             215.05              signoff sim
-   fs_hot
-   bf2cb7c      2.0825              0.22381             177.67              signoff sim
-   sf_cold
-   bf2cb7c      1.1352              0.11894             260.61              hand run
-   ff_hot
-   bf2cb7c      2.0956              0.19124             214.87              hand run
-   fs_hot
-   ===========  ==================  ==================  ==================  ===========
+   ===============  ==============  =========  =============  ===========
+   Tree, corner     read_access_ns  write_ns   weak_split_mv  Run
+   ===============  ==============  =========  =============  ===========
+   4185fb3 sf_cold  2.203           0.224      248            CI
+   b68c926 sf_cold  2.0692          0.22442    176.96         signoff sim
+   b68c926 ff_hot   1.1286          0.11893    260.88         signoff sim
+   b68c926 fs_hot   2.0833          0.19115    215.05         signoff sim
+   bf2cb7c sf_cold  2.0825          0.22381    177.67         signoff sim
+   bf2cb7c ff_hot   1.1352          0.11894    260.61         hand run
+   bf2cb7c fs_hot   2.0956          0.19124    214.87         hand run
+   ===============  ==============  =========  =============  ===========
 
    The weak cell's split stays more than four times the 40 mV it needs at every corner run.
    All three steps are kept. The trimmed offset was not rerun on any of them.
