@@ -141,9 +141,12 @@ specification and the design. Each finding is listed with where it stands.
      - serious
      - The offset bench simulates only the control's timing part and runs with KLU at a
        relative tolerance of 3e-4, which took a sample from about 6 to about 2.5 CPU minutes.
-       The access bench takes KLU. Three levers on the march gave no clear gain. Open: with
-       the extracted slice CI's benches take about 420 CPU minutes, the march 42 to 44 a
-       corner against 20, and the clean-clone CI about an hour on 8 cores (pending cpu_budget).
+       The access bench takes KLU. The march takes KLU and no step cap below the print step,
+       28 to 29 CPU minutes at tt and ss_cold against 37.5 to 39.5 (design notes, March solver
+       and step cap). The offset bench's numerical stops were fixed by a charge tolerance of
+       1e-16 C, which costs CPU time (design notes, Offset bench stopped in near-balanced
+       decisions). Open: the budget and the 30-minute aim are missed (pending cpu_budget, with
+       the figures of the last clean-clone CI in the README).
      - CPU table in the README; design notes, Simulation economy
    * - V2
      - Trimmed residuals beyond half a step (-3.00 mV at tt where the step is about 4.3 mV,
@@ -188,7 +191,11 @@ specification and the design. Each finding is listed with where it stands.
      - The 4-sigma-weak cell has 257 mV at fire at ss_cold against the 40 mV needed, so fire
        is late and read access and bitline energy are spent.
      - minor
-     - Open with the read energy row.
+     - The first delay chain, which ends the read's word line and starts the fire chain, is
+       four inverters, so fire comes about 80 ps earlier at tt. On the extracted slice the weak
+       cell's split is 182 mV at ss_cold and 177 mV at sf_cold, and read access at ss_cold
+       2.756 ns against 2.896 ns before (access bench, signoff sim of commit bf2cb7c). With
+       the latch overlap fixed beside it, read energy fell from 3.38 to 2.93 pJ at tt (pending).
      - weak_cell_split; read_access_stretch
    * - V6
      - The first CPU budget added up to about 290 minutes with faults, not 200.
