@@ -31,27 +31,27 @@ The column slice is drawn and extracted, and every bench of the macro simulates 
 predecoders are simulated from their schematics, with estimated wire loads. signoff prints such
 rows as "met on the schematic", because those other cells have no layout. Runs named:
 
-- **CI 4185fb3**: `.ci/run` on a clean clone of commit 4185fb3, HOME empty, on this machine's 8
-  cores: SIGNOFF OPEN for bukcal and SIGNOFF OPEN for column_slice, exit 0, 67 min; during its five marches two workers of
-  `make crossings` and three short design runs, one after another, took the other three cores. Every figure below is from its `build/signoff/*/spec/table.md` and the benches' logs
-  unless another run is named. Two of its 60 offset samples (ff_hot 1 and 11) stopped with
-  "timestep too small" under the bench's first setting and ran to the end under its second;
-  signoff voids a run whose output shows an ngspice stop, so it gave offset_trimmed and the
-  sigma no value (error, on the pending list). The offset figures below are read from the 60
-  samples' printed figures, those two included (design notes, Offset bench stopped on the
-  extracted slice).
-- **CI e0e151c**: the same on commit e0e151c, 69 min with other runs beside it, red: 6 of its
-  60 offset samples stopped. Its access, march, snm and slice_write figures are the same as
-  CI 4185fb3's, and its marches took 2499 to 2652 s of CPU, beside other runs too.
+- **CI 292e5e8**: `.ci/run` on a clean clone of commit 292e5e8, HOME empty, on this machine's 8
+  cores, nothing else running: SIGNOFF OPEN for bukcal and for column_slice, exit 0, 70.5 min.
+  Every figure below is from its `build/signoff/*/spec/table.md` and the benches' logs unless
+  another run is named. Two of its 60 offset samples gave no trimmed figure (ss_cold samples 6
+  and 12, see below), so signoff counts offset_trimmed as an error and the stretch and sigma
+  rows as not measured; the offset figures below are read from the samples' printed figures.
+- **CI 4185fb3**: the same on commit 4185fb3, 67 min with other runs beside it, before the
+  control's energy changes, the march's solver change and the offset bench's charge tolerance.
+
+The control changed between the two runs, so a seed draws a different slice in CI 292e5e8 than
+in CI 4185fb3: the mismatch draws follow the order of the devices in the netlist, and the
+control's device count changed. Offset samples of the two runs can't be compared one by one.
 
 Binding rows of the specification, on the extracted slice:
 
 | Row | Limit | Worst | Margin | Corner | Status |
 |---|---|---|---|---|---|
-| read_access | at most 3.2 ns | 2.896 ns | 0.304 ns | ss_cold | met |
-| write_time | at most 1.0 ns | 0.248 ns | 0.752 ns | ss_cold | met |
-| read_energy | at most 2.0 pJ | 3.380 pJ | -1.380 pJ | tt | not met, pending |
-| offset_trimmed | at most 4.0 mV, 12 samples a corner | 4.688 mV | -0.688 mV | sf_cold sample 3 (code 11) | not met, pending; next worst 3.547 mV (tt sample 10); signoff: error, two runs void |
+| read_access | at most 3.2 ns | 2.756 ns | 0.444 ns | ss_cold | met |
+| write_time | at most 1.0 ns | 0.250 ns | 0.750 ns | ss_cold | met |
+| read_energy | at most 2.0 pJ | 2.931 pJ | -0.931 pJ | tt | not met, pending |
+| offset_trimmed | at most 4.0 mV, 12 samples a corner | 4.490 mV | -0.490 mV | ss_cold sample 12 (code 30) | not met, pending; 4.393 mV at fs_hot sample 2 and 4.093 mV at tt sample 10 as well; ss_cold sample 6 ended at code 0 with no flip in its bracket, beyond the trim range; signoff: error |
 | read_snm | at least 140 mV | 199.5 mV | 59.5 mV | fs_hot | met (bit cell, schematic) |
 | function_typical | 0 errors | 0 | - | tt | met |
 | function | 0 errors | 0 at every corner | - | all | met |
@@ -65,9 +65,9 @@ Stretch and reported rows:
 
 | Row | Limit | Value | Corner | Status |
 |---|---|---|---|---|
-| read_access_stretch | at most 2.5 ns | 2.896 ns | ss_cold | not met |
-| offset_trimmed_stretch | at most 2.0 mV | 4.688 mV | sf_cold sample 3 (code 11) | not met |
-| offset_untrimmed_sigma | reported | 11.7 (tt), 26.8 (ss_cold), 13.0 (ff_hot), 12.3 (sf_cold), 14.8 mV (fs_hot), over 12 samples each | all | read from the printed figures; signoff gave no value |
+| read_access_stretch | at most 2.5 ns | 2.756 ns | ss_cold | not met |
+| offset_trimmed_stretch | at most 2.0 mV | 4.490 mV | ss_cold sample 12 | not met |
+| offset_untrimmed_sigma | reported | 16.1 (tt), 18.9 (ff_hot), 17.5 (sf_cold), 21.5 (fs_hot) over 12 samples each; 15.6 mV at ss_cold over the 10 samples within the bench's 51.1 mV bracket | all | read from the printed figures; signoff gave no value |
 | read_snm_mismatch | reported, 30 samples a corner | 172.0 mV (worst of 150) | fs_hot sample 3 | reported |
 | calibrated_yield | reported | none | - | pending: the model is not built |
 | slice_area | reported | 446.78 um2 (5.2 x 85.92 um) | - | reported |
@@ -77,56 +77,61 @@ Rows of the project's own (signoff/bukcal.toml), extracted slice:
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
 | access_read_errors | 0 | 0 at every corner | all | met |
-| weak_cell_split | at least 40 mV | 246.4 mV | ss_cold | met |
+| weak_cell_split | at least 40 mV | 177.7 mV | sf_cold | met |
 | codes_nominal | codes within 2 of 16 | all eight at 16 | tt | met |
 | engine_unknowns | 0 | 0 | tt | met |
 
-Access bench at each corner, no mismatch, extracted slice (CI 4185fb3; the same figures in the
-run `signoff sim signoff/bukcal.toml access --samples 0` on the tree of commit e0e151c):
+Access bench at each corner, no mismatch, extracted slice (CI 292e5e8):
 
 | Corner | read_access_ns | write_ns | read_energy_pj | weak_split_mv |
 |---|---|---|---|---|
-| tt | 1.703 | 0.156 | 3.38 | 303 |
-| ss_cold | 2.896 | 0.248 | 2.76 | 246 |
-| ff_hot | 1.189 | 0.119 | 4.14 | 338 |
-| sf_cold | 2.203 | 0.224 | 2.79 | 248 |
-| fs_hot | 2.186 | 0.191 | 2.70 | 276 |
+| tt | 1.628 | 0.157 | 2.93 | 232 |
+| ss_cold | 2.756 | 0.250 | 2.44 | 182 |
+| ff_hot | 1.135 | 0.119 | 3.56 | 261 |
+| sf_cold | 2.082 | 0.224 | 2.43 | 178 |
+| fs_hot | 2.096 | 0.191 | 2.36 | 215 |
 
-Before the slice was drawn, the schematic gave 1.640 ns, 0.139 ns, 2.74 pJ and 324 mV at tt
-(access bench at commit 0f5c09f); the drawn wiring, the 1 um tail and the stronger fire driver
-that it needed (design notes, Extracted slice in the macro) cost 0.06 ns and 0.64 pJ there.
+At tt, CI 4185fb3 gave 1.703 ns, 0.156 ns, 3.38 pJ and 303 mV. The control's changes between
+them (data latches clocked only in writes, an earlier fire, and precharge held off until the
+latch enable falls) are in the design notes (Read energy over the limit). Before the slice was
+drawn, the schematic gave 1.640 ns, 0.139 ns, 2.74 pJ and 324 mV at tt (access bench at commit
+0f5c09f).
 
 The same circuit with the column slice from its schematic (`--schematic`, tree of commit
-4185fb3) gives 1.591 ns, 0.138 ns, 3.01 pJ and 362 mV at tt, and the offset bench without
-mismatch code 16, trimmed 2.406 mV, untrimmed -2.420 mV, where the extraction gives code 16,
-0.173 and -0.174 mV (tree of commit e0e151c, design notes).
+4185fb3) gave 1.591 ns, 0.138 ns, 3.01 pJ and 362 mV at tt against 1.703 ns, 0.156 ns, 3.38 pJ
+and 303 mV extracted, and the offset bench without mismatch code 16, trimmed 2.406 mV,
+untrimmed -2.420 mV, where the extraction gave code 16, 0.173 and -0.174 mV (tree of commit
+e0e151c, design notes).
 
-slice_write on the extracted slice (CI 4185fb3, signoff/column_slice.toml): write_ns 0.137 (tt),
+slice_write on the extracted slice (CI 292e5e8, signoff/column_slice.toml): write_ns 0.137 (tt),
 0.219 (ss_cold), 0.100 (ff_hot), 0.183 (sf_cold), 0.171 (fs_hot).
 
 ## Simulation time
 
-CPU time of each bench in one CI run, one ngspice thread a run, from CI 4185fb3: the offset bench
+CPU time of each bench in one CI run, one ngspice thread a run, from CI 292e5e8: the offset bench
 prints each sample's CPU time, and the march, access and slice_write decks print ngspice's
-"Total analysis time"; snm's are taken from its runs' logs. The plan's targets are the
-specification's budget of 200 CPU minutes for all benches and 25 for the longest run.
+"Total analysis time". The targets are the specification's budget of 200 CPU minutes for all
+benches and 25 for the longest run, and the plan's targets a run.
 
-| Bench | Runs a CI | CPU a run | CPU in all | Plan's target a run | Run |
+| Bench | Runs a CI | CPU a run | CPU in all | Target a run | Run |
 |---|---|---|---|---|---|
-| access | 5 | 6.1 to 7.1 min (368 to 425 s) | 33.5 min | 3 min | CI 4185fb3 |
-| offset | 60 | 2.3 to 3.1 min (136 to 184 s); 5.1 and 5.2 min for the two that ran twice | 173.1 min | 0.8 min | CI 4185fb3 |
-| march | 5 | 37.5 to 39.5 min (2251 to 2372 s) | 193.5 min | 20 min | CI 4185fb3 |
-| snm | 155 | under 1.5 s | 1.7 min (wall time of the runs) | - | CI 4185fb3 |
-| slice_write | 5 | 6.1 to 7.5 s | 0.6 min | 1 min | CI 4185fb3 |
-| all benches | 230 | | 402 min | 200 min in all, 25 min a run | CI 4185fb3 |
+| access | 5 | 6.9 to 8.0 min (413 to 482 s) | 37.1 min | 3 min | CI 292e5e8 |
+| offset | 60 | 4.4 to 5.9 min (265 to 352 s); 2.5 and 4.1 min for ss_cold samples 6 and 12, whose searches stopped early | 308.7 min | 0.8 min | CI 292e5e8 |
+| march | 5 | 23.7 to 26.0 min (1421 to 1558 s) | 124.6 min | 20 min | CI 292e5e8 |
+| snm | 155 | seconds (DC), not timed apart | about 2 min | - | CI 4185fb3 |
+| slice_write | 5 | 4.6 to 7.0 s | 0.5 min | 1 min | CI 292e5e8 |
+| all benches | 230 | | about 473 min | 200 min in all, 25 min a run | CI 292e5e8 |
 
-The faults rerun read_snm for one bit-cell draw (3 s) and the layout's LVS; the build, the unit
-tests and DRC, LVS and extraction of the slice were not timed apart. Every
-target is missed: the march by about twice, one offset sample three to four times, all benches together by about
-2.0 times, so on a 2-core machine this CI would need about 3.4 hours against the
-120-minute limit. It stays open (pending cpu_budget); the levers tried are in the design notes
-(Simulation economy). The wall time of the clean-clone CI on 8 cores was 67 min
-(CI 4185fb3), against the specification's aim of 30.
+The whole CI took 467.6 min of user CPU (`time` of `.ci/run`), 70.5 min of wall time on 8 cores
+against the specification's aim of 30, so a 2-core machine would need about four hours against
+the 120-minute limit. Against CI 4185fb3 the march fell from 37.5 to 39.5 CPU minutes a corner
+to 23.7 to 26.0 (KLU and no step cap below the print step; design notes, March solver and step
+cap), while an offset sample rose from 2.3 to 3.1 minutes to 4.4 to 5.9, because the
+charge tolerance of 1e-16 C that keeps the latch's near-balanced decisions from stopping the run
+costs time (design notes, Offset bench stopped in near-balanced decisions). Every target is
+missed, and the longest run (the march at ss_cold, 26.0 min) is over 25 min; it stays open
+(pending cpu_budget). The faults rerun read_snm for one bit-cell draw and the layout's LVS; the
+build, the unit tests and DRC, LVS and extraction of the slice were not timed apart.
 
 ## Getting started
 
