@@ -188,6 +188,11 @@ Where the untrimmed spread comes from at ss_cold
    gave 22.6 mV over the 9 runs that ended, within the error of the 30 mV; a 2 um tail ended only
    5 of 12 runs and was not judged. Neither was kept.
 
+   The same spread now leaves draws beyond the trim range on the extracted slice. In CI of
+   commit 292e5e8, ss_cold sample 6 ended at code 0 and its read offset lay outside the
+   12.7 mV bracket at that code and outside 51.1 mV at code 16, and sample 12 ended at code 30
+   with 4.49 mV left and an untrimmed offset beyond 51.1 mV.
+
 Trim range and step
    Read offsets without mismatch at codes 0, 15, 16, 17 and 31, with the common-source
    precharge (offset modes design bench, KLU and reltol 3e-4, signoff sim at each corner). A

@@ -142,8 +142,8 @@ specification and the design. Each finding is listed with where it stands.
      - The offset bench simulates only the control's timing part and runs with KLU at a
        relative tolerance of 3e-4, which took a sample from about 6 to about 2.5 CPU minutes.
        The access bench takes KLU. The march takes KLU and no step cap below the print step,
-       28 to 29 CPU minutes at tt and ss_cold against 37.5 to 39.5 (design notes, March solver
-       and step cap). The offset bench's numerical stops were fixed by a charge tolerance of
+       23.7 to 26.0 CPU minutes a corner in CI of commit 292e5e8 against 37.5 to 39.5 (design
+       notes, March solver and step cap). The offset bench's numerical stops were fixed by a charge tolerance of
        1e-16 C, which costs CPU time (design notes, Offset bench stopped in near-balanced
        decisions). Open: the budget and the 30-minute aim are missed (pending cpu_budget, with
        the figures of the last clean-clone CI in the README).
