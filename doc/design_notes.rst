@@ -161,8 +161,11 @@ Where the untrimmed spread comes from at ss_cold
    60 mV), with the kit's mismatch switched off (mm_ok=0) on one group of the amplifier's devices
    at a time in a scratch copy of its netlist. Switching a device off also shifts the draws of
    the devices after it, so each line is a sigma over its own draws, with a standard error of
-   about 20%, and not a paired difference. Runs that stopped with "timestep too small" (2 to 4 of
-   12 in some lines, at the bench's clock driver) are left out.
+   about 20%, and not a paired difference. Runs that stopped with "timestep too small" (up to 4
+   of 12 in a line, in the supply ramp at the bench's clock driver or between trials) are left
+   out, and so is one run in each of the lines without the isolation switches' and without the
+   precharge devices' mismatch, whose offset lay beyond the 60 mV bracket, so those two sigmas
+   read low.
 
    =========================================  =======  ===========
    Mismatch on                                Runs     Sigma (mV)
@@ -185,8 +188,13 @@ Where the untrimmed spread comes from at ss_cold
    fixed by gain before the latch at the cold corners, or by a latch and switches that match
    much better, and not by the size of the pair. Two probes with every device mismatched, same
    bench and seeds: latch devices twice as wide and 0.4 um long with 0.4 um isolation switches
-   gave 22.6 mV over the 9 runs that ended, within the error of the 30 mV; a 2 um tail ended only
-   5 of 12 runs and was not judged. Neither was kept.
+   gave 22.6 mV over the 9 runs that ended, within the error of the 30 mV; a 2 um tail left 6 of
+   12 offsets beyond 60 mV. Neither was kept. Rerun on the control of commit 303c4a4 with the
+   offset bench's numerical setting, the same bench gave 20.8 mV over 9 runs as built (3 stopped
+   in the supply ramp), while a fire pulse twice as long (a second delay chain in the pulse
+   chain) left 5 of 12 offsets beyond 60 mV and 35.5 mV over the rest, and the 2 um tail left 6
+   of 12 beyond 60 mV. More integration at ss_cold widens the spread rather than narrowing it,
+   as V10 found for the pulse, so the gain has to come from the amplifier's topology.
 
    The same spread now leaves draws beyond the trim range on the extracted slice. In CI of
    commit 292e5e8, ss_cold sample 6 ended at code 0 and its read offset lay outside the
