@@ -190,8 +190,8 @@ Where the untrimmed spread comes from at ss_cold
    bench and seeds: latch devices twice as wide and 0.4 um long with 0.4 um isolation switches
    gave 22.6 mV over the 9 runs that ended, within the error of the 30 mV; a 2 um tail left 6 of
    12 offsets beyond 60 mV. Neither was kept. Rerun on the control of commit 303c4a4 with the
-   offset bench's numerical setting, the same bench gave 20.8 mV over 9 runs as built (3 stopped
-   in the supply ramp), while a fire pulse twice as long (a second delay chain in the pulse
+   offset bench's numerical setting, the same bench gave 20.8 mV over 9 runs as built (3 stopped,
+   two in the supply ramp), while a fire pulse twice as long (a second delay chain in the pulse
    chain) left 5 of 12 offsets beyond 60 mV and 35.5 mV over the rest, and the 2 um tail left 6
    of 12 beyond 60 mV. More integration at ss_cold widens the spread rather than narrowing it,
    as V10 found for the pulse, so the gain has to come from the amplifier's topology.
