@@ -41,13 +41,13 @@ SPLIT_SETTLE = 5 * SPLIT_RESISTOR * (SPLIT_FILTER[1] + SPLIT_COUPLING[1])
 SPLIT_GAIN = 0.07
 
 # Searches
-# The trimmed bracket ends within 0.05 mV after 11 trials. The untrimmed one covers the trim range
-# (about 45 mV each way at tt) and ends within 0.2 mV after 11, since its figure spreads with a
-# sigma of 12 to 27 mV.
+# The trimmed bracket ends within 0.05 mV after 11 trials. The untrimmed one reaches beyond the trim
+# range (about 65 mV each way) and ends within 0.2 mV after 12, since its figure spreads with a
+# sigma of 12 to 27 mV. At 51 mV it lost two ss_cold draws, which biased the sigma low.
 TRIMMED_RESOLUTION = 0.1 * MV
 UNTRIMMED_RESOLUTION = 0.4 * MV
 TRIMMED_BRACKET = (-12.7 * MV, 12.7 * MV)
-UNTRIMMED_BRACKET = (-51.1 * MV, 51.1 * MV)
+UNTRIMMED_BRACKET = (-102.2 * MV, 102.2 * MV)
 UNTRIMMED_CODE = 16
 
 # Circuit

@@ -210,20 +210,27 @@ class SearchTest(unittest.TestCase):
         with self.assertRaisesRegex(MeasurementError, "sense is inverted"):
             quiet_search(FakeBench(flip=1 * MV, inverted=True), (-12.7 * MV, 12.7 * MV))
 
+    def test_untrimmed_beyond_the_trim_range(self):
+        # a draw past the trim range still gives its untrimmed figure, either sign
+        for flip in (-80.3, 80.3):
+            value, _ = quiet_search(FakeBench(flip=flip * MV), offset.UNTRIMMED_BRACKET,
+                                    resolution=offset.UNTRIMMED_RESOLUTION)
+            self.assertAlmostEqual(value / MV, flip, delta=0.2)
+
     def test_untrimmed_resolution(self):
         bench = FakeBench(flip=-21.4 * MV)
         value, printed = quiet_search(bench, offset.UNTRIMMED_BRACKET, resolution=offset.UNTRIMMED_RESOLUTION)
         self.assertAlmostEqual(value / MV, -21.4, delta=0.2)
-        self.assertEqual(len(bench.trials), 11)
+        self.assertEqual(len(bench.trials), 12)
         low, high = [float(x) for x in re.findall(r"between ([-+\d.]+) and ([-+\d.]+) mV", printed)[0]]
         self.assertLessEqual(high - low, 0.4)
         self.assertGreater(high - low, 0.1)
 
     def test_trial_counts(self):
         self.assertEqual(offset.trials_needed(*offset.TRIMMED_BRACKET, offset.TRIMMED_RESOLUTION / 2), 11)
-        self.assertEqual(offset.trials_needed(*offset.UNTRIMMED_BRACKET, offset.UNTRIMMED_RESOLUTION / 2), 11)
-        self.assertEqual(offset.trials_needed(*offset.UNTRIMMED_BRACKET, 0.05 * MV), 13)
-        self.assertEqual(offset.last_edge(), 35)
+        self.assertEqual(offset.trials_needed(*offset.UNTRIMMED_BRACKET, offset.UNTRIMMED_RESOLUTION / 2), 12)
+        self.assertEqual(offset.trials_needed(*offset.UNTRIMMED_BRACKET, 0.05 * MV), 14)
+        self.assertEqual(offset.last_edge(), 36)
 
 
 # Run files
