@@ -201,7 +201,7 @@ Where the untrimmed spread comes from at ss_cold
    12.7 mV bracket at that code and outside 51.1 mV at code 16, and sample 12 ended at code 30
    with 4.49 mV left and an untrimmed offset beyond 51.1 mV. The untrimmed bracket is now
    102.2 mV each way (one more trial), so that the sigma keeps such draws. Rerun by hand with it
-   on CI's header and extracted netlist (commit of the change), sample 6 still read 0 at code 16
+   on CI's header and extracted netlist (tree of commit 6f28de6), sample 6 still read 0 at code 16
    for splits of -102.2 and +102.2 mV at fire, as it did at code 0 for -12.6 and +12.7 mV. Either
    its offset is beyond 102 mV, 3.4 sigma, or this amplifier does not resolve at ss_cold in
    this draw; which one is not yet known, and it bears on reads as well as on the trim.
