@@ -202,9 +202,24 @@ Where the untrimmed spread comes from at ss_cold
    with 4.49 mV left and an untrimmed offset beyond 51.1 mV. The untrimmed bracket is now
    102.2 mV each way (one more trial), so that the sigma keeps such draws. Rerun by hand with it
    on CI's header and extracted netlist (tree of commit 6f28de6), sample 6 still read 0 at code 16
-   for splits of -102.2 and +102.2 mV at fire, as it did at code 0 for -12.6 and +12.7 mV. Either
-   its offset is beyond 102 mV, 3.4 sigma, or this amplifier does not resolve at ss_cold in
-   this draw; which one is not yet known, and it bears on reads as well as on the trim.
+   for splits of -102.2 and +102.2 mV at fire, as it did at code 0 for -12.6 and +12.7 mV. Trials
+   beyond the bracket on the same files (a scratch copy of the bench that saves every node) read
+   0 at +101.5 mV and 1 at +124.1, +148.9, +173.7 and +198.5 mV, so the amplifier resolves and
+   this draw's offset lies between +101.5 and +124.1 mV, about four sigma.
+
+   The saved nodes show why the latch's offset reaches the input nearly undivided at ss_cold. At
+   +101.5 mV the preamplifier drives na to 0.545 V and nb to 0.700 V by the end of fire, 155 mV
+   apart, but d and d_b stop at 0.828 and 0.842 V, only 14 mV apart. The PMOS isolation
+   switches, gates at 0 V and bodies at vdd, stop conducting once their drain side falls to
+   about 0.8 V at ss_cold, so d and d_b can't follow na and nb below it, and the gain from the
+   split to d is about 0.14 where the preamplifier's own is 1.5. As fire falls, the switches'
+   gate edge lifts d and d_b by about 60 mV together, and the latch then decides on the 14 mV
+   against its own offset and the switches' mismatch. At tt (sample 1, +17.8 mV at code 16) na
+   falls only to 0.82 V, d follows to 0.88 V, and 10 mV between na and nb arrive as 9 mV
+   between d and d_b. The fire pulse is longest at ss_cold, which is why a longer pulse or a
+   wider tail, which pull na further down, widened the spread there. The gain before the latch
+   therefore needs a path from na and nb to the latch that passes the whole fall of the
+   integration nodes at the cold corners.
 
 Trim range and step
    Read offsets without mismatch at codes 0, 15, 16, 17 and 31, with the common-source

@@ -51,7 +51,7 @@ Binding rows of the specification, on the extracted slice:
 | read_access | at most 3.2 ns | 2.756 ns | 0.444 ns | ss_cold | met |
 | write_time | at most 1.0 ns | 0.250 ns | 0.750 ns | ss_cold | met |
 | read_energy | at most 2.0 pJ | 2.931 pJ | -0.931 pJ | tt | not met, pending |
-| offset_trimmed | at most 4.0 mV, 12 samples a corner | 4.490 mV | -0.490 mV | ss_cold sample 12 (code 30) | not met, pending; 4.393 mV at fs_hot sample 2 and 4.093 mV at tt sample 10 as well; ss_cold sample 6 ended at code 0 with no flip in its bracket, beyond the trim range; signoff: error |
+| offset_trimmed | at most 4.0 mV, 12 samples a corner | 4.490 mV | -0.490 mV | ss_cold sample 12 (code 30) | not met, pending; 4.393 mV at fs_hot sample 2 and 4.093 mV at tt sample 10 as well; ss_cold sample 6 ended at code 0 with no flip in its bracket, its untrimmed offset between +101.5 and +124.1 mV by trials by hand, beyond the trim range; signoff: error |
 | read_snm | at least 140 mV | 199.5 mV | 59.5 mV | fs_hot | met (bit cell, schematic) |
 | function_typical | 0 errors | 0 | - | tt | met |
 | function | 0 errors | 0 at every corner | - | all | met |
