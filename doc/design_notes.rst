@@ -221,6 +221,15 @@ Where the untrimmed spread comes from at ss_cold
    therefore needs a path from na and nb to the latch that passes the whole fall of the
    integration nodes at the cold corners.
 
+   A probe of that path, not kept: NMOS switches of 1 um beside the PMOS ones (transmission
+   gates, with an inverter for their gate) on the schematic at ss_cold, offset modes design
+   bench with the offset bench's numerical setting, a 150 mV bracket, seeds 1 to 12 (tree of
+   commit 65a0d5d with the netlist edited in a scratch copy). The untrimmed sigma was 19.2 mV
+   against 21.1 mV as built, within the 20% error of twelve draws, and two draws sat at -31 and
+   +42 mV. The NMOS switch needs its drain side below about vdd less its threshold, 0.55 V at
+   ss_cold, so the two switches leave a band of weak conduction across the levels where na and nb
+   end, and the transmission gate does not restore the gain.
+
 Trim range and step
    Read offsets without mismatch at codes 0, 15, 16, 17 and 31, with the common-source
    precharge (offset modes design bench, KLU and reltol 3e-4, signoff sim at each corner). A
