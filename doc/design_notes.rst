@@ -230,6 +230,15 @@ Where the untrimmed spread comes from at ss_cold
    ss_cold, so the two switches leave a band of weak conduction across the levels where na and nb
    end, and the transmission gate does not restore the gain.
 
+   A second probe, not kept, took the switches out of the signal path: the latch sat on na and
+   nb, and each side's pair device and legs had their own source node, joined to the tail by an
+   NMOS switch on fire, so that the pair could not join na and nb once fire fell. At ss_cold
+   seed 1 read +128.9 mV and seed 2 held no flip within 150 mV. The saved nodes (seed 2, -50 and
+   +50 mV at fire) show why: na and nb end fire near 0.5 V, where the latch's NMOS devices sit
+   at their threshold, so the latch, loaded by the pair's and the legs' drains, had barely moved
+   0.04 V apart 0.5 ns after latch rose. A latch on the integration nodes needs devices that
+   regenerate from that low common level, PMOS ones, or a second stage whose inputs are gates.
+
 Trim range and step
    Read offsets without mismatch at codes 0, 15, 16, 17 and 31, with the common-source
    precharge (offset modes design bench, KLU and reltol 3e-4, signoff sim at each corner). A
