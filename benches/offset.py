@@ -15,7 +15,7 @@ from dataclasses import dataclass
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools.measure import BracketError, MeasurementError, bisect  # noqa: E402
+from tools.measure import BracketError, MeasurementError  # noqa: E402
 
 NS = 1e-9
 MV = 1e-3
@@ -79,12 +79,22 @@ def other_slices(view):
 # six latches (five address bits and the copy of we) and one NAND input.
 ADDRESS_LATCHES = "16f"
 
+OPTIONS = ".options klu reltol=3e-4 rshunt=1e9"
+
+# Charge tolerance
 # ngspice's default charge tolerance of 1e-14 C is more than a latch node of a few fF holds, so
 # the truncation error of those nodes never limited the step. In a decision near the flip the
 # step then grew past the regeneration time constant of the amplifier's latch, and ngspice
 # stopped with "timestep too small" (design notes, Offset bench stopped in near-balanced
-# decisions).
-OPTIONS = ".options klu reltol=3e-4 rshunt=1e9 chgtol=1e-16"
+# decisions). A cycle that fires runs at 1e-16 C from just before its clock edge until just
+# before the clock falls, which covers the control's timing of fire and the latch's decision at
+# every corner. The supply ramp runs at 1e-16 C as well, since ff_hot sample 6 stopped 1.22 ns
+# into it at the default. The rest of the run, with the precharge after each fire, runs at the
+# default (design notes, Offset bench CPU a sample).
+TIGHT = "chgtol=1e-16"
+LOOSE = "chgtol=1e-14"
+TIGHT_FROM = -0.5 * NS
+TIGHT_TO = 4.5 * NS
 
 TIMEOUT = 900
 MARKER = "@@offset"
@@ -107,8 +117,35 @@ def edge_time(k):
     return FIRST_EDGE + k * PERIOD
 
 
+def fires(edge):
+    """Whether the amplifier fires after a clock edge: every other calibration cycle, then every cycle."""
+    return edge >= DONE_EDGE or (edge > RESET_EDGES and (edge - RESET_EDGES) % 2 == 1)
+
+
+def charge_plan(start, stop, firing=fires):
+    """Pieces of a run from start to stop, each as (end, whether its tolerance is tight).
+
+    The tolerance is tight through the supply ramp up to the first clock edge's window, and from
+    TIGHT_FROM to TIGHT_TO about each clock source edge whose cycle fires."""
+    if not stop > start:
+        raise SimulationError(f"a run from {start / NS:.2f} to {stop / NS:.2f} ns goes nowhere")
+    windows = [(edge_time(edge) + TIGHT_FROM, edge_time(edge) + TIGHT_TO)
+               for edge in range(int((start - FIRST_EDGE - TIGHT_TO) // PERIOD), int((stop - FIRST_EDGE) // PERIOD) + 2)
+               if firing(edge)]
+    windows.append((-PERIOD, FIRST_EDGE + TIGHT_FROM))
+    # to the femtosecond, so that a window that ends where the next opens leaves no sliver between
+    bounds = sorted({round(bound, 15) for window in windows for bound in window if start < bound < stop} - {stop})
+    bounds.append(stop)
+    pieces, begin = [], start
+    for end in bounds:
+        middle = 0.5 * (begin + end)
+        pieces.append((end, any(opening < middle < closing for opening, closing in windows)))
+        begin = end
+    return pieces
+
+
 def trials_needed(low, high, resolution):
-    """Trials of a search: both bracket ends, then halvings until the bracket is within resolution."""
+    """Trials of a search at most: halvings until the bracket is within resolution, then both ends."""
     width = abs(high - low)
     count = 2
     while width > resolution:
@@ -399,22 +436,28 @@ class Bench:
         self.spice = spice
         self.vdd = vdd
         self.started = False
+        self.time = 0.0
+        self.fires = fires
         self.measures = 0
         self.step_delay = STEP_MARGIN
         self.next_edge = DONE_EDGE + 1
         self.trials = []
 
     def run_to(self, when, changes=()):
-        commands = ["delete all"] + list(changes) + [f"stop when time > {nano(when)}"]
-        if not self.started:
-            # With any XSPICE device ngspice cuts trtol from 7 to 1, which nearly doubles the time
-            # points here, so we set it back to 7. Under 3 and 7 the trials split within 2 uV.
-            commands += ["set xtrtol=7", "run"]
-        else:
-            commands.append("resume")
-        reply = self.spice.send("\n".join(commands))
-        check_stopped(reply, when)
-        self.started = True
+        for end, tight in charge_plan(self.time, when, self.fires):
+            commands = ["delete all"] + list(changes) + [f"option {TIGHT if tight else LOOSE}",
+                                                         f"stop when time > {nano(end)}"]
+            changes = ()
+            if not self.started:
+                # With any XSPICE device ngspice cuts trtol from 7 to 1, which nearly doubles the time
+                # points here, so we set it back to 7. Under 3 and 7 the trials split within 2 uV.
+                commands += ["set xtrtol=7", "run"]
+            else:
+                commands.append("resume")
+            reply = self.spice.send("\n".join(commands))
+            check_stopped(reply, end)
+            self.started = True
+            self.time = end
 
     def measure(self, requests):
         """requests: name -> text after 'meas tran NAME'; values by name."""
@@ -516,6 +559,33 @@ class Bench:
               f"and falls {times['fire_fall'] / NS:.3f} ns, latch rises {times['latch'] / NS:.3f} ns", flush=True)
 
 
+def bisect_within(decide, low, high, width):
+    """Bisection on measured splits until a split that decided 1 and one that decided 0 lie within width.
+
+    decide(request) gives the decision and the split measured. The bracket's ends are tried only
+    where every decision inside went one way."""
+    below, above = low, high
+    zero = one = False
+    limit = trials_needed(low, high, width) + 2
+    for _ in range(limit):
+        if above - below > width:
+            decision, split = decide(0.5 * (below + above))
+        elif one and zero:
+            return
+        else:
+            end, other = (high, low) if zero else (low, high)
+            decision, split = decide(end)
+            if decision == one:
+                if decide(other)[0] == decision:
+                    raise BracketError(f"both bracket ends decide {decision} ({low:.6g} and {high:.6g})")
+                raise MeasurementError("dout falls as the split rises, so the amplifier's sense is inverted")
+        if decision:
+            above, one = split, True
+        else:
+            below, zero = split, True
+    raise MeasurementError(f"no bracket within {width / MV:.3f} mV after {limit} trials")
+
+
 def search(bench, name, bracket, guess, resolution):
     """Bisect the split at fire to resolution; the offset, or None if the bracket holds no flip."""
     print(f"{name} search from {bracket[0] / MV:+.1f} to {bracket[1] / MV:+.1f} mV of split at fire", flush=True)
@@ -526,20 +596,18 @@ def search(bench, name, bracket, guess, resolution):
         trial = bench.trial(request, gain, offset)
         print(f"  edge {trial.edge}: source {trial.source / MV:+9.3f} mV, split at fire "
               f"{trial.split / MV:+8.3f} mV, dout {int(trial.decision)}", flush=True)
-        return trial.decision
+        return trial.decision, trial.split
 
     try:
-        # The bisection goes to half the resolution, because the split that reaches the data lines
-        # differs from the request by a few tens of uV; the measured bracket must still end within
-        # the resolution.
-        bisect(decide, bracket[0], bracket[1], resolution / 2)
+        # The bisection ends within three quarters of the resolution, which takes as many halvings
+        # of these brackets as half the resolution but lets a split miss its request by tens of uV.
+        bisect_within(decide, bracket[0], bracket[1], 0.75 * resolution)
     except BracketError as error:
         print(f"{name}: no figure, {error}", flush=True)
         return None
-    trials = bench.trials[start:]
-    if trials[0].decision or not trials[1].decision:
-        raise MeasurementError(f"{name}: dout falls as the split rises, so the amplifier's sense is inverted")
-    offset, width = offset_of(trials, resolution)
+    except MeasurementError as error:
+        raise MeasurementError(f"{name}: {error}") from None
+    offset, width = offset_of(bench.trials[start:], resolution)
     if width > resolution:
         raise MeasurementError(f"{name}: the last bracket spans {width / MV:.3f} mV of split at fire")
     print(f"{name}: dout flips between {(offset - width / 2) / MV:+.3f} and {(offset + width / 2) / MV:+.3f} mV",
@@ -632,7 +700,7 @@ def measure_sample(env, log):
         bench.place_split()
 
         trimmed = search(bench, "trimmed", TRIMMED_BRACKET, SPLIT_GAIN, TRIMMED_RESOLUTION)
-        bench.timing(bench.trials[0])
+        bench.timing(max(bench.trials, key=lambda trial: abs(trial.source)))
         if trimmed is None:
             missing.append("trimmed_mv")
         else:

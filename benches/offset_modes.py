@@ -89,6 +89,7 @@ class ModeBench(offset.Bench):
         super().__init__(spice, vdd)
         self.next_edge = 0
         self.code = None
+        self.fires = lambda edge: True
 
     def levels(self, cen, cal, code):
         changes = [f"alter vsource_cen dc = {self.vdd * cen:.6g}", f"alter vsource_cal dc = {self.vdd * cal:.6g}"]

@@ -18,6 +18,7 @@ from benches.offset import MeasurementError, SimulationError, Trial  # noqa: E40
 
 CASES = Path(__file__).resolve().parent / "cases"
 MV = 1e-3
+NS = 1e-9
 VDD = 1.2
 
 
@@ -185,8 +186,8 @@ class SearchTest(unittest.TestCase):
     def test_positive_offset(self):
         bench = FakeBench(flip=3.0 * MV)
         value, printed = quiet_search(bench, (-12.7 * MV, 12.7 * MV))
-        self.assertAlmostEqual(value / MV, 3.0, delta=0.1)
-        self.assertEqual(len(bench.trials), offset.trials_needed(-12.7 * MV, 12.7 * MV, 0.05 * MV))
+        self.assertAlmostEqual(value / MV, 3.0, delta=0.05)
+        self.assertEqual(len(bench.trials), 9)
         self.assertIn("edge 13: source", printed)
 
     def test_negative_offset(self):
@@ -204,7 +205,16 @@ class SearchTest(unittest.TestCase):
         value, printed = quiet_search(bench, (-12.7 * MV, 12.7 * MV))
         self.assertIsNone(value)
         self.assertIn("trimmed: no figure, both bracket ends decide False", printed)
-        self.assertEqual(len(bench.trials), 2)
+        self.assertEqual(len(bench.trials), 11)
+        self.assertEqual([trial.request for trial in bench.trials[-2:]], [12.7 * MV, -12.7 * MV])
+
+    def test_flip_next_to_an_end(self):
+        for flip in (-12.68, 12.68):
+            bench = FakeBench(flip=flip * MV)
+            value, _ = quiet_search(bench, (-12.7 * MV, 12.7 * MV))
+            self.assertAlmostEqual(value / MV, flip, delta=0.05)
+            self.assertEqual(len(bench.trials), 10)
+            self.assertEqual(abs(bench.trials[-1].request), 12.7 * MV)
 
     def test_inverted_sense(self):
         with self.assertRaisesRegex(MeasurementError, "sense is inverted"):
@@ -221,10 +231,33 @@ class SearchTest(unittest.TestCase):
         bench = FakeBench(flip=-21.4 * MV)
         value, printed = quiet_search(bench, offset.UNTRIMMED_BRACKET, resolution=offset.UNTRIMMED_RESOLUTION)
         self.assertAlmostEqual(value / MV, -21.4, delta=0.2)
-        self.assertEqual(len(bench.trials), 12)
+        self.assertEqual(len(bench.trials), 10)
         low, high = [float(x) for x in re.findall(r"between ([-+\d.]+) and ([-+\d.]+) mV", printed)[0]]
         self.assertLessEqual(high - low, 0.4)
         self.assertGreater(high - low, 0.1)
+
+    def test_bracket_on_measured_splits(self):
+        # The split lands 30 uV below each request, so the bracket ends on splits, not requests.
+        decisions = []
+
+        def decide(request):
+            split = request - 0.03 * MV
+            decisions.append(split)
+            return split > 1.0 * MV, split
+
+        offset.bisect_within(decide, -12.7 * MV, 12.7 * MV, 0.075 * MV)
+        ones = [split for split in decisions if split > 1.0 * MV]
+        zeros = [split for split in decisions if split <= 1.0 * MV]
+        self.assertLessEqual(min(ones) - max(zeros), 0.075 * MV)
+        self.assertGreater(min(ones) - max(zeros), 0.0)
+
+    def test_no_bracket_within_the_trials(self):
+        # splits that stay 5 mV from the flip whatever the request
+        def decide(request):
+            return request > 0, 5 * MV if request > 0 else -5 * MV
+
+        with self.assertRaisesRegex(MeasurementError, "no bracket within 0.075 mV after 13 trials"):
+            offset.bisect_within(decide, -12.7 * MV, 12.7 * MV, 0.075 * MV)
 
     def test_trial_counts(self):
         self.assertEqual(offset.trials_needed(*offset.TRIMMED_BRACKET, offset.TRIMMED_RESOLUTION / 2), 11)
@@ -233,7 +266,69 @@ class SearchTest(unittest.TestCase):
         self.assertEqual(offset.last_edge(), 36)
 
 
-# Run files
+class ChargePlanTest(unittest.TestCase):
+    def test_cycles_that_fire(self):
+        self.assertEqual([edge for edge in range(16) if offset.fires(edge)], [3, 5, 7, 9, 11, 12, 13, 14, 15])
+
+    def test_ramp_tight_and_reset_cycles_loose(self):
+        plan = [(round(end / NS, 6), tight) for end, tight in offset.charge_plan(0.0, 23 * NS)]
+        self.assertEqual(plan, [(4.5, True), (23.0, False)])
+        self.assertEqual(offset.charge_plan(2 * NS, 3 * NS), [(3 * NS, True)])
+
+    def test_calibration(self):
+        plan = [(round(end / NS, 6), tight) for end, tight in offset.charge_plan(23 * NS, 133 * NS)]
+        expected = []
+        for edge in (3, 5, 7, 9, 11, 12):
+            expected += [(5 + 10 * edge - 0.5, False), (5 + 10 * edge + 4.5, True)]
+        self.assertEqual(plan, expected + [(133.0, False)])
+
+    def test_trial(self):
+        plan = [(round(end / NS, 6), tight) for end, tight in offset.charge_plan(133 * NS, 143 * NS)]
+        self.assertEqual(plan, [(134.5, False), (139.5, True), (143.0, False)])
+
+    def test_run_inside_a_window(self):
+        self.assertEqual(offset.charge_plan(136 * NS, 138 * NS), [(138 * NS, True)])
+
+    def test_run_that_goes_nowhere(self):
+        with self.assertRaisesRegex(SimulationError, "from 143.00 to 143.00 ns goes nowhere"):
+            offset.charge_plan(143 * NS, 143 * NS)
+
+
+class FakeSpice:
+    def __init__(self):
+        self.sent = []
+
+    def send(self, commands):
+        self.sent.append(commands.splitlines())
+        return "condition met: stop when time > ...\n"
+
+
+class RunToTest(unittest.TestCase):
+    def test_tolerance_set_for_each_piece(self):
+        spice = FakeSpice()
+        bench = offset.Bench(spice, VDD)
+        bench.run_to(23 * NS)
+        bench.run_to(43 * NS, ["alter vsource_rst_n dc = 1.2"])
+        self.assertEqual(spice.sent[:2], [
+            ["delete all", "option chgtol=1e-16", "stop when time > 4.5000n", "set xtrtol=7", "run"],
+            ["delete all", "option chgtol=1e-14", "stop when time > 23.0000n", "resume"]])
+        self.assertEqual(spice.sent[2:], [
+            ["delete all", "alter vsource_rst_n dc = 1.2", "option chgtol=1e-14", "stop when time > 34.5000n",
+             "resume"],
+            ["delete all", "option chgtol=1e-16", "stop when time > 39.5000n", "resume"],
+            ["delete all", "option chgtol=1e-14", "stop when time > 43.0000n", "resume"]])
+        self.assertEqual(bench.time, 43 * NS)
+
+    def test_mode_bench_fires_in_any_cycle(self):
+        from benches.offset_modes import ModeBench
+
+        spice = FakeSpice()
+        ModeBench(spice, VDD).run_to(23 * NS)
+        self.assertEqual([sent[1:3] for sent in spice.sent], [
+            ["option chgtol=1e-16", "stop when time > 4.5000n"], ["option chgtol=1e-16", "stop when time > 9.5000n"],
+            ["option chgtol=1e-14", "stop when time > 14.5000n"], ["option chgtol=1e-16", "stop when time > 19.5000n"],
+            ["option chgtol=1e-14", "stop when time > 23.0000n"]])
+
 
 class EngineTextTest(unittest.TestCase):
     def test_keeps_the_loaded_buffers(self):
@@ -364,7 +459,7 @@ class DeckTest(unittest.TestCase):
         self.assertEqual(len(options), 1)
         self.assertEqual(lines[options[0]], offset.OPTIONS)
         self.assertTrue(lines[options[0] + 1].startswith(".tran 0.5n "))
-        self.assertIn("chgtol=1e-16", offset.OPTIONS.split())
+        self.assertNotIn("chgtol", offset.OPTIONS)
 
 
 class SpiceinitTest(unittest.TestCase):
