@@ -49,6 +49,12 @@ UNTRIMMED_RESOLUTION = 0.4 * MV
 TRIMMED_BRACKET = (-12.7 * MV, 12.7 * MV)
 UNTRIMMED_BRACKET = (-102.2 * MV, 102.2 * MV)
 UNTRIMMED_CODE = 16
+# The untrimmed search starts on 25.6 mV about the offset that the code and the trimmed figure
+# predict, 5.6 mV a code, and goes on beyond it only if the flip lies outside. In CI of commit
+# 292e5e8 the step was 5.3 to 5.8 mV a code and no untrimmed figure lay more than 6.4 mV from
+# that line.
+CODE_STEP = 5.6 * MV
+UNTRIMMED_WINDOW = 12.8 * MV
 
 # Circuit
 ROWS = 16
@@ -104,6 +110,14 @@ class SimulationError(RuntimeError):
     """ngspice stopped, failed or gave no usable reply."""
 
 
+class NoFlip(BracketError):
+    """Both ends of a bracket decide one way."""
+
+    def __init__(self, decision, low, high):
+        super().__init__(f"both bracket ends decide {decision} ({low:.6g} and {high:.6g})")
+        self.decision = decision
+
+
 @dataclass
 class Trial:
     edge: int
@@ -156,7 +170,14 @@ def trials_needed(low, high, resolution):
 
 def last_edge():
     return (DONE_EDGE + trials_needed(*TRIMMED_BRACKET, TRIMMED_RESOLUTION / 2) + 1
+            + trials_needed(0, 2 * UNTRIMMED_WINDOW, UNTRIMMED_RESOLUTION / 2)
             + trials_needed(*UNTRIMMED_BRACKET, UNTRIMMED_RESOLUTION / 2))
+
+
+def untrimmed_window(code, trimmed):
+    """Bracket of the untrimmed search about the offset that the code and the trimmed figure predict."""
+    center = (trimmed or 0.0) + CODE_STEP * (UNTRIMMED_CODE - code)
+    return (max(UNTRIMMED_BRACKET[0], center - UNTRIMMED_WINDOW), min(UNTRIMMED_BRACKET[1], center + UNTRIMMED_WINDOW))
 
 
 # Deck
@@ -577,7 +598,7 @@ def bisect_within(decide, low, high, width):
             decision, split = decide(end)
             if decision == one:
                 if decide(other)[0] == decision:
-                    raise BracketError(f"both bracket ends decide {decision} ({low:.6g} and {high:.6g})")
+                    raise NoFlip(decision, low, high)
                 raise MeasurementError("dout falls as the split rises, so the amplifier's sense is inverted")
         if decision:
             above, one = split, True
@@ -586,8 +607,10 @@ def bisect_within(decide, low, high, width):
     raise MeasurementError(f"no bracket within {width / MV:.3f} mV after {limit} trials")
 
 
-def search(bench, name, bracket, guess, resolution):
-    """Bisect the split at fire to resolution; the offset, or None if the bracket holds no flip."""
+def search(bench, name, bracket, guess, resolution, whole=None):
+    """Bisect the split at fire to resolution; the offset, or None if the bracket holds no flip.
+
+    Where the bracket holds no flip, the search goes on over the part of the whole bracket beyond it."""
     print(f"{name} search from {bracket[0] / MV:+.1f} to {bracket[1] / MV:+.1f} mV of split at fire", flush=True)
     start = len(bench.trials)
 
@@ -602,7 +625,13 @@ def search(bench, name, bracket, guess, resolution):
         # The bisection ends within three quarters of the resolution, which takes as many halvings
         # of these brackets as half the resolution but lets a split miss its request by tens of uV.
         bisect_within(decide, bracket[0], bracket[1], 0.75 * resolution)
-    except BracketError as error:
+    except NoFlip as error:
+        if whole:
+            # Every decision 1 puts the flip below the bracket, every decision 0 above it.
+            beyond = (whole[0], bracket[0]) if error.decision else (bracket[1], whole[1])
+            if beyond[1] > beyond[0]:
+                print(f"{name}: no flip in this bracket, {error}", flush=True)
+                return search(bench, name, beyond, guess, resolution)
         print(f"{name}: no figure, {error}", flush=True)
         return None
     except MeasurementError as error:
@@ -709,7 +738,8 @@ def measure_sample(env, log):
         # untrimmed, with the engine held in reset
         bench.hold_reset()
         guess = fit_gain(bench.trials, SPLIT_GAIN)[0]
-        untrimmed = search(bench, "untrimmed", UNTRIMMED_BRACKET, guess, UNTRIMMED_RESOLUTION)
+        untrimmed = search(bench, "untrimmed", untrimmed_window(code, trimmed), guess, UNTRIMMED_RESOLUTION,
+                           UNTRIMMED_BRACKET)
         if untrimmed is None:
             missing.append("untrimmed_mv")
         else:

@@ -47,10 +47,10 @@ class FakeBench:
         return trial
 
 
-def quiet_search(bench, bracket, guess=offset.SPLIT_GAIN, resolution=offset.TRIMMED_RESOLUTION):
+def quiet_search(bench, bracket, guess=offset.SPLIT_GAIN, resolution=offset.TRIMMED_RESOLUTION, whole=None):
     printed = io.StringIO()
     with contextlib.redirect_stdout(printed):
-        result = offset.search(bench, "trimmed", bracket, guess, resolution)
+        result = offset.search(bench, "trimmed", bracket, guess, resolution, whole)
     return result, printed.getvalue()
 
 
@@ -263,7 +263,40 @@ class SearchTest(unittest.TestCase):
         self.assertEqual(offset.trials_needed(*offset.TRIMMED_BRACKET, offset.TRIMMED_RESOLUTION / 2), 11)
         self.assertEqual(offset.trials_needed(*offset.UNTRIMMED_BRACKET, offset.UNTRIMMED_RESOLUTION / 2), 12)
         self.assertEqual(offset.trials_needed(*offset.UNTRIMMED_BRACKET, 0.05 * MV), 14)
-        self.assertEqual(offset.last_edge(), 36)
+        self.assertEqual(offset.trials_needed(0, 2 * offset.UNTRIMMED_WINDOW, offset.UNTRIMMED_RESOLUTION / 2), 9)
+        self.assertEqual(offset.last_edge(), 45)
+
+    def test_untrimmed_window(self):
+        for code, trimmed, expected in ((11, 1.563 * MV, (16.763, 42.363)), (30, -4.49 * MV, (-95.69, -70.09)),
+                                        (0, None, (76.8, 102.2)), (31, None, (-96.8, -71.2))):
+            window = offset.untrimmed_window(code, trimmed)
+            self.assertEqual([round(end / MV, 3) for end in window], list(expected))
+
+    def test_untrimmed_from_its_window(self):
+        bench = FakeBench(flip=29.4 * MV)
+        value, printed = quiet_search(bench, offset.untrimmed_window(11, 1.563 * MV), guess=0.072,
+                                      resolution=offset.UNTRIMMED_RESOLUTION, whole=offset.UNTRIMMED_BRACKET)
+        self.assertAlmostEqual(value / MV, 29.4, delta=0.2)
+        self.assertEqual(len(bench.trials), 7)
+        self.assertNotIn("no flip", printed)
+
+    def test_untrimmed_beyond_its_window(self):
+        for flip, beyond in ((60.0, "+42.4 to +102.2"), (5.0, "-102.2 to +16.8")):
+            bench = FakeBench(flip=flip * MV)
+            value, printed = quiet_search(bench, offset.untrimmed_window(11, 1.563 * MV), guess=0.072,
+                                          resolution=offset.UNTRIMMED_RESOLUTION, whole=offset.UNTRIMMED_BRACKET)
+            self.assertAlmostEqual(value / MV, flip, delta=0.2)
+            self.assertIn("trimmed: no flip in this bracket", printed)
+            self.assertIn(f"search from {beyond} mV", printed)
+            self.assertLessEqual(len(bench.trials), 7 + 2 + 12)
+
+    def test_untrimmed_beyond_the_whole_bracket(self):
+        bench = FakeBench(flip=120 * MV)
+        value, printed = quiet_search(bench, offset.untrimmed_window(11, 1.563 * MV), guess=0.072,
+                                      resolution=offset.UNTRIMMED_RESOLUTION, whole=offset.UNTRIMMED_BRACKET)
+        self.assertIsNone(value)
+        self.assertIn("no figure, both bracket ends decide False", printed)
+        self.assertEqual(bench.trials[-1].request, 42.363 * MV)
 
 
 class ChargePlanTest(unittest.TestCase):
@@ -460,6 +493,11 @@ class DeckTest(unittest.TestCase):
         self.assertEqual(lines[options[0]], offset.OPTIONS)
         self.assertTrue(lines[options[0] + 1].startswith(".tran 0.5n "))
         self.assertNotIn("chgtol", offset.OPTIONS)
+
+    def test_tight_setting_undoes_the_loose_one(self):
+        names = lambda setting: [item.split("=")[0] for item in setting.split()]
+        self.assertEqual(names(offset.TIGHT), names(offset.LOOSE))
+        self.assertEqual(offset.TIGHT, "chgtol=1e-16")
 
 
 class SpiceinitTest(unittest.TestCase):
