@@ -933,3 +933,171 @@ March solver and step cap
    11,466 accepted and 2,970 rejected points, 61,696 iterations and 1,307 s of CPU, kept every
    code at 16, 0 errors and 36 words, and moved the done edge from 130.259 to 130.254 ns and
    dout crossings by up to 9.7 ps. It was not run at any other corner.
+
+Offset bench CPU a sample
+   In CI of commit 292e5e8 an offset sample took 265 to 352 s of CPU, 308.7 CPU-min for the 60
+   samples, against the plan's 0.8 CPU-min a sample. Unless said otherwise, every run below is a
+   hand run of the bench on the header and extracted netlist of one sample of that CI, with
+   ngspice's `rusage all` after each stop. Accepted points and Newton iterations do not depend
+   on the machine's load. CPU times were taken while five to eight other simulations shared the
+   8 cores, so they compare only roughly.
+
+   Where the time goes. The deck holds 612 MOS transistors and 2,178 equations.
+
+   ================================================  ===========  ==========================
+   Part of the deck                                  Transistors  Other devices
+   ================================================  ===========  ==========================
+   two columns of 16 cells                           192
+   column slice, extracted                           184          485 capacitors
+   control_timing                                    182          13 wire loads
+   engine's output buffers, tie and low driver       36           3 XSPICE devices
+   bench drivers and the dout load's gate            18           19 capacitors, 8 sources
+   ================================================  ===========  ==========================
+
+   Device evaluation took 274 of the 308 s of analysis at tt, so the cost is points and
+   iterations. The bench of commit e824828 (37 cycles, every step at 1e-16 C) gave these counts.
+   The parts of a cycle are counted from its clock source edge, as the mean of the cycles after
+   the reset. Fire rose about 0.65, 0.9 and 1.45 ns after that edge at ff_hot, tt and ss_cold.
+
+   ==============================================  ============  ============  ============
+   Part of the run                                 tt 1          ff_hot 1      ss_cold 1
+   ==============================================  ============  ============  ============
+   supply ramp and two reset cycles, points        891           833           924
+   calibration cycle, points                       576           543           632
+   calibration cycle, iterations                   2,528         2,316         2,843
+   trial cycle, points                             731           677           796
+   trial cycle, iterations                         3,282         2,896         3,592
+   in a cycle, from the clock edge to fire         224           208           243
+   in a cycle, from fire to 4.5 ns                 122           112           139
+   in a cycle, the clock's low half                318           298           342
+   whole run, accepted points                      24,761        23,059        26,994
+   whole run, rejected points                      10,335        8,652         11,107
+   whole run, iterations                           110,367       98,419        121,567
+   CPU (s)                                         311.1         274.5         367.1
+   ==============================================  ============  ============  ============
+
+   The parts of a cycle where nothing switches take about 20 points, so a shorter period of the
+   search cycles would save little. The clock's low half, where the precharge restores the
+   amplifier and the bitlines, takes 48% of the points. At ngspice's default charge tolerance
+   throughout, tt sample 1 took 43,108 iterations and ran to its end, but its trimmed figure
+   moved from 0.422 to 0.621 mV, and ff_hot sample 1's from 1.563 to 1.267 mV.
+
+   Levers, one at a time, at ff_hot first. Rows 2 to 5 each add their change to the row above,
+   row 6 is the combination kept, and rows 7 and 8 each add theirs to row 6. The figures are the
+   engine's code, trimmed_mv and untrimmed_mv, and the iterations and CPU times those of samples 1
+   and 11.
+
+   ==  =======================================  =================  =================  ==============  ============  ====
+   #   Lever                                    ff_hot 1           ff_hot 11          Iterations      CPU (s)       Kept
+   ==  =======================================  =================  =================  ==============  ============  ====
+   1   none, bench of commit e824828            11, 1.563, 29.494  17, 0.968, -7.888  98,419, 97,268  274.5, 284.6
+   2   1e-16 C only from 0.5 ns before each     11, 1.563, 29.494  17, 0.968, -7.889  70,759, 69,771  186.0, 183.2  yes
+       clock edge to 4.5 ns after, the
+       default 1e-14 C elsewhere
+   3   the window opens 0.25 ns before fire     11, 1.562, 29.495  17, 0.967, -7.888  57,392, 56,942  177.6, 162.8  no
+   4   windows only in cycles that fire         11, 1.562, 29.495  17, 0.967, -7.888  55,901, 55,503  153.6, 148.6  yes
+   5   bisection from the bracket's middle      11, 1.571, 29.492  17, 0.974, -7.897  49,180, 48,433  143.4, 134.7  yes
+   6   2, 4 and 5 with the supply ramp at       11, 1.572, 29.477  17, 0.971, -7.900  59,654, 58,535  148.9, 174.6  yes
+       1e-16 C (commit 2d85a0d)
+   7   relative tolerance 1e-3 outside the      11, 1.569, 29.485  not run            53,800          151.9         no
+       windows
+   8   untrimmed search from 25.6 mV about      11, 1.572, 29.658  17, 0.971, -7.873  52,888, 52,465  155.3, 136.1  yes
+       its predicted offset (commit 44776ab)
+   ==  =======================================  =================  =================  ==============  ============  ====
+
+   ss_cold sample 12 showed what ff_hot did not. Its figures under the same levers follow, with
+   the instant at which the calibration fire of edge 11 rose after the clock pin.
+
+   ===========================================  ===================  =========  ==========  =======
+   Lever (rows above)                           Figures              Fire (ns)  Iterations  CPU (s)
+   ===========================================  ===================  =========  ==========  =======
+   1                                            30, 4.490, -91.125   1.379      121,859     351.3
+   3 and 4, ramp at 1e-16 C, bisection of 1     30, 5.334, -91.724   1.396      62,144      183.5
+   5 alone, 1e-16 C throughout                  30, 4.490, -91.126   1.379      107,166     319.9
+   2, 4 and the ramp, bisection of 1            30, 4.490, -91.125   1.379      80,874      255.6
+   6                                            30, 4.491, -91.126   1.379      69,750      222.2
+   7                                            30, 4.492, -90.927   1.379      63,566      170.0
+   7 and 8                                      30, 4.492, -90.797   1.379      not kept    159.6
+   8                                            30, 4.491, -90.991   1.379      62,653      174.4
+   ===========================================  ===================  =========  ==========  =======
+
+   A cycle that fires needs the tight tolerance from its clock edge on, and not only from fire.
+   The control times fire from the clock edge, and with the window opening 0.25 ns before fire
+   the calibration fire came 17 ps late at ss_cold, which the amplifier turned into 0.84 mV of
+   trimmed offset. With the new bisection as well, the figure was 5.374 mV. ff_hot's fire moved
+   by 2 ps and kept its figures.
+
+   The supply ramp was at first at the default charge tolerance too. ff_hot sample 6 then
+   stopped with "timestep too small" 1.22 ns into the ramp (hand run of row 5). With the ramp at
+   1e-16 C it ran to its end. The whole CI of commit 292e5e8 had run its ramps at 1e-16 C
+   without a stop.
+
+   The bisection tries the middle of the bracket first and its ends only where every decision
+   went one way. It halves the bracket between the measured splits of the last 1 and the last 0
+   rather than between the requests, since the first requests miss their split by up to 2 mV
+   until the source's gain is fitted. The trimmed search takes 9 trials instead of 11 and the
+   untrimmed one 10 instead of 12. With every step at 1e-16 C, ss_cold sample 12 gave 4.490 mV
+   with either bisection, so the order of the trials does not move its figure. A sample whose
+   bracket holds no flip now spends the bisection's trials before its ends show it. ss_cold
+   sample 6, which reads 0 at every split in both brackets, ran 37 cycles on the tree of commit
+   2d85a0d against 18 in CI, and 34 with rows 7 and 8, and gave no figure, as before.
+
+   A relative tolerance of 1e-3 outside the windows bears only on the precharge and on the
+   cycles that do not fire, and took 10% of the iterations off. It kept every figure within its
+   resolution on the samples run, but at ss_cold sample 12 the untrimmed flip moved from between
+   -91.225 and -91.025 mV to between -91.026 and -90.828 mV, and with row 8 to between -90.896
+   and -90.698 mV, clear of the bracket of row 1. It is not kept.
+
+   The untrimmed search starts on 25.6 mV about the offset that the code and the trimmed figure
+   predict at 5.6 mV a code, and goes on over the rest of the 102.2 mV bracket only where the
+   flip lies outside. In CI of commit 292e5e8 the step was 5.3 to 5.8 mV a code at the five
+   corners and no untrimmed figure lay more than 6.4 mV from that line. Where the prediction
+   holds it takes 7 trials instead of 10. Its figures differ from those of row 6 by up to
+   0.18 mV and from those of row 1 by up to 0.17 mV, within the 0.4 mV resolution, and in each
+   of the five samples run its last bracket overlaps that of row 1 (ff_hot sample 1 between
+   29.556 and 29.760 mV against 29.392 and 29.597 mV).
+
+   Checks at other corners and samples. The Before column is the bench of commit e824828, or
+   CI of commit 292e5e8 where marked, whose trimmed search was the same and whose untrimmed
+   bracket was 51.1 mV.
+
+   ==========  ======================  =================  =================  ==========  ============  ========
+   Sample      Before                  Commit 2d85a0d     Row 8              CPU before  CPU 2d85a0d   CPU row 8
+   ==========  ======================  =================  =================  ==========  ============  ========
+   tt 1        12, 0.422, 23.657       12, 0.410, 23.664  12, 0.410, 23.693  311.1       183.4         147.0
+   ss_cold 1   11, 0.273, 27.648       11, 0.253, 27.651  11, 0.253, 27.752  367.1       186.1         184.1
+   ss_cold 6   0, no figures (CI)      0, no figures      0, no figures      148.4 (CI)  214.4         184.7
+   ff_hot 6    11, 1.860, 26.258 (CI)  11, 1.888, 26.279  not run            289.1 (CI)  159.1
+   sf_cold 1   12, 2.654, 21.259 (CI)  12, 2.646, 21.263  not run            324.0 (CI)  199.7
+   fs_hot 1    11, 1.316, 29.444 (CI)  11, 1.308, 29.449  not run            264.7 (CI)  197.3
+   ==========  ======================  =================  =================  ==========  ============  ========
+
+   The ss_cold sample 6 run of row 8 also had row 7's tolerance, which does not bear on a
+   sample without a flip.
+
+   Without mismatch, `signoff sim signoff/bukcal.toml offset --corner tt --samples 0` at commit
+   44776ab (extracted slice) gave code 16, trimmed 0.212 mV and untrimmed -0.313 mV in 30 cycles
+   and 171.2 s of CPU. The bench of commit e824828, run by hand on that run's header and
+   netlist, gave code 16, 0.223 and -0.300 mV in 37 cycles and 359.3 s, and the last brackets
+   of the two overlap for both figures.
+
+   Not kept or not tried. The trapezoidal method in the bench's options, over the gear method
+   of signoff's header, on row 6 cut the iterations of ff_hot sample 1 to 43,371 and of ss_cold
+   sample 12 to 53,174, but moved their trimmed figures from 1.572 to 1.528 mV and from 4.491 to
+   4.250 mV, so it was not kept. ngspice sets its largest step only from the .tran line, so a
+   bounded step can't be limited to the latch's decision, and a cap over the whole run costs
+   points everywhere. It was not tried. trtol stays at 7 and was not tried. Fewer saved nodes
+   were not tried either, since device evaluation is 89% of the analysis and the bench saves 15
+   nodes. The calibration takes its ten cycles from the engine's RTL, and of the 11 cycles up to
+   done only the six that fire now run at the tight tolerance.
+
+   Where it stands. With rows 6 and 8 a sample takes 30 cycles and about 53,000 iterations at
+   ff_hot and 63,000 at ss_cold, against 98,000 and 122,000, which is 46 to 49% fewer. At the
+   2.8 and 3.0 ms of CPU an iteration of the first runs of row 1, that is about 2.5 to 3.2
+   CPU-min a sample, still three to four times the plan's 0.8. What remains is mostly the tight
+   tolerance through the clock's high half of the 23 cycles that fire, from the clock edge on,
+   since the control's timing of fire needs it as much as the latch's decision.
+
+   A hand run from a copy of the tree under a folder whose name held a capital letter failed
+   with done low. ngspice lowercases the deck, and with it the path to the engine's .vvp in
+   sim_args, so d_cosim ran with no engine. The project's own folders are lowercase.
