@@ -120,8 +120,11 @@ def access():
     sense = plan.ACCESS_WEAK_SLICE
     vectors = (f"v(clk) {dout} v({plan.ACCESS_FAR_WORDLINE}) v({far}.q) v({far}.q_b) i(vmacro) "
                f"v(xmacro.fire) v({sense}.dl) v({sense}.dlb)")
-    # KLU gave every figure to the printed digit at tt; reltol 1e-3 moved write_ns by 11%.
-    lines += [".options method=gear reltol=1e-4 klu",
+    # KLU gave every figure to the printed digit at tt; reltol 1e-3 moved write_ns by 11%. The
+    # trapezoidal rule takes about a third fewer time points than Gear at the same tolerance and
+    # moved read access and write time by under 3 ps at ss_cold and tt (design notes, March and
+    # access bench integration).
+    lines += [".options method=trap reltol=1e-4 klu",
               f".tran 0.5n {stop * NS:.1f}n",
               f".save {vectors}",
               ".control",
@@ -169,12 +172,14 @@ def march():
     # its CPU time. KLU and ngspice's own largest step, the 0.5 ns print step, cut the window
     # runs' CPU by a third with the same codes, done time and read edges (design notes, March
     # solver and step cap). The 0.1 ns cap that the supply ramp once needed went with the ramp.
-    lines += [".options method=gear reltol=1e-3 klu",
+    # The trapezoidal rule and trtol 5 took a quarter of the CPU off at ss_cold with the same
+    # codes, errors and words (design notes, March and access bench integration).
+    lines += [".options method=trap reltol=1e-3 klu",
               f".tran 0.5n {stop * NS:.1f}n",
               f".save {vectors}",
               ".control",
-              "* ngspice cuts trtol to 1 where XSPICE devices are present, which doubles the time points; 5 and 7 moved the done edge by 5 to 6 ps",
-              "set xtrtol=3",
+              "* ngspice cuts trtol to 1 where XSPICE devices are present, which doubles the time points",
+              "set xtrtol=5",
               "run",
               "* the run's time, for the CPU times recorded in the README",
               "rusage time",

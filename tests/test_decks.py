@@ -62,12 +62,20 @@ class CellStartTest(unittest.TestCase):
         self.assertNotIn("rshunt", deck)
 
     def test_march_deck_solver_and_step(self):
-        # KLU, and no step cap below the 0.5 ns print step
+        # KLU, the trapezoidal rule, trtol 5, and no step cap below the 0.5 ns print step
         deck = make_decks.march()
-        self.assertIn("\n.options method=gear reltol=1e-3 klu\n", deck)
+        self.assertIn("\n.options method=trap reltol=1e-3 klu\n", deck)
         self.assertIn("\n.tran 0.5n 860.0n\n", deck)
-        self.assertIn("\nset xtrtol=3\n", deck)
+        self.assertIn("\nset xtrtol=5\n", deck)
+        self.assertEqual(deck.count("xtrtol"), 1)
         self.assertNotIn(" 0 0.1n", deck)
+
+    def test_access_deck_solver(self):
+        deck = make_decks.access()
+        self.assertIn("\n.options method=trap reltol=1e-4 klu\n", deck)
+        self.assertIn("\n.tran 0.5n 110.0n\n", deck)
+        self.assertEqual(deck.count(".options"), 1)
+        self.assertNotIn("trtol", deck)
 
     def test_access_deck_starts_at_vdd(self):
         deck = make_decks.access()
