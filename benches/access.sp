@@ -389,7 +389,7 @@ xload_gate6 next6 dout6 vbench 0 sg13g2_inv_1
 xload_cap7 dout7 0 cap_cmim w=3.65u l=3.65u
 xload_gate7 next7 dout7 vbench 0 sg13g2_inv_1
 
-.options method=trap reltol=1e-4 klu
+.options method=trap reltol=1e-4 klu noopiter
 .tran 0.5n 110.0n
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(xmacro.wl15) v(xmacro.xarray.xcell_r15_c14.q) v(xmacro.xarray.xcell_r15_c14.q_b) i(vmacro) v(xmacro.fire) v(xmacro.xslice7.dl) v(xmacro.xslice7.dlb)
 .control

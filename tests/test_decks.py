@@ -72,7 +72,7 @@ class CellStartTest(unittest.TestCase):
 
     def test_access_deck_solver(self):
         deck = make_decks.access()
-        self.assertIn("\n.options method=trap reltol=1e-4 klu\n", deck)
+        self.assertIn("\n.options method=trap reltol=1e-4 klu noopiter\n", deck)
         self.assertIn("\n.tran 0.5n 110.0n\n", deck)
         self.assertEqual(deck.count(".options"), 1)
         self.assertNotIn("trtol", deck)
