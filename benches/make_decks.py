@@ -122,7 +122,7 @@ def access():
                f"v(xmacro.fire) v({sense}.dl) v({sense}.dlb)")
     # KLU gave every figure to the printed digit at tt; reltol 1e-3 moved write_ns by 11%. The
     # trapezoidal rule takes about a third fewer time points than Gear at the same tolerance and
-    # moved read access and write time by under 3 ps at ss_cold and tt (design notes, March and
+    # moved read access and write time by 3 ps at most at every corner (design notes, March and
     # access bench integration). The operating point's plain Newton start fails on this deck and
     # cost 101 of 323 iterations at ss_cold; noopiter goes straight to gmin stepping, which ends
     # at the same solution.

@@ -933,3 +933,93 @@ March solver and step cap
    11,466 accepted and 2,970 rejected points, 61,696 iterations and 1,307 s of CPU, kept every
    code at 16, 0 errors and 36 words, and moved the done edge from 130.259 to 130.254 ns and
    dout crossings by up to 9.7 ps. It was not run at any other corner.
+
+March and access bench integration
+   CI of commit 292e5e8 (extracted slice) took 1,558 s of CPU for the march at ss_cold, over the
+   specification's 25 minutes for one run, and 412 to 482 s for each access run. The levers
+   below were run by hand on CI's run decks of that commit, one corner a run, with the settings
+   of the row in place of the deck's and `rusage all` for the counts. Two of these runs went at a
+   time while up to six other simulations shared the 8 cores, so a CPU time compares only
+   with the same corner's other rows, and the CI rows ran under CI's own load. Point and
+   iteration counts do not depend on the load. CI's logs give the CPU only.
+
+   March. Its figures are every code, errors, words_read, unknown_outputs and the done time,
+   whose resolution is the 0.5 ns print step. Iterations include the operating point's.
+
+   =======  ==========================  ========  ========  ==========  =====  =========
+   Corner   Setting                     Accepted  Rejected  Iterations  CPU s  done (ns)
+   =======  ==========================  ========  ========  ==========  =====  =========
+   ss_cold  Gear, xtrtol 3 (CI's deck)  13,524    3,726     72,250      1,506  130.323
+   ss_cold  Gear, xtrtol 5              11,144    2,763     62,447      1,301  130.310
+   ss_cold  trapezoidal, xtrtol 5       8,125     1,783     50,830      1,137  130.340
+   tt       CI, Gear, xtrtol 3                                          1,518  130.259
+   tt       Gear, xtrtol 5              11,269    2,530     59,373      1,364  130.254
+   tt       trapezoidal, xtrtol 5       8,452     1,716     48,631      1,060  130.265
+   ff_hot   CI, Gear, xtrtol 3                                          1,463  130.227
+   ff_hot   trapezoidal, xtrtol 5       8,577     1,700     47,508      1,081  130.241
+   sf_cold  CI, Gear, xtrtol 3                                          1,516  130.294
+   sf_cold  trapezoidal, xtrtol 5       8,269     1,649     48,417      1,091  130.315
+   fs_hot   CI, Gear, xtrtol 3                                          1,421  130.277
+   fs_hot   trapezoidal, xtrtol 5       7,910     1,387     45,192      1,045  130.314
+   =======  ==========================  ========  ========  ==========  =====  =========
+
+   Every run kept all eight codes at 16, 0 errors, 36 words and no unknown engine output, and
+   none stopped. xtrtol 5 took 14% of the iterations off at ss_cold, and
+   the trapezoidal rule another 19%: at second order its error coefficient is 1/12 against 2/9
+   for Gear, so the same tolerance allows steps about 1.6 times as long. Both are kept. The
+   march now takes 1,045 to 1,137 s a corner (17.4 to 19.0 minutes) against CI's 1,421 to
+   1,558 s, and the done time moved by 6 to 37 ps, well within the print step. The march prints
+   no timing and checks its reads 9 ns after the edge. A comparison of the runs' dout waveforms,
+   made by hand, found the read edges after calibration moved by up to 66 ps at ss_cold with
+   trtol 5 alone and up to 81 ps with both levers (40 ps at tt), so the march's waveforms are
+   no source for access times. During calibration the amplifier outputs' edges moved by up to
+   0.23 ns at ss_cold, with the same number of edges and the same final codes.
+
+   Not changed on the march: the deck saves only the 94 vectors its post reads, and the run
+   stops 1 ns after the last read is checked at 859 ns. The reset and calibration edges are the
+   engine's sequence in the cycle plan. Each edge of a bench source sets two breakpoints, after
+   which ngspice restarts at first order with a short step, but the clock and input edges make
+   the cycles; the one input change that carries nothing, din falling at 817 ns in a read
+   cycle, was left in. noopiter (below) was not run on the march.
+
+   Access bench. read_access_ns and write_ns are taken to resolve 5 ps: in CI's run at ss_cold
+   the reads at edges 5 and 7, the same change of the same words from the same state, gave
+   2.752 and 2.756 ns, and the points around the dout crossings lie 17 to 26 ps apart.
+   read_energy_pj is held to 0.01 pJ. The split is weak_split_mv.
+
+   =======  ========================  ==========  =========  ==========  =======  ==========  =====
+   Corner   Setting                   Iterations  read (ns)  write (ns)  pJ       split (mV)  CPU s
+   =======  ========================  ==========  =========  ==========  =======  ==========  =====
+   ss_cold  Gear (CI's deck)          17,676      2.75633    0.25023     2.44252  182.3       390
+   ss_cold  reltol 3e-4, trtol 2.333  17,328      2.75231    0.25019     2.44214  182.3       382
+   ss_cold  trapezoidal               12,432      2.75643    0.25302     2.44201  180.8       270
+   ss_cold  trapezoidal, noopiter     12,331      2.75643    0.25302     2.44201  180.8       303
+   tt       CI, Gear                              1.62755    0.15669     2.93055  231.7       449
+   tt       trapezoidal               12,058      1.62553    0.15942     2.93148  233.3       292
+   tt       trapezoidal, noopiter     11,957      1.62553    0.15942     2.93148  233.3       285
+   ff_hot   CI, Gear                              1.13515    0.11894     3.55804  260.6       413
+   ff_hot   trapezoidal, noopiter     11,463      1.13502    0.11901     3.56162  261.1       248
+   fs_hot   CI, Gear                              2.09562    0.19124     2.36392  214.9       425
+   fs_hot   trapezoidal, noopiter     11,473      2.09693    0.19252     2.36227  215.2       268
+   sf_cold  CI, Gear                              2.08248    0.22381     2.43193  177.7       456
+   sf_cold  trapezoidal, noopiter     11,860      2.08495    0.22686     2.42842  176.6       292
+   =======  ========================  ==========  =========  ==========  =======  ==========  =====
+
+   With reltol 3e-4 and trtol 2.333 the truncation-error test is the same as with reltol 1e-4
+   and the default trtol of 7, and only Newton's tolerance is looser. It saved 2% of the
+   iterations, so the bench is bound by the truncation error, and it moved read access by 4 ps;
+   not kept. The trapezoidal rule took 30% of the iterations off at ss_cold, and at ss_cold and
+   tt moved read_access_ns by 0.1 and 2.0 ps, write_ns by 2.8 and 2.7 ps and read_energy_pj by
+   under 0.001 pJ; it is kept. The fastest of the four timed reads at ss_cold moved by 11 ps (2.640 to
+   2.629 ns), but the figure is the slowest. The operating point's plain Newton start fails
+   and cost 101 of its 323 iterations at ss_cold; with noopiter the run goes straight to gmin
+   stepping and gave every figure to the last printed digit at ss_cold and tt, so it is kept.
+   Its run at ss_cold did the same 12,109 transient iterations in 276 s against 231 s, from the
+   machine's load.
+
+   At the other three corners the kept deck read every word right, moved read_access_ns by 2.5
+   ps at most and read_energy_pj by 0.004 pJ at most, and made the write 0.06 to 3.0 ps slower
+   against CI's runs. The write is slower with the trapezoidal rule at every corner, by up to
+   1.7%, within the 5 ps taken as its resolution.
+   The access runs now take 248 to 303 s on a shared machine, against 390 s for the unchanged
+   deck beside them at ss_cold, still over the plan's target of 3 minutes.
