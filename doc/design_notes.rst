@@ -1023,3 +1023,7 @@ March and access bench integration
    1.7%, within the 5 ps taken as its resolution.
    The access runs now take 248 to 303 s on a shared machine, against 390 s for the unchanged
    deck beside them at ss_cold, still over the plan's target of 3 minutes.
+
+   The decks that `signoff sim` writes from commit 4ba0364 differ from the hand-run ones only in
+   `rusage time`, with the same extraction of the slice. Its access run at ss_cold gave the
+   figures of the last ss_cold row to the printed digit, in 296 s of CPU.
