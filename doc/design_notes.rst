@@ -1026,4 +1026,6 @@ March and access bench integration
 
    The decks that `signoff sim` writes from commit 4ba0364 differ from the hand-run ones only in
    `rusage time`, with the same extraction of the slice. Its access run at ss_cold gave the
-   figures of the last ss_cold row to the printed digit, in 296 s of CPU.
+   figures of the last ss_cold row to the printed digit, in 296 s of CPU, and its march at
+   ss_cold gave every code at 16, 0 errors, 36 words, no unknown output and done at 130.340 ns,
+   as the hand run, in 1,092 s.
