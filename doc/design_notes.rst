@@ -226,6 +226,126 @@ Trim range and step
    61 mV each way, 4.6 times the worst untrimmed sigma of the first cut (13.2 mV at ff_hot). A
    step near 3.7 mV at ff_hot keeps four sigma only once that sigma is down to 10 mV.
 
+Gain before the latch at ss_cold
+   The preamplifier saturated before fire ended at ss_cold. The 1 um by 0.5 um tail pulled the
+   common source down by 0.76 V in the 391 ps pulse, and na and nb, which carry little
+   capacitance of their own, followed it to within 12 mV of src. The pair then sat in its linear
+   region and no longer steered the tail current by the split. From there d and d_b were pulled
+   through the PMOS isolation switches, whose gates are at vss and whose sources are at d, so at
+   d near 0.6 V the switches were close to their threshold and their mismatch set how far each
+   side fell, while the split already on d shrank as both sides converged. The latch saw a small
+   differential, so its own offset and the switches' reached the input nearly undivided. A tail
+   that moves less charge per fire at ss_cold, switches that keep na close to d, or a tail that
+   stops after a fixed charge should each keep the pair saturated until fire ends.
+
+   A transient at code 16 without mismatch confirmed it (schematic, the offset modes design
+   bench's deck with cen held high and split sources of 0.2 V, third read, tree of commit
+   e824828). Gain here is d - d_b at the rise of latch over dl - dlb at the rise of fire.
+
+   ========  ======  =========  =========  =========  ============  ==========  =====
+   Corner    Fire    src at     na at      d at       d - d_b at    dl - dlb    Gain
+             (ps)    fire's     fire's     fire's     latch (mV)    at fire
+                     fall (V)   fall (V)   fall (V)                 (mV)
+   ========  ======  =========  =========  =========  ============  ==========  =====
+   ss_cold   391     0.335      0.347      0.607      -6.59         17.50       0.38
+   tt        233     0.550      0.623      0.706      -18.72        16.54       1.13
+   ff_hot    167     0.738      0.898      0.946      -17.55        15.32       1.15
+   ========  ======  =========  =========  =========  ============  ==========  =====
+
+   The data lines also fall 0.20 to 0.26 V during fire as src pulls on the pair's gates, and the
+   split at the fall of fire is 9.9 to 13.5 mV of the 15.3 to 17.5 mV at its rise.
+
+Attempts on the untrimmed spread
+   Each change was first judged by the gain of the transient above, then the kept candidates by
+   the untrimmed read offset at code 16 over seeds 1 to 12 at ss_cold and ff_hot (offset modes
+   design bench on the schematic, reads, bracket 102.2 mV, each corner's resistor and capacitor
+   sections, the offset bench's numerical options). A change in the device count shifts the
+   kit's draws, so seeds are paired only between the tree as built and attempt 2. A dash marks
+   a corner that was not run.
+
+   ===================================================  =======  =====  =======
+   Change from the tree of commit e824828               ss_cold  tt     ff_hot
+   ===================================================  =======  =====  =======
+   none                                                 0.38     1.13   1.15
+   NMOS isolation switches on fire, as cascodes         1.22     -      0.00
+   the same, na and nb held a threshold below vdd       1.10     -      0.02
+   the same, and src held a threshold below vdd         3.35     -      0.43
+   src held a threshold below vdd by an NMOS follower   0.25     0.87   1.09
+   NMOS on fire beside each PMOS switch                 0.74     1.40   1.21
+   the same, tail 0.75 um long                          0.93     1.39   1.07
+   the same, tail 1 um long                             1.41     1.31   0.92
+   tail 0.75 um long                                    0.64     1.33   1.12
+   tail 1 um long (attempt 2)                           1.20     1.38   1.02
+   tail 1 um long, 2 um isolation switches              1.31     1.23   0.95
+   tail into a 3 um2 PMOS capacitor (attempt 3)         2.04     1.45   1.04
+   tail 0.5 um wide at minimum length                   1.32     -      1.13
+   tail 0.3 um wide at minimum length                   1.45     -      1.09
+   ===================================================  =======  =====  =======
+
+   NMOS switches on fire stop na from pulling d through a threshold, but na must first fall by
+   the switch's own threshold before d moves, which takes the whole 167 ps pulse at ff_hot. Held
+   a threshold below vdd by followers, na and src still creep back towards vdd over the
+   precharge, most at ff_hot. With src held low as well, d fell to 0.32 V at ss_cold and the
+   latch's PMOS pair pulled it back up before latch rose. At ff_hot no change raised the gain
+   much above 1.2, because the pulse ends while the differential on d still grows.
+
+   ==========================================  =================  =================
+   Untrimmed offset at code 16, 12 seeds        ss_cold sigma      ff_hot sigma
+                                                (mean), mV         (mean), mV
+   ==========================================  =================  =================
+   as built (tree of commit e824828)            21.13 (13.84)      9.63 (2.61)
+   attempt 2, tail 1 um long                    7.76 (5.30)        10.94 (6.00)
+   attempt 3, tail into a 3 um2 capacitor       7.57 (2.62)        15.5 (-0.82),
+                                                                   seeds 1 to 4
+   NMOS on fire beside each PMOS switch         seeds 1 to 3:      not run
+                                                18.9, -34.7,
+                                                -19.9
+   ==========================================  =================  =================
+
+   Attempt 2 (commit 37dbef8) is kept. With the tail twice as long, na stays 0.13 V above src
+   at the fall of fire at ss_cold, the gain triples and the spread falls from 21.1 to 7.8 mV. At
+   ff_hot the gain drops from 1.15 to 1.02 and the spread rises from 9.6 to 10.9 mV over the
+   same draws, above the plan's 10 mV. The drawn slice takes the longer tail on its axis and
+   grows by 0.5 um in height, and the slice's drc and lvs pass on commit 37dbef8. Read access
+   and read energy from the access bench on the schematic (signoff sim, same trees):
+
+   ==========  ===========  ===========  ===========  ===========
+   Tree        ss_cold      ss_cold      tt access    tt energy
+               access (ns)  energy (pJ)  (ns)         (pJ)
+   ==========  ===========  ===========  ===========  ===========
+   e824828     2.6154       2.0225       1.5160       2.4206
+   37dbef8     2.5345       1.9044       1.5283       2.3152
+   ==========  ===========  ===========  ===========  ===========
+
+   Read offsets of attempt 2 without mismatch (same bench and settings, bracket 102.2 mV):
+
+   ========  =========  =========  =========  =========  =========  ==========
+   Corner    code 0     code 15    code 16    code 17    code 31    Mean step
+   ========  =========  =========  =========  =========  =========  ==========
+   tt        -87.26     -5.76      -1.77      4.42       79.99      5.40
+   ss_cold   -85.46     -5.56      -0.97      4.92       79.44      5.32
+   ff_hot    -63.30     -4.24      -2.09      2.59       56.77      3.87
+   sf_cold   -100.09    -6.76      -1.42      5.52       92.57      6.21
+   fs_hot    -82.42     -5.52      -1.57      4.27       75.50      5.09
+   ========  =========  =========  =========  =========  =========  ==========
+
+   The mean step at ff_hot falls from 4.17 mV (Trim range and step) to 3.87 mV, inside the
+   plan's 3.5 to 3.9 mV, and grows at the other corners, to 5.40 mV at tt and 6.21 mV at
+   sf_cold, probably because the pair now runs at less current against legs of the same size.
+   The range reaches 56.8 mV up at ff_hot, 5.2 times that corner's sigma, and 79.4 mV at
+   ss_cold, 10 times its sigma. Around code 16 the local steps are 2.1 to 6.9 mV, so half a
+   local step still exceeds the 2 mV stretch in most of them. The step's size and spread (V3)
+   stay open, and the range now leaves room to make the legs weaker.
+
+   Attempt 3 was not kept. Its tail empties src into a capacitor that is emptied while
+   precharging, so a fire moves a fixed charge and the pair stops itself once src is a
+   threshold below dl. src is then no longer precharged to vdd. It gave the best gain at ss_cold
+   and cut the data lines' fall to 0.07 to 0.11 V, but over seeds 1 to 4 at ff_hot the spread
+   was 15.5 mV, and without mismatch at tt its trim step grew to 6.15 mV on average (codes 0,
+   15, 16, 17 and 31 at -99.21, -7.00, -1.21, 5.28 and 91.58 mV), probably because the long legs
+   keep conducting after the pair has stopped. The NMOS switch beside each PMOS switch was
+   dropped after three seeds at ss_cold.
+
 Cells and periphery
 -------------------
 
