@@ -151,12 +151,12 @@ C {lab_pin.sym} 440 870 0 1 {name=l98 lab=nb}
 C {lab_pin.sym} 440 810 0 1 {name=l99 lab=d_b}
 C {lab_pin.sym} 440 840 0 1 {name=l100 lab=vdd}
 T {preamplifier} 800 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=Mtail l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=Mtail l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 0 0 0 {name=l101 lab=fire}
 C {lab_pin.sym} 860 -30 0 1 {name=l102 lab=src}
 C {lab_pin.sym} 860 30 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 860 0 0 1 {name=l104 lab=vss}
-T {1 um long: a 0.5 um tail pulled na and nb down to src before fire fell at ss_cold, where the pair stopped steering and the isolation switches held d} 930 -20 0 0 0.2 0.2 {}
+T {minimum length, so its charge in a fire tracks the chain that sets the pulse. The 1 um by 0.5 um tail pulled na and nb down to src before fire fell at ss_cold.} 930 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 120 0 0 {name=Mpair_a l=0.25u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 120 0 0 {name=l105 lab=dl}
 C {lab_pin.sym} 860 90 0 1 {name=l106 lab=na}

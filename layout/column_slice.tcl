@@ -667,15 +667,15 @@ proc stack4 {x y} {
 proc upper {ptie} {
     set ax $::axis
 
-    # tail, 1 um wide and 1 um long on the axis
-    lassign [stack n 2.1 [expr {$ptie + 0.36}] 1.0 {{c} {g 1.0} {c}}] tail
+    # tail, 0.5 um wide at minimum length on the axis
+    lassign [stack n 2.35 [expr {$ptie + 0.36}] 0.5 {{c} {g 0.13} {c}}] tail
     lassign $tail yvss ygate ysrc
-    rect m1 2.12 $ptie 3.08 $yvss
+    rect m1 2.37 $ptie 2.83 $yvss
     via12 $ax $ysrc
     vwire m3 $ax [expr {$ptie - 3}] $ysrc
     # fire contacted at both ends, under na and nb alike, onto the fire bus and its mirror
     set xf [mirror $::firex]
-    gaterow [expr {$::firex - 0.15}] [expr {$xf + 0.15}] $ygate 1.0
+    gaterow [expr {$::firex - 0.15}] [expr {$xf + 0.15}] $ygate 0.13
     foreach x [list $::firex $xf] {
         polycontact [expr {$x - 0.08}] [expr {$ygate - 0.08}]
         rect m1 [expr {$x - 0.13}] [expr {$ygate - 0.18}] [expr {$x + 0.13}] [expr {$ygate + 0.18}]

@@ -36,7 +36,7 @@ iso=[('Mpre_n','n','precharge','precharge_b','vss','vss','0.15u',L13,1,''),
      ('Miso_p2','p','iso_mid','precharge','vdd','vdd','1u',L13,1,''),
      ('Miso_a','p','na','isolate_b','d','vdd','1u',L13,1,'PMOS passes the high drain level, no Vt lost'),
      ('Miso_b','p','nb','isolate_b','d_b','vdd','1u',L13,1,'')]
-pair=[('Mtail','n','src','fire','vss','vss','1u','1u',1,'1 um long: a 0.5 um tail pulled na and nb down to src before fire fell at ss_cold, where the pair stopped steering and the isolation switches held d'),
+pair=[('Mtail','n','src','fire','vss','vss','0.5u',L13,1,'minimum length, so its charge in a fire tracks the chain that sets the pulse. The 1 um by 0.5 um tail pulled na and nb down to src before fire fell at ss_cold.'),
       ('Mpair_a','n','na','dl','src','vss','6u','0.25u',1,'1.5 um2: 4.5 mV sigma of the pair'),
       ('Mpair_b','n','nb','dlb','src','vss','6u','0.25u',1,'')]
 legs_b=[(f'Mleg_b{k}','n','nb',f'gate_b{k}','src','vss',f'{0.15*2**k:.2f}u','0.8u',2**k,('one unit per finger; a code step is two units, 3.2 to 6.6 mV at tt without mismatch' if k==0 else '')) for k in range(5)]
