@@ -260,8 +260,8 @@ Attempts on the untrimmed spread
    the untrimmed read offset at code 16 over seeds 1 to 12 at ss_cold and ff_hot (offset modes
    design bench on the schematic, reads, bracket 102.2 mV, each corner's resistor and capacitor
    sections, the offset bench's numerical options). A change in the device count shifts the
-   kit's draws, so seeds are paired only between the tree as built and attempt 2. A dash marks
-   a corner that was not run.
+   kit's draws, so seeds are paired only between the tree as built and attempts 2 and 4. A dash
+   marks a corner that was not run.
 
    ===================================================  =======  =====  =======
    Change from the tree of commit e824828               ss_cold  tt     ff_hot
@@ -278,7 +278,7 @@ Attempts on the untrimmed spread
    tail 1 um long (attempt 2)                           1.20     1.38   1.02
    tail 1 um long, 2 um isolation switches              1.31     1.23   0.95
    tail into a 3 um2 PMOS capacitor (attempt 3)         2.04     1.45   1.04
-   tail 0.5 um wide at minimum length                   1.32     -      1.13
+   tail 0.5 um wide at minimum length (attempt 4)       1.32     -      1.13
    tail 0.3 um wide at minimum length                   1.45     -      1.09
    ===================================================  =======  =====  =======
 
@@ -295,6 +295,7 @@ Attempts on the untrimmed spread
    ==========================================  =================  =================
    as built (tree of commit e824828)            21.13 (13.84)      9.63 (2.61)
    attempt 2, tail 1 um long                    7.76 (5.30)        10.94 (6.00)
+   attempt 4, tail 0.5 um wide, 0.13 um long    7.75 (5.28)        9.85 (2.48)
    attempt 3, tail into a 3 um2 capacitor       7.57 (2.62)        15.5 (-0.82),
                                                                    seeds 1 to 4
    NMOS on fire beside each PMOS switch         seeds 1 to 3:      not run
@@ -302,12 +303,13 @@ Attempts on the untrimmed spread
                                                 -19.9
    ==========================================  =================  =================
 
-   Attempt 2 (commit 37dbef8) is kept. With the tail twice as long, na stays 0.13 V above src
-   at the fall of fire at ss_cold, the gain triples and the spread falls from 21.1 to 7.8 mV. At
-   ff_hot the gain drops from 1.15 to 1.02 and the spread rises from 9.6 to 10.9 mV over the
-   same draws, above the plan's 10 mV. The drawn slice takes the longer tail on its axis and
-   grows by 0.5 um in height, and the slice's drc and lvs pass on commit 37dbef8. Read access
-   and read energy from the access bench on the schematic (signoff sim, same trees):
+   Attempt 2 (commit 37dbef8) was kept at first and then replaced by attempt 4. With the tail
+   twice as long, na stays 0.13 V above src at the fall of fire at ss_cold, the gain triples
+   and the spread falls from 21.1 to 7.8 mV. At ff_hot the gain drops from 1.15 to 1.02 and the
+   spread rises from 9.6 to 10.9 mV over the same draws, above the plan's 10 mV. Its drawn
+   slice grew by 0.5 um in height, and drc and lvs of the slice passed on commit 37dbef8. Read
+   access and read energy from the access bench on the schematic (signoff sim), with attempt 4
+   in the last line:
 
    ==========  ===========  ===========  ===========  ===========
    Tree        ss_cold      ss_cold      tt access    tt energy
@@ -315,6 +317,7 @@ Attempts on the untrimmed spread
    ==========  ===========  ===========  ===========  ===========
    e824828     2.6154       2.0225       1.5160       2.4206
    37dbef8     2.5345       1.9044       1.5283       2.3152
+   e27d5d8     2.5125       1.8382       1.5056       2.3025
    ==========  ===========  ===========  ===========  ===========
 
    Read offsets of attempt 2 without mismatch (same bench and settings, bracket 102.2 mV):
@@ -345,6 +348,32 @@ Attempts on the untrimmed spread
    15, 16, 17 and 31 at -99.21, -7.00, -1.21, 5.28 and 91.58 mV), probably because the long legs
    keep conducting after the pair has stopped. The NMOS switch beside each PMOS switch was
    dropped after three seeds at ss_cold.
+
+   Attempt 4 (commit e27d5d8), a tail 0.5 um wide at minimum length, is kept. Its current tracks
+   the inverters of the chain that sets the fire pulse, so its charge per fire varies less
+   between corners than that of a long tail, which is relatively stronger at the cold corners.
+   Over the same draws it gives the spread of attempt 2 at ss_cold (7.75 mV) and that of the
+   tree as built at ff_hot (9.85 against 9.63 mV, the draws within 0.6 mV of each other). The
+   drawn slice takes the tail on its axis and is 0.37 um shorter than before, and drc and lvs
+   of the slice pass on commit e27d5d8. Read access and read energy improve at both corners
+   (table above). Read offsets without mismatch, same bench and settings, with sf_cold and
+   fs_hot not run:
+
+   ========  =========  =========  =========  =========  =========  ==========
+   Corner    code 0     code 15    code 16    code 17    code 31    Mean step
+   ========  =========  =========  =========  =========  =========  ==========
+   tt        -99.44     -6.86      -2.22      4.82       90.97      6.14
+   ss_cold   -94.15     -6.26      -1.07      5.47       87.58      5.86
+   ff_hot    -85.07     -6.01      -2.81      3.38       76.31      5.21
+   ========  =========  =========  =========  =========  =========  ==========
+
+   The steps grow further than with attempt 2, to 6.14 mV on average at tt and 5.21 mV at
+   ff_hot, so the trimmed residual would grow with them until the legs change. They vary less
+   between the three corners, though, from 5.21 to 6.14 mV against 3.87 to 5.40 mV with
+   attempt 2. If the step scales with the legs, legs made weaker for 3.7 mV at ff_hot would
+   give about 4.4 mV at tt with attempt 4 and 5.2 mV with attempt 2. The range, 87.6 mV up at
+   ss_cold, is more than eleven times the sigma there, so the legs can be made weaker without
+   losing four sigma, which is the next step on V3.
 
 Cells and periphery
 -------------------
