@@ -248,7 +248,7 @@ Trim range and step
    Corner    code 0     code 15    code 16    code 17    code 31
    ========  =========  =========  =========  =========  =========
    tt        -72.13     -4.63      -1.25      3.71       65.23
-   ss_cold   -67.49     -4.43      -0.63      3.91       62.91   
+   ss_cold   -67.49     -4.43      -0.63      3.91       62.91
    ff_hot    -67.83     -4.71      -1.80      2.99       61.47
    sf_cold   below -70  -5.52      -0.84      4.50       above 70
    fs_hot    below -70  -5.46      -1.08      4.49       above 70

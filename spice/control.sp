@@ -63,9 +63,10 @@ xchain2 chain chain2 vdd vss delay_chain
 xchain3 chain2 chain2_b vdd vss inverter
 xfire1 chain chain2_b fire_window_b vdd vss nand2
 xfire2 fire_window_b write fire_b vdd vss nor2
-* The extracted slice takes 20 fF from fire (its metal3 bus and mirror branch beside isolate_b
-* and hold_b, and the 1 um tail), 171 fF over eight slices with the wire: one x4 output let the
-* 0.3 ns pulse peak at 0.74 V at tt and no amplifier fired. Four x4 outputs in parallel.
+* The extracted slice took 20 fF from fire (its metal3 bus and mirror branch beside isolate_b
+* and hold_b, and a tail of 1 by 0.5 um, since cut to 0.5 by 0.13 um), 171 fF over eight slices
+* with the wire: one x4 output let the 0.3 ns pulse peak at 0.74 V at tt and no amplifier fired.
+* Four x4 outputs in parallel.
 xfire3 fire_b fire_n vdd vss inverter_x4
 xfire4a fire_n fire vdd vss inverter_x4
 xfire4b fire_n fire vdd vss inverter_x4
