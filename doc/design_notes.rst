@@ -408,6 +408,18 @@ Attempts on the untrimmed spread
    ss_cold, is more than eleven times the sigma there, so the legs can be made weaker without
    losing four sigma, which is the next step on V3.
 
+   On the extracted slice, CI of commit 9450394 ran attempt 4 with the engine in the loop at 12
+   samples a corner. Every sample ended within 4 mV, the worst at 3.509 mV (fs_hot sample 7,
+   code 16), with 3.203 mV at fs_hot sample 6 and 3.078 mV at ff_hot sample 2 next, and 19 of
+   the 60 over the 2 mV stretch. The untrimmed sigma was 13.8 to 16.6 mV at the five corners,
+   against 15.6 to 21.5 mV in CI of commit 292e5e8 with the old tail, where two ss_cold samples
+   had lain beyond the trim range. The two runs draw different slices for a seed, since the
+   extracted netlists list their devices in another order. The untrimmed mean is +5.4 to
+   +8.8 mV at the five corners, over draws that the corners share, where the offset without
+   mismatch at code 16 is about -1 to -3 mV on the schematic. On the schematic the same bias
+   showed at ss_cold (+5.3 mV over seeds 1 to 12). Its cause is not known; the trim takes it
+   out, but it spends range on one side.
+
 Cells and periphery
 -------------------
 

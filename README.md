@@ -31,27 +31,29 @@ The column slice is drawn and extracted, and every bench of the macro simulates 
 predecoders are simulated from their schematics, with estimated wire loads. signoff prints such
 rows as "met on the schematic", because those other cells have no layout. Runs named:
 
-- **CI 292e5e8**: `.ci/run` on a clean clone of commit 292e5e8, HOME empty, on this machine's 8
-  cores, nothing else running: SIGNOFF OPEN for bukcal and for column_slice, exit 0, 70.5 min.
-  Every figure below is from its `build/signoff/*/spec/table.md` and the benches' logs unless
-  another run is named. Two of its 60 offset samples gave no trimmed figure (ss_cold samples 6
-  and 12, see below), so signoff counts offset_trimmed as an error and the stretch and sigma
-  rows as not measured; the offset figures below are read from the samples' printed figures.
-- **CI 4185fb3**: the same on commit 4185fb3, 67 min with other runs beside it, before the
-  control's energy changes, the march's solver change and the offset bench's charge tolerance.
+- **CI 9450394**: `.ci/run` on a clean clone of commit 9450394, HOME empty, on this machine's 8
+  cores, nothing else running: exit 2 in 43.8 min, only because offset_trimmed, now met in every
+  sample, was still on the pending list. The next commit took it off the list and changed nothing
+  else that a bench simulates. Every figure below is from this run's
+  `build/signoff/*/spec/table.md` and the benches' logs unless another run is named.
+- **CI 292e5e8**: the same on commit 292e5e8, 70.5 min, before the sense amplifier's tail was cut
+  to 0.5 by 0.13 um, the benches' numerical settings were changed and the offset bench's searches
+  were shortened.
 
-The control changed between the two runs, so a seed draws a different slice in CI 292e5e8 than
-in CI 4185fb3: the mismatch draws follow the order of the devices in the netlist, and the
-control's device count changed. Offset samples of the two runs can't be compared one by one.
+The amplifier's device count did not change between the two runs, but the drawn slice did, so
+the extracted netlists of the two runs list their devices in another order (compared line by
+line), and a seed draws a different slice in each run: the mismatch draws follow the order of
+the devices in the netlist. Offset samples of
+the two runs can't be compared one by one.
 
 Binding rows of the specification, on the extracted slice:
 
 | Row | Limit | Worst | Margin | Corner | Status |
 |---|---|---|---|---|---|
-| read_access | at most 3.2 ns | 2.756 ns | 0.444 ns | ss_cold | met |
-| write_time | at most 1.0 ns | 0.250 ns | 0.750 ns | ss_cold | met |
-| read_energy | at most 2.0 pJ | 2.931 pJ | -0.931 pJ | tt | not met, pending |
-| offset_trimmed | at most 4.0 mV, 12 samples a corner | 4.490 mV | -0.490 mV | ss_cold sample 12 (code 30) | not met, pending; 4.393 mV at fs_hot sample 2 and 4.093 mV at tt sample 10 as well; ss_cold sample 6 ended at code 0 with no flip in its bracket, its untrimmed offset between +101.5 and +124.1 mV by trials by hand, beyond the trim range; signoff: error |
+| read_access | at most 3.2 ns | 2.721 ns | 0.479 ns | ss_cold | met |
+| write_time | at most 1.0 ns | 0.253 ns | 0.747 ns | ss_cold | met |
+| read_energy | at most 2.0 pJ | 2.834 pJ | -0.834 pJ | tt | not met, pending |
+| offset_trimmed | at most 4.0 mV, 12 samples a corner | 3.509 mV | 0.491 mV | fs_hot sample 7 (code 16) | met in all 60 samples; 3.203 mV at fs_hot sample 6, 3.078 mV at ff_hot sample 2 and 3.062 mV at ss_cold sample 4 next |
 | read_snm | at least 140 mV | 199.5 mV | 59.5 mV | fs_hot | met (bit cell, schematic) |
 | function_typical | 0 errors | 0 | - | tt | met |
 | function | 0 errors | 0 at every corner | - | all | met |
@@ -65,35 +67,37 @@ Stretch and reported rows:
 
 | Row | Limit | Value | Corner | Status |
 |---|---|---|---|---|
-| read_access_stretch | at most 2.5 ns | 2.756 ns | ss_cold | not met |
-| offset_trimmed_stretch | at most 2.0 mV | 4.490 mV | ss_cold sample 12 | not met |
-| offset_untrimmed_sigma | reported | 16.1 (tt), 18.9 (ff_hot), 17.5 (sf_cold), 21.5 (fs_hot) over 12 samples each; 15.6 mV at ss_cold over the 10 samples within the bench's 51.1 mV bracket | all | read from the printed figures; signoff gave no value |
+| read_access_stretch | at most 2.5 ns | 2.721 ns | ss_cold | not met |
+| offset_trimmed_stretch | at most 2.0 mV | 3.509 mV | fs_hot sample 7 | not met, 19 of 60 samples above 2 mV |
+| offset_untrimmed_sigma | reported | 14.19 (tt), 14.22 (ss_cold), 15.07 (ff_hot), 13.82 (sf_cold), 16.59 (fs_hot), 12 samples each | all | measured |
 | read_snm_mismatch | reported, 30 samples a corner | 172.0 mV (worst of 150) | fs_hot sample 3 | reported |
 | calibrated_yield | reported | none | - | pending: the model is not built |
-| slice_area | reported | 446.78 um2 (5.2 x 85.92 um) | - | reported |
+| slice_area | reported | 444.86 um2 (5.2 x 85.55 um) | - | reported |
 
 Rows of the project's own (signoff/bukcal.toml), extracted slice:
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
 | access_read_errors | 0 | 0 at every corner | all | met |
-| weak_cell_split | at least 40 mV | 177.7 mV | sf_cold | met |
+| weak_cell_split | at least 40 mV | 174.9 mV | sf_cold | met |
 | codes_nominal | codes within 2 of 16 | all eight at 16 | tt | met |
 | engine_unknowns | 0 | 0 | tt | met |
 
-Access bench at each corner, no mismatch, extracted slice (CI 292e5e8):
+Access bench at each corner, no mismatch, extracted slice (CI 9450394):
 
 | Corner | read_access_ns | write_ns | read_energy_pj | weak_split_mv |
 |---|---|---|---|---|
-| tt | 1.628 | 0.157 | 2.93 | 232 |
-| ss_cold | 2.756 | 0.250 | 2.44 | 182 |
-| ff_hot | 1.135 | 0.119 | 3.56 | 261 |
-| sf_cold | 2.082 | 0.224 | 2.43 | 178 |
-| fs_hot | 2.096 | 0.191 | 2.36 | 215 |
+| tt | 1.632 | 0.159 | 2.83 | 228 |
+| ss_cold | 2.721 | 0.253 | 2.28 | 179 |
+| ff_hot | 1.129 | 0.119 | 3.52 | 253 |
+| sf_cold | 2.104 | 0.227 | 2.28 | 175 |
+| fs_hot | 2.097 | 0.192 | 2.31 | 210 |
 
-At tt, CI 4185fb3 gave 1.703 ns, 0.156 ns, 3.38 pJ and 303 mV. The control's changes between
-them (data latches clocked only in writes, an earlier fire, and precharge held off until the
-latch enable falls) are in the design notes (Read energy over the limit). Before the slice was
+At tt, CI 292e5e8 gave 1.628 ns, 0.157 ns, 2.93 pJ and 232 mV, before the amplifier's tail was
+cut (design notes, Attempts on the untrimmed spread), and CI 4185fb3 1.703 ns, 0.156 ns, 3.38 pJ
+and 303 mV. The control's changes between those two runs (data latches clocked only in
+writes, an earlier fire, and precharge held off until the latch enable falls) are in the design
+notes (Read energy over the limit). Before the slice was
 drawn, the schematic gave 1.640 ns, 0.139 ns, 2.74 pJ and 324 mV at tt (access bench at commit
 0f5c09f).
 
@@ -103,35 +107,39 @@ and 303 mV extracted, and the offset bench without mismatch code 16, trimmed 2.4
 untrimmed -2.420 mV, where the extraction gave code 16, 0.173 and -0.174 mV (tree of commit
 e0e151c, design notes).
 
-slice_write on the extracted slice (CI 292e5e8, signoff/column_slice.toml): write_ns 0.137 (tt),
+slice_write on the extracted slice (CI 9450394, signoff/column_slice.toml): write_ns 0.137 (tt),
 0.219 (ss_cold), 0.100 (ff_hot), 0.183 (sf_cold), 0.171 (fs_hot).
 
 ## Simulation time
 
-CPU time of each bench in one CI run, one ngspice thread a run, from CI 292e5e8: the offset bench
+CPU time of each bench in one CI run, one ngspice thread a run, from CI 9450394: the offset bench
 prints each sample's CPU time, and the march, access and slice_write decks print ngspice's
 "Total analysis time". The targets are the specification's budget of 200 CPU minutes for all
 benches and 25 for the longest run, and the plan's targets a run.
 
 | Bench | Runs a CI | CPU a run | CPU in all | Target a run | Run |
 |---|---|---|---|---|---|
-| access | 5 | 6.9 to 8.0 min (413 to 482 s) | 37.1 min | 3 min | CI 292e5e8 |
-| offset | 60 | 4.4 to 5.9 min (265 to 352 s); 2.5 and 4.1 min for ss_cold samples 6 and 12, whose searches stopped early | 308.7 min | 0.8 min | CI 292e5e8 |
-| march | 5 | 23.7 to 26.0 min (1421 to 1558 s) | 124.6 min | 20 min | CI 292e5e8 |
+| access | 5 | 4.3 to 4.6 min (256 to 276 s) | 22.0 min | 3 min | CI 9450394 |
+| offset | 60 | 2.4 to 3.4 min (147 to 201 s) | 176.9 min | 0.8 min | CI 9450394 |
+| march | 5 | 16.8 to 18.3 min (1005 to 1099 s) | 87.4 min | 20 min | CI 9450394 |
 | snm | 155 | seconds (DC), not timed apart | about 2 min | - | CI 4185fb3 |
-| slice_write | 5 | 4.6 to 7.0 s | 0.5 min | 1 min | CI 292e5e8 |
-| all benches | 230 | | about 473 min | 200 min in all, 25 min a run | CI 292e5e8 |
+| slice_write | 5 | 7.1 to 8.4 s | 0.6 min | 1 min | CI 9450394 |
+| all benches | 230 | | about 289 min | 200 min in all, 25 min a run | CI 9450394 |
 
-The whole CI took 467.6 min of user CPU (`time` of `.ci/run`), 70.5 min of wall time on 8 cores
-against the specification's aim of 30, so a 2-core machine would need about four hours against
-the 120-minute limit. Against CI 4185fb3 the march fell from 37.5 to 39.5 CPU minutes a corner
-to 23.7 to 26.0 (KLU and no step cap below the print step; design notes, March solver and step
-cap), while an offset sample rose from 2.3 to 3.1 minutes to 4.4 to 5.9, because the
-charge tolerance of 1e-16 C that keeps the latch's near-balanced decisions from stopping the run
-costs time (design notes, Offset bench stopped in near-balanced decisions). Every target is
-missed, and the longest run (the march at ss_cold, 26.0 min) is over 25 min; it stays open
-(pending cpu_budget). The faults rerun read_snm for one bit-cell draw and the layout's LVS; the
-build, the unit tests and DRC, LVS and extraction of the slice were not timed apart.
+The whole CI took 289.0 min of user CPU (`time` of `.ci/run`) and 43.8 min of wall time on 8
+cores, against the specification's aim of 30, so a 2-core machine would need about two and a
+half hours against the 120-minute limit. The longest run, the march at ss_cold, took 18.3 min,
+within the 25 minutes. In CI 292e5e8 the same benches took about 473 CPU minutes and CI 70.5 min.
+The offset bench now holds its tight charge tolerance only around the cycles that fire and
+starts its searches from the middle and from the predicted offset (design notes, Offset bench
+CPU a sample); the march and access decks take the trapezoidal rule, the march a looser
+truncation check for its XSPICE devices, and the access bench goes straight to gmin stepping
+(design notes, March and access bench integration). In CI 9450394 the march ran last, after the
+offset samples, which set the wall time; the march's own time limit of 60 minutes, kept from
+when it took 40, is gone. The offset bench misses its target by three to four times and the
+access bench by about half, so the 200-minute budget and the 30-minute aim stay open (pending
+cpu_budget). The faults rerun read_snm for one bit-cell draw and the layout's LVS; the build,
+the unit tests and DRC, LVS and extraction of the slice were not timed apart.
 
 ## Getting started
 
