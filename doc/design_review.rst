@@ -139,48 +139,49 @@ specification and the design. Each finding is listed with where it stands.
      - CI took 89 minutes on 8 cores against the specification's 30-minute aim, about 560 CPU
        minutes of benches, so a 2-core machine would need over four hours.
      - serious
-     - The offset bench simulates only the control's timing part and runs with KLU at a
-       relative tolerance of 3e-4, which took a sample from about 6 to about 2.5 CPU minutes.
-       The access bench takes KLU. The march takes KLU and no step cap below the print step,
-       23.7 to 26.0 CPU minutes a corner in CI of commit 292e5e8 against 37.5 to 39.5 (design
-       notes, March solver and step cap). The offset bench's numerical stops were fixed by a charge tolerance of
-       1e-16 C, which costs CPU time (design notes, Offset bench stopped in near-balanced
-       decisions). Open: the budget and the 30-minute aim are missed (pending cpu_budget, with
-       the figures of the last clean-clone CI in the README).
+     - The offset bench simulates only the control's timing part, runs with KLU at a relative
+       tolerance of 3e-4, holds a charge tolerance of 1e-16 C only around the cycles that fire
+       (without it near-balanced decisions stopped the run), and starts its searches from the
+       middle and from the predicted offset: 2.4 to 3.4 CPU minutes a sample in CI of commit
+       9450394. The march takes KLU, no step cap below the print step, the trapezoidal rule and
+       a looser truncation check for its XSPICE devices: 16.8 to 18.3 CPU minutes a corner,
+       within the 25 minutes of one run. The access bench takes KLU and the trapezoidal rule:
+       4.3 to 4.6 minutes. Open: CI took 43.8 min and about 289 CPU minutes against 30 and 200
+       (pending cpu_budget, with the figures in the README).
      - CPU table in the README; design notes, Simulation economy
    * - V2
      - Trimmed residuals beyond half a step (-3.00 mV at tt where the step is about 4.3 mV,
        +2.46 mV at sf_cold), so the calibration decision differs from a read decision.
      - serious
-     - Measured causes: the common source floats between fires, so its level at fire depends
+     - Measured causes: the common source floated between fires, so its level at fire depended
        on the time since the last fire and on the code of the last fire (0.10 and 0.15 mV at tt
-       without mismatch); the half-step leg moves the offset by 0.6 to 0.75 of a step rather
-       than half; the step itself changes by up to 1.6 times across the code 15 to 16
-       transition. Fix of the first: the common source is precharged to vdd with the other
-       amplifier nodes. The other two stay open with the trim legs of V3. On the extracted
-       slice the modes bench, rerunning the two worst draws of the offset bench, measured local
-       steps of 7.39 mV (sf_cold seed 3) and 6.50 mV (tt seed 10), with the half-step leg at
-       3.0 to 3.4 mV and calibration fires within 0.05 mV of one another with and without a
-       code switch before them. sf_cold sample 3 ends at 4.69 mV, beyond the 4 mV limit, on a
-       tie at code 12 where the better code still leaves 3.0 mV, so the cause is the step
-       (V3), pending.
+       without mismatch), fixed by precharging it to vdd with the other amplifier nodes. On the
+       extracted slice the modes bench, rerunning the two worst draws of the offset bench,
+       measured local steps of 7.39 mV (sf_cold seed 3) and 6.50 mV (tt seed 10), with the
+       half-step leg at 3.0 to 3.4 mV and calibration fires within 0.05 mV of one another with
+       and without a code switch before them, so the residuals come from the size of the step
+       (V3), not from the calibration fire. With the amplifier's gain restored (V3), CI of
+       commit 9450394 left every one of its 60 samples within 4 mV, the worst at 3.509 mV, and
+       19 over the 2 mV stretch, which waits for a smaller step.
      - offset modes design bench (read, spaced, calibration and switched modes); design notes;
        offset_trimmed
    * - V3
      - The code step is 3.1 to 5.8 mV from ss_cold to ff_hot, not the 2.9 mV of the design's
        comment, and the untrimmed sigma reaches 13.2 mV at ff_hot.
      - serious
-     - Open. Measured since: the legs' gates droop as src falls, so the current of a unit
-       depends on its driver's strength, and the code 16 to 17 step is 6.2 to 6.6 mV against 3.2
-       to 3.7 mV from 15 to 16 at tt (the 1.2 um legs drooped more, which made them look
-       non-monotonic); a unit's current spreads by 40 to 47% at the cold corners. At ss_cold
-       the pair and legs alone give 3.6 mV of the 30 mV untrimmed sigma, and the latch and the
-       isolation switches most of the rest, because the preamplifier gives almost no gain before
-       the latch there. The next design step is gain before the latch at the cold corners with
-       stiffly held, better matched trim units (design notes, Where the untrimmed spread comes
-       from at ss_cold). The same thin gain failed the reads on the first extracted slice, until
-       the tail was widened (design notes, Extracted slice in the macro).
-     - offset modes design bench; trim_cover with the model
+     - Cause of the spread, measured: at ss_cold the 1 by 0.5 um tail pulled the common source
+       down 0.76 V in the long fire pulse, na and nb followed it into the pair's linear region,
+       and the PMOS isolation switches, near their threshold there, passed only a small part of
+       the preamplifier's output to the latch, so the latch's and the switches' offsets reached
+       the input nearly undivided (design notes, Gain before the latch at ss_cold). Fix: a tail
+       0.5 um wide at minimum length, whose current tracks the inverters that time the pulse.
+       On the schematic the untrimmed sigma at ss_cold fell from 21.1 to 7.8 mV and stayed at
+       9.9 mV at ff_hot (12 seeds); on the extracted slice it is 13.8 to 16.6 mV at the five
+       corners (CI of commit 9450394). Open: the mean step grew to 5.2 to 6.1 mV without
+       mismatch, and the legs' gates droop and their units spread by 40 to 47% at the cold
+       corners, so weaker, stiffly held trim legs are the next step; the range now covers more
+       than eight sigma.
+     - offset modes design bench; offset_untrimmed_sigma; trim_cover with the model
    * - V4
      - The access bench stopped with "timestep too small" in its supply ramp at ss, 1.32 V and
        -20 C.
