@@ -134,9 +134,11 @@ The offset bench now holds its tight charge tolerance only around the cycles tha
 starts its searches from the middle and from the predicted offset (design notes, Offset bench
 CPU a sample); the march and access decks take the trapezoidal rule, the march a looser
 truncation check for its XSPICE devices, and the access bench goes straight to gmin stepping
-(design notes, March and access bench integration). In CI 9450394 the march ran last, after the
-offset samples, which set the wall time; the march's own time limit of 60 minutes, kept from
-when it took 40, is gone. The offset bench misses its target by three to four times and the
+(design notes, March and access bench integration). In CI 9450394 the march started only after the
+last offset sample, so the two set the wall time one after the other; signoff started the
+benches in the order in which the specification's table lists their rows (access, offset, snm,
+march), in that run and in the next one, where the march's own time limit of 60 minutes, kept
+from when it took 40, was gone. The offset bench misses its target by three to four times and the
 access bench by about half, so the 200-minute budget and the 30-minute aim stay open (pending
 cpu_budget). The faults rerun read_snm for one bit-cell draw and the layout's LVS; the build,
 the unit tests and DRC, LVS and extraction of the slice were not timed apart.
