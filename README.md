@@ -31,11 +31,15 @@ The column slice is drawn and extracted, and every bench of the macro simulates 
 predecoders are simulated from their schematics, with estimated wire loads. signoff prints such
 rows as "met on the schematic", because those other cells have no layout. Runs named:
 
-- **CI 9450394**: `.ci/run` on a clean clone of commit 9450394, HOME empty, on this machine's 8
-  cores, nothing else running: exit 2 in 43.8 min, only because offset_trimmed, now met in every
-  sample, was still on the pending list. The next commit took it off the list and changed nothing
-  else that a bench simulates. Every figure below is from this run's
-  `build/signoff/*/spec/table.md` and the benches' logs unless another run is named.
+- **CI 268cf03**: `.ci/run` on a clean clone of commit 268cf03, HOME empty, on this machine's 8
+  cores, nothing else running: SIGNOFF OPEN for bukcal and for column_slice, exit 0, 42.4 min of
+  wall time and 277.2 min of user CPU. Its figures (`build/signoff/bukcal/spec/values.csv`) are
+  those of CI 9450394, value for value.
+- **CI 9450394**: the same on commit 9450394: exit 2 in 43.8 min, only because offset_trimmed, now
+  met in every sample, was still on the pending list. Commit 268cf03 took it off the list and
+  dropped the march's own time limit, and changed nothing that a bench simulates. Every figure
+  below is from this run's `build/signoff/*/spec/table.md` and the benches' logs unless another
+  run is named.
 - **CI 292e5e8**: the same on commit 292e5e8, 70.5 min, before the sense amplifier's tail was cut
   to 0.5 by 0.13 um, the benches' numerical settings were changed and the offset bench's searches
   were shortened.
@@ -127,7 +131,7 @@ benches and 25 for the longest run, and the plan's targets a run.
 | all benches | 230 | | about 289 min | 200 min in all, 25 min a run | CI 9450394 |
 
 The whole CI took 289.0 min of user CPU (`time` of `.ci/run`) and 43.8 min of wall time on 8
-cores, against the specification's aim of 30, so a 2-core machine would need about two and a
+cores in CI 9450394, and 277.2 and 42.4 min in CI 268cf03, against the specification's aim of 30, so a 2-core machine would need about two and a
 half hours against the 120-minute limit. The longest run, the march at ss_cold, took 18.3 min,
 within the 25 minutes. In CI 292e5e8 the same benches took about 473 CPU minutes and CI 70.5 min.
 The offset bench now holds its tight charge tolerance only around the cycles that fire and
