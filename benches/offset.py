@@ -52,7 +52,8 @@ UNTRIMMED_CODE = 16
 # The untrimmed search starts on 25.6 mV about the offset that the code and the trimmed figure
 # predict, 5.6 mV a code, and goes on beyond it only if the flip lies outside. In CI of commit
 # 292e5e8 the step was 5.3 to 5.8 mV a code and no untrimmed figure lay more than 6.4 mV from
-# that line.
+# that line. With the 0.5 um tail (CI of commit 268cf03) the farthest lay 9.1 mV from it, and no
+# search had to go beyond the window.
 CODE_STEP = 5.6 * MV
 UNTRIMMED_WINDOW = 12.8 * MV
 
