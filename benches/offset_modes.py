@@ -11,8 +11,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import offset  # noqa: E402
-from benches.offset import MV, NS, PERIOD, READ_DELAY, edge_time, nano  # noqa: E402
+from benches.offset import MV, NS, PERIOD, READ_DELAY, edge_time  # noqa: E402
 from tools.measure import BracketError, MeasurementError, bisect  # noqa: E402
+from tools.ngspice import Ngspice, SimulationError, logic_level, nano, write_spiceinit  # noqa: E402
 
 # the code of the fire before a switched trial: the LSB trial of a search that ends on code
 # c follows the trial of c with bit 1 flipped and bit 0 cleared, or a larger jump
@@ -123,7 +124,7 @@ class ModeBench(offset.Bench):
         fire = f"when v(fire)={half:.6g} rise=1 from={nano(edge_time(edge))} to={nano(read)}"
         values = self.measure({"dl": f"find v(xslice.dl) {fire}", "dlb": f"find v(xslice.dlb) {fire}",
                                "dout": f"find v(dout0) at={nano(read)}"})
-        decision = bool(offset.logic_level(values["dout"], self.vdd, "dout[0]"))
+        decision = bool(logic_level(values["dout"], self.vdd, "dout[0]"))
         trial = offset.Trial(edge, request, source, values["dl"] - values["dlb"], decision)
         self.trials.append(trial)
         if mode == "cal":
@@ -160,7 +161,7 @@ def search(bench, mode, code):
 def main():
     env = offset.environment()
     folder = pathlib.Path(env["dir"])
-    offset.write_spiceinit(folder, env["pdk_root"])
+    write_spiceinit(folder, env["pdk_root"])
     (folder / "modes.sp").write_text(deck(env, offset.cell_files(env["netlist"])))
     codes = [int(code) for code in os.environ.get("MODES_CODES", "15 16 17").split()]
     modes = os.environ.get("MODES", "read cal spaced").split()
@@ -168,7 +169,7 @@ def main():
           f"codes {codes}, modes {modes}, bracket +-{BRACKET_MV:g} mV", flush=True)
     started = time.monotonic()
     with open(folder / "ngspice.log", "w") as log:
-        spice = offset.Ngspice(folder, "modes.sp", log)
+        spice = Ngspice(folder, "modes.sp", log)
         try:
             bench = ModeBench(spice, env["vdd"])
             bench.idle(codes[0])
@@ -200,6 +201,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (offset.SimulationError, MeasurementError, OSError) as error:
+    except (SimulationError, MeasurementError, OSError) as error:
         print(f"offset modes failed: {error}", file=sys.stderr)
         sys.exit(1)

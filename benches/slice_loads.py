@@ -18,7 +18,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.offset import write_spiceinit  # noqa: E402
+from tools.ngspice import write_spiceinit  # noqa: E402
 
 VDD = 1.2
 WINDOW = 2e-9          # each input's window; its active edge comes 1 ns in

@@ -54,65 +54,9 @@ def quiet_search(bench, bracket, guess=offset.SPLIT_GAIN, resolution=offset.TRIM
     return result, printed.getvalue()
 
 
-# Replies of ngspice in pipe mode
-
-class ParseMeasuresTest(unittest.TestCase):
-    def test_trial_reply(self):
-        values = offset.parse_measures(reply("offset_reply_trial.txt"), ["dl_9", "dlb_9", "dout_9"])
-        self.assertAlmostEqual(values["dl_9"], 1.267312, places=9)
-        self.assertAlmostEqual(values["dlb_9"], 1.264112, places=9)
-        self.assertAlmostEqual(values["dout_9"], 1.199874, places=9)
-        self.assertAlmostEqual((values["dl_9"] - values["dlb_9"]) / MV, 3.2, places=6)
-
-    def test_names_in_other_case(self):
-        values = offset.parse_measures("DONE_2             =  1.19e+00\n", ["done_2"])
-        self.assertAlmostEqual(values["done_2"], 1.19)
-
-    def test_failed_measure(self):
-        with self.assertRaisesRegex(MeasurementError, "no value for dl_9.*fail"):
-            offset.parse_measures(reply("offset_reply_failed.txt"), ["dl_9", "dlb_9", "dout_9"])
-
-    def test_garbled_number(self):
-        with self.assertRaisesRegex(MeasurementError, "dl_9 as '1.26x7e-01', not a number"):
-            offset.parse_measures(reply("offset_reply_garbled.txt"), ["dl_9", "dlb_9", "dout_9"])
-
-    def test_empty_reply(self):
-        with self.assertRaisesRegex(MeasurementError, "no value for dout_9"):
-            offset.parse_measures("", ["dout_9"])
-
-    def test_value_given_twice(self):
-        with self.assertRaisesRegex(MeasurementError, "twice"):
-            offset.parse_measures("dout_9 = 1.2\ndout_9 = 0.0\n", ["dout_9"])
-
-    def test_a_stop_reply(self):
-        offset.check_stopped(reply("offset_reply_stop.txt"), 133e-9)
-
-    def test_timestep_too_small(self):
-        with self.assertRaisesRegex(SimulationError, "Timestep too small; time = 1.25032e-07"):
-            offset.check_stopped(reply("offset_reply_timestep.txt"), 133e-9)
-
-    def test_run_that_never_stopped(self):
-        with self.assertRaisesRegex(SimulationError, "did not stop at 133.00 ns"):
-            offset.check_stopped("doAnalyses: ...\nngspice 5 -> echo\n", 133e-9)
-
-    def test_deck_error(self):
-        with self.assertRaisesRegex(SimulationError, "loading the deck: Error on line 12"):
-            offset.check_reply("Circuit: offset\nError on line 12 or its substitute:\n", "loading the deck")
-
-
 # Levels and codes
 
-class LevelTest(unittest.TestCase):
-    def test_levels(self):
-        self.assertEqual(offset.logic_level(1.15, VDD, "dout"), 1)
-        self.assertEqual(offset.logic_level(0.96, VDD, "dout"), 1)
-        self.assertEqual(offset.logic_level(0.02, VDD, "dout"), 0)
-        self.assertEqual(offset.logic_level(0.24, VDD, "dout"), 0)
-
-    def test_between_levels(self):
-        with self.assertRaisesRegex(MeasurementError, "dout sits at 0.6 V"):
-            offset.logic_level(0.6, VDD, "dout")
-
+class CodeTest(unittest.TestCase):
     def test_code_bit_order(self):
         self.assertEqual(offset.code_of([VDD, VDD, 0.0, 0.0, 0.0], VDD), 3)
         self.assertEqual(offset.code_of([0.0, 0.0, 0.0, 0.0, VDD], VDD), 16)
@@ -498,27 +442,6 @@ class DeckTest(unittest.TestCase):
         names = lambda setting: [item.split("=")[0] for item in setting.split()]
         self.assertEqual(names(offset.TIGHT), names(offset.LOOSE))
         self.assertEqual(offset.TIGHT, "chgtol=1e-16")
-
-
-class SpiceinitTest(unittest.TestCase):
-    def test_kit_paths_and_one_thread(self):
-        with tempfile.TemporaryDirectory() as folder:
-            kit = Path(folder) / "pdk/ihp-sg13g2/libs.tech/ngspice"
-            kit.mkdir(parents=True)
-            (kit / ".spiceinit").write_text("osdi '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/psp103.osdi'\n")
-            run = Path(folder) / "run"
-            run.mkdir()
-            offset.write_spiceinit(run, Path(folder) / "pdk")
-            text = (run / ".spiceinit").read_text()
-        self.assertIn("'$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'", text)
-        self.assertNotIn("$PDK/", text)
-        self.assertEqual(text.splitlines()[-1], "set num_threads=1")
-
-    def test_missing_kit(self):
-        with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaises(OSError):
-                offset.write_spiceinit(folder, Path(folder) / "nokit")
-            self.assertFalse((Path(folder) / ".spiceinit").exists())
 
 
 if __name__ == "__main__":
