@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists rtl layout layout-picture test test-python test-rtl rules signoff check crossings clean
+.PHONY: all netlists rtl layout layout-picture test test-python test-rtl rules flow signoff check crossings clean
 
 all: netlists rtl layout
 
@@ -67,6 +67,10 @@ rules: layout
 	if [ -z "$$python" ]; then echo "make rules needs a Python with klayout and numpy, and neither $(PYTHON) nor PYTHON_EXE ($(PYTHON_EXE)) has them" >&2; exit 2; fi; \
 	echo "$$python tools/rules.py $(SLICE_GDS)"; \
 	$$python tools/rules.py $(SLICE_GDS)
+
+# Calibration engine through the kit's stock OpenROAD flow, routed and timed at two corners
+flow:
+	$(PYTHON) flow/run.py
 
 # Sign-off, every configuration in signoff/ (the limits files are included by them)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
