@@ -133,6 +133,14 @@ class Ngspice:
                 raise SimulationError(f"ngspice ended early:\n{tail}")
             self.buffer += chunk
 
+    def cpu_seconds(self):
+        """CPU time that the ngspice process has taken so far, from /proc."""
+        try:
+            fields = pathlib.Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        except (OSError, IndexError) as error:
+            raise SimulationError(f"can't read ngspice's CPU time: {error}") from None
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
     def close(self):
         if self.process.poll() is None:
             try:

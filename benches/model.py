@@ -1,0 +1,507 @@
+#!/usr/bin/env python3
+"""Behavioural model's parameters from block simulations, the model against a transistor read, and its yield."""
+
+import math
+import os
+import pathlib
+import re
+import resource
+import shutil
+import statistics
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import make_decks, model_noise, offset, plan  # noqa: E402
+from benches import model_slices as slices  # noqa: E402
+from tools import measure, waveform  # noqa: E402
+from tools.measure import MeasurementError  # noqa: E402
+from tools.ngspice import SimulationError, check_reply, write_spiceinit  # noqa: E402
+
+MV = 1e-3
+NS = 1e-9
+UA = 1e-6
+
+CODES = 32
+UNTRIMMED_CODE = 16
+
+# Nominal run: code 16 and one bit away from it, code 0 for the MSB, code 15 as a check of the
+# bit weights at the major carry, and code 16 with the half-step leg on. Brackets sit about the
+# offset that 5.6 mV a code predicts, which the drawn slice's 5.2 to 6.1 mV a code keeps within.
+NOMINAL_CODES = [16, 0, 17, 18, 20, 24, 15]
+NOMINAL_WINDOW = 10 * MV
+NOMINAL_WIDTH = 0.5 * MV
+CALIBRATION_GUESS = -2.8 * MV
+
+# Mismatch run
+DRAWS = 12
+MISMATCH_SEED = 7
+MISMATCH_BRACKET = (-48 * MV, 48 * MV)
+MISMATCH_WIDTH = 2 * MV
+WHOLE = (-150 * MV, 150 * MV)
+
+# Cell read current
+CELL_DRAWS = 40
+CELL_SEED = 11
+
+# Numerical settings
+# A search cycle takes 13 s of CPU with 12 copies at reltol 1e-3 and the default charge
+# tolerance, against 40 s at the offset bench's settings; over two cycles at tt the splits moved
+# by 31 uV at most and every decision stayed the same. The timed reads go back to the offset
+# bench's settings, since reltol 1e-3 moved fire 17 ps.
+SEARCH_OPTIONS = ".options klu reltol=1e-3 rshunt=1e9"
+TIMED_OPTIONS = "reltol=3e-4"
+
+# Macro read: three reads at 100 MHz from cells that start at the inverse checkerboard, so that
+# rows 0 and 15 of column 0 hold 0xFF and 0x00. The first read sets dout and is never timed.
+MACRO_READS = [0, 30, 0]
+MACRO_TIMED = [1, 2]
+
+# Yield
+YIELD_MACROS = 400
+YIELD_SEED = 1
+
+MODEL_SOURCES = ["rtl/bukcal_model.sv", "rtl/bukcal_calibration.sv"]
+
+
+# Statistics
+
+def sigma_interval(sigma, count, z=1.96):
+    """95% interval of a sample sigma from count draws, from the Wilson-Hilferty chi-square quantiles."""
+    if count < 3 or not sigma >= 0:
+        raise MeasurementError(f"a sigma interval needs three draws or more, got {count}")
+    freedom = count - 1
+
+    def quantile(z_value):
+        term = 2.0 / (9.0 * freedom)
+        return freedom * (1.0 - term + z_value * math.sqrt(term)) ** 3
+
+    return sigma * math.sqrt(freedom / quantile(z)), sigma * math.sqrt(freedom / quantile(-z))
+
+
+def trim_cover(offset_code, mean, sigma):
+    """Reach of the trim on each side of the untrimmed mean, in sigmas; the smaller and both.
+
+    A flip point u at code 16 is cancelled by some code when -(reach up) <= u <= reach down."""
+    if len(offset_code) != CODES:
+        raise MeasurementError(f"the offset table has {len(offset_code)} codes, not {CODES}")
+    if not sigma > 0:
+        raise MeasurementError(f"the untrimmed sigma is {sigma!r}")
+    down = offset_code[UNTRIMMED_CODE] - offset_code[0]
+    up = offset_code[CODES - 1] - offset_code[UNTRIMMED_CODE]
+    if not (down > 0 and up > 0):
+        raise MeasurementError(f"the trim does not move the flip point both ways (down {down:.4g}, up {up:.4g})")
+    high_side = (down - mean) / sigma
+    low_side = (up + mean) / sigma
+    return min(high_side, low_side), high_side, low_side
+
+
+def bit_weights(offsets):
+    """Change of the flip point for each trim bit, from the offsets at codes 16, 0, 17, 18, 20 and 24."""
+    missing = [code for code in (16, 0, 17, 18, 20, 24) if code not in offsets]
+    if missing:
+        raise MeasurementError(f"no offset at codes {missing}")
+    weights = [offsets[16 + (1 << bit)] - offsets[16] for bit in range(4)]
+    weights.append(offsets[16] - offsets[0])
+    return weights
+
+
+def offset_table(offsets):
+    """Flip point at every code: the measured figure where there is one, else the code-16 figure plus
+    the weights of the bits that differ from code 16."""
+    weights = bit_weights(offsets)
+    table = []
+    for code in range(CODES):
+        value = offsets[16] + sum(weights[bit] for bit in range(4) if code >> bit & 1)
+        if not code >> 4 & 1:
+            value -= weights[4]
+        table.append(offsets.get(code, value))
+    return table
+
+
+def weights_table(offsets):
+    """The same table from the bit weights alone, for the check at the codes measured directly."""
+    weights = bit_weights(offsets)
+    return [offsets[16] + sum(weights[bit] for bit in range(4) if code >> bit & 1) - (0 if code >> 4 & 1 else weights[4])
+            for code in range(CODES)]
+
+
+def access_error_pct(model_ns, transistor_ns):
+    if not (model_ns > 0 and transistor_ns > 0):
+        raise MeasurementError(f"read access of {model_ns!r} and {transistor_ns!r} ns can't be compared")
+    return 100.0 * abs(model_ns - transistor_ns) / transistor_ns
+
+
+# Cell read current
+
+def cell_deck(header, cells, count, vdd_name="{vdd}"):
+    """Read current of count cells holding 0 on q, word line and both bitlines at vdd, at one DC point."""
+    lines = ["* cell read current", f".include {header}"] + [f".include {path}" for path in cells]
+    lines += [f"vdd vdd 0 {vdd_name}"]
+    for k in range(count):
+        lines += [f"vbl{k} bl{k} 0 {vdd_name}", f"xcell{k} bl{k} vdd vdd vdd 0 bitcell",
+                  f".nodeset v(xcell{k}.q)=0 v(xcell{k}.q_b)={vdd_name}"]
+    lines += [".op", ".control", "run", "set numdgt=7"]
+    lines += [f"print -i(vbl{k}) v(xcell{k}.q) v(xcell{k}.q_b)" for k in range(count)]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_cell_currents(log, count, vdd):
+    """Read currents from a cell deck's log; each cell must still hold 0 on q."""
+    currents = []
+    for k in range(count):
+        values = {}
+        for name in (f"-i(vbl{k})", f"v(xcell{k}.q)", f"v(xcell{k}.q_b)"):
+            found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.MULTILINE | re.IGNORECASE)
+            if len(found) != 1:
+                raise MeasurementError(f"the cell deck gave {name} {len(found)} times")
+            try:
+                values[name] = float(found[0])
+            except ValueError:
+                raise MeasurementError(f"the cell deck gave {name} as {found[0]!r}") from None
+        current, q, q_b = values.values()
+        if not (q < 0.3 * vdd and q_b > 0.7 * vdd):
+            raise MeasurementError(f"cell {k} did not hold its 0 under read (q {q:.3g} V, q_b {q_b:.3g} V)")
+        if not current > 0:
+            raise MeasurementError(f"cell {k} draws {current:.4g} A from its bitline, not a read current")
+        currents.append(current)
+    return currents
+
+
+def run_batch(folder, deck_name, deck_text, log_name):
+    folder = pathlib.Path(folder)
+    (folder / deck_name).write_text(deck_text)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=environment, capture_output=True,
+                            text=True, timeout=1800)
+    log = result.stdout + result.stderr
+    (folder / log_name).write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice stopped on {deck_name} (exit {result.returncode}): {log[-400:]}")
+    check_reply(log, f"running {deck_name}")
+    return log
+
+
+def cell_currents(env, folder, cells, vdd):
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder, env["pdk_root"])
+    nominal = parse_cell_currents(run_batch(folder, "cell_nominal.sp", cell_deck(env["header"], cells, 1),
+                                            "cell_nominal.log"), 1, vdd)[0]
+    header = folder / "header_mismatch.spice"
+    header.write_text(slices.mismatch_header(pathlib.Path(env["header"]).read_text(), CELL_SEED))
+    draws = parse_cell_currents(run_batch(folder, "cell_mismatch.sp", cell_deck(header, cells, CELL_DRAWS),
+                                          "cell_mismatch.log"), CELL_DRAWS, vdd)
+    return nominal, draws
+
+
+# Slice runs
+
+def nominal_copies():
+    copies = []
+    for code in NOMINAL_CODES:
+        guess = offset.CODE_STEP * (code - UNTRIMMED_CODE)
+        copies.append(slices.Copy(f"code{code}", code, bracket=(guess - NOMINAL_WINDOW, guess + NOMINAL_WINDOW),
+                                  width=NOMINAL_WIDTH, whole=WHOLE, cells=(code == UNTRIMMED_CODE)))
+    copies.append(slices.Copy("calibrating16", UNTRIMMED_CODE, calibrating=True,
+                              bracket=(CALIBRATION_GUESS - NOMINAL_WINDOW, CALIBRATION_GUESS + NOMINAL_WINDOW),
+                              width=NOMINAL_WIDTH, whole=WHOLE))
+    return copies
+
+
+def mismatch_copies():
+    return [slices.Copy(f"draw{k}", UNTRIMMED_CODE, bracket=MISMATCH_BRACKET, width=MISMATCH_WIDTH, whole=WHOLE)
+            for k in range(DRAWS)]
+
+
+# rows of the read copy's column: row 0 holds 1, row 1 holds 0
+READ_ROWS = [1, 0]
+
+
+def slice_run(folder, title, header, cells, env, copies, view, reads):
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder, env["pdk_root"])
+    deck = slices.deck(title, header, cells, slices.stdcells(env["pdk_root"]), copies, view,
+                       READ_ROWS if reads else (), SEARCH_OPTIONS)
+    (folder / "slices.sp").write_text(deck)
+    figures = {}
+    with open(folder / "ngspice.log", "w") as log:
+        run = slices.SliceRun(folder, "slices.sp", log, copies, env["vdd"])
+        run.firing = lambda edge: False
+        try:
+            times = run.place_split(0)
+            print(f"{title}: precharge released {times['released_c0'] / NS:.3f} ns and fire "
+                  f"{times['fire_c0'] / NS:.3f} to {times['fall_c0'] / NS:.3f} ns after the clock pin", flush=True)
+            results = slices.search_all(run, copies, report=lambda text: print(f"  {text}", flush=True))
+            figures["flips"] = results
+            figures["timing"] = times
+            searched = run.spice.cpu_seconds()
+            print(f"{title}: {searched:.1f} s of CPU to the end of the searches", flush=True)
+            if reads:
+                figures.update(timed_reads(run, copies))
+                print(f"{title}: {run.spice.cpu_seconds() - searched:.1f} s of CPU in the timed reads", flush=True)
+            figures["edges"] = run.next_edge
+        finally:
+            run.close()
+    return figures
+
+
+def timed_reads(run, copies):
+    """Reads of the read copy's two cells on tight settings: split at fire, clock to fire, fire to dout."""
+    reader = next(copy for copy in copies if copy.cells)
+    run.spice.send(f"option {TIMED_OPTIONS}")
+    run.firing = lambda edge: True
+    last = reader.trials[-1].decision
+    # read the cell that flips dout first, then the other, so both edges are timed
+    order = [1, 0] if last else [0, 1]
+    result = {"split": [], "clock_to_fire": [], "fire_to_dout": {}}
+    for row in order:
+        value = READ_ROWS[row]
+        decisions = run.cycle({}, rows=[(reader.name, row)])
+        edge, split, decision = decisions[reader.name]
+        if decision != bool(value):
+            raise MeasurementError(f"the read copy read {int(decision)} from a cell holding {value}")
+        clock_to_fire, delay = run.dout_delay(edge, reader.name, "rise" if value else "fall")
+        print(f"  read of a cell holding {value} at edge {edge}: split at fire {split / MV:+.1f} mV, fire "
+              f"{clock_to_fire / NS:.3f} ns after the clock pin, dout {delay / NS:.3f} ns after fire", flush=True)
+        result["split"].append(abs(split))
+        result["clock_to_fire"].append(clock_to_fire)
+        result["fire_to_dout"]["rise" if value else "fall"] = delay
+    return result
+
+
+# Macro read on transistors
+
+def macro_deck(cells):
+    cycles = [plan.Cycle(cen=1, we=0, addr=addr) for addr in MACRO_READS]
+    stop = plan.edge_time(len(cycles) - 1) + plan.PERIOD / 2
+    dout = " ".join(f"v(dout{i})" for i in range(plan.BITS))
+    lines = ["* BUKCAL model bench: three reads of the whole macro, code 16 on every amplifier"]
+    lines += [f".include {path}" for path in cells]
+    lines += make_decks.supplies(None) + ["", "* bit cells start resolved"] + make_decks.cell_start() + [""]
+    lines += ["* trim code 16 from two bench drivers"]
+    lines += make_decks.driver("trim_high", "{vdd}") + make_decks.driver("trim_low", "0")
+    for bit in range(plan.BITS):
+        for k in range(5):
+            lines.append(f"rtrim{5 * bit + k} {'trim_high' if k == 4 else 'trim_low'} trim{5 * bit + k} 10")
+    lines += [""] + make_decks.inputs(cycles, with_cal=True) + [""] + make_decks.macro_and_loads() + [""]
+    # the access bench's settings (design notes, March and access bench integration)
+    lines += [".options method=trap reltol=1e-4 klu noopiter",
+              f".tran 0.5n {stop / NS:.1f}n",
+              f".save v(clk) {dout}",
+              ".control", "run", "rusage time", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata macro.dat v(clk) {dout}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def expected_word(addr):
+    return plan.checkerboard(addr, inverse=True)
+
+
+def macro_access(folder, env, cells):
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder, env["pdk_root"])
+    cells = [env["header"]] + cells + [ROOT / "spice/bukcal_macro.sp", ROOT / "spice/array.sp",
+                                       slices.stdcells(env["pdk_root"])]
+    run_batch(folder, "macro.sp", macro_deck(cells), "macro.log")
+    wave = waveform.load(folder / "macro.dat", ["v(clk)"] + [f"v(dout{bit})" for bit in range(plan.BITS)])
+    douts = [wave[f"v(dout{bit})"] for bit in range(plan.BITS)]
+    reads = [(plan.edge_time(edge) - plan.SETUP, expected_word(MACRO_READS[edge]), expected_word(MACRO_READS[edge - 1]))
+             for edge in MACRO_TIMED]
+    worst, each = measure.read_access(wave.time, wave["v(clk)"], douts, reads, env["vdd"], plan.PERIOD)
+    return worst, each
+
+
+# Model parameters and Icarus
+
+def write_parameters(path, values, notes):
+    lines = [f"# BUKCAL model parameters, written by benches/model.py: {notes}"]
+    for name, value in values.items():
+        if isinstance(value, str):
+            lines.append(f"{name} {value}")
+        elif isinstance(value, (list, tuple)):
+            lines.append(f"{name} " + " ".join(f"{item:.4f}" for item in value))
+        else:
+            if not math.isfinite(value):
+                raise MeasurementError(f"model parameter {name} is {value!r}")
+            lines.append(f"{name} {value:.5g}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+
+def parse_figures(text, names):
+    """Figures printed as 'name = number' by a model bench; each wanted name exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if not match or match.group(1) not in names:
+            continue
+        name = match.group(1)
+        if name in found:
+            raise MeasurementError(f"{name} is printed twice")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasurementError(f"{name} is printed as {match.group(2)!r}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is printed as {match.group(2)!r}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"no {', '.join(missing)} in the model's output")
+    return found
+
+
+def icarus(folder, bench, top, parameters, plusargs=()):
+    """Compile the model with a bench of its own and run it; its output."""
+    iverilog = shutil.which("iverilog")
+    vvp = shutil.which("vvp")
+    if not (iverilog and vvp):
+        raise SimulationError("the model bench needs iverilog and vvp from Icarus Verilog")
+    binary = pathlib.Path(folder) / f"{top}.vvp"
+    sources = [str(ROOT / path) for path in MODEL_SOURCES] + [str(ROOT / bench)]
+    compiled = subprocess.run([iverilog, "-g2012", "-s", top, "-o", str(binary)] + sources,
+                              capture_output=True, text=True, timeout=300)
+    if compiled.returncode != 0:
+        raise SimulationError(f"iverilog failed on {bench}: {compiled.stderr.strip()[-600:]}")
+    ran = subprocess.run([vvp, "-N", str(binary), f"+bukcal_params={parameters}"] + list(plusargs),
+                         capture_output=True, text=True, timeout=600)
+    output = ran.stdout + ran.stderr
+    (pathlib.Path(folder) / f"{top}.log").write_text(output)
+    if ran.returncode != 0 or re.search(r"^(FATAL|ERROR)", output, re.MULTILINE):
+        raise SimulationError(f"the model's {top} failed: {output.strip()[-600:]}")
+    return output
+
+
+# The bench
+
+def main():
+    env = offset.environment()
+    vdd = env["vdd"]
+    folder = pathlib.Path(env["dir"])
+    netlist_text = pathlib.Path(env["netlist"]).read_text()
+    view = offset.slice_view(netlist_text)
+    print(f"model bench at {env['corner']} ({vdd:g} V, {env['temp']} C): column slice ({view}) in "
+          f"{len(NOMINAL_CODES) + 1} copies without mismatch and {DRAWS} copies with the kit's mismatch "
+          f"section loaded here (seed {MISMATCH_SEED}), the bit cell, .noise of the slice, a read of the "
+          "whole macro, and the SystemVerilog model in Icarus", flush=True)
+    if env["sample"] != "no mismatch":
+        raise SimulationError("the model bench draws its own mismatch, so it runs without samples")
+    started = time.monotonic()
+    cells = [pathlib.Path(env["netlist"])] + [ROOT / path for path in slices.cell_sources(netlist_text)]
+    for path in cells:
+        if not path.is_file():
+            raise SimulationError(f"missing {path}; run make netlists")
+    figures = {}
+    phases = []
+
+    def phase(name):
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        total = used.ru_utime + used.ru_stime
+        phases.append((name, total - sum(cpu for _, cpu in phases)))
+
+    # bit cell
+    nominal_current, current_draws = cell_currents(env, folder / "cell", cells, vdd)
+    current_sigma = statistics.stdev(current_draws)
+    print(f"cell read current {nominal_current / UA:.2f} uA without mismatch; over {CELL_DRAWS} draws (seed "
+          f"{CELL_SEED}) mean {statistics.mean(current_draws) / UA:.2f} uA, sigma {current_sigma / UA:.3f} uA, "
+          f"lowest {min(current_draws) / UA:.2f} uA", flush=True)
+    figures["cell_current_ua"] = nominal_current / UA
+    figures["cell_current_sigma_ua"] = current_sigma / UA
+    phase("bit cell")
+
+    # slices without mismatch
+    nominal = nominal_copies()
+    result = slice_run(folder / "nominal", "model bench, slices without mismatch", env["header"], cells, env,
+                       nominal, view, reads=True)
+    offsets = {copy.code: result["flips"][copy.name][0] for copy in nominal if not copy.calibrating}
+    calibrating = result["flips"]["calibrating16"][0]
+    table = offset_table(offsets)
+    weights = bit_weights(offsets)
+    carry_check = offsets[15] - weights_table(offsets)[15]
+    print("flip points without mismatch (mV): " + ", ".join(f"code {code} {offsets[code] / MV:+.2f}"
+                                                           for code in sorted(offsets))
+          + f", code 16 calibrating {calibrating / MV:+.2f}", flush=True)
+    print("bit weights (mV): " + ", ".join(f"bit {bit} {weights[bit] / MV:.2f}" for bit in range(5))
+          + f"; code 15 measured less code 15 from the weights {carry_check / MV:+.2f} mV", flush=True)
+    phase("slices without mismatch")
+    split = statistics.mean(result["split"])
+    clock_to_fire = statistics.mean(result["clock_to_fire"])
+
+    # slices with mismatch
+    header = folder / "mismatch" / "header_mismatch.spice"
+    header.parent.mkdir(parents=True, exist_ok=True)
+    header.write_text(slices.mismatch_header(pathlib.Path(env["header"]).read_text(), MISMATCH_SEED))
+    draws = mismatch_copies()
+    mismatch = slice_run(folder / "mismatch", "model bench, slices with mismatch", header, cells, env, draws, view,
+                         reads=False)
+    phase("slices with mismatch")
+    untrimmed = [mismatch["flips"][copy.name][0] for copy in draws]
+    mean, sigma = statistics.mean(untrimmed), statistics.stdev(untrimmed)
+    low, high = sigma_interval(sigma, len(untrimmed))
+    print("untrimmed flip points (mV): " + " ".join(f"{value / MV:+.1f}" for value in untrimmed), flush=True)
+    print(f"untrimmed mean {mean / MV:+.2f} mV, sigma {sigma / MV:.2f} mV over {len(untrimmed)} draws; the 95% "
+          f"interval of a {len(untrimmed)}-draw sigma is {low / MV:.2f} to {high / MV:.2f} mV", flush=True)
+    cover, high_side, low_side = trim_cover(table, mean, sigma)
+    print(f"trim reach {high_side:.2f} sigma above the mean and {low_side:.2f} below; with the interval's high "
+          f"sigma, {trim_cover(table, mean, high)[0]:.2f}", flush=True)
+
+    # noise
+    window = result["timing"]["fall_c0"] - result["timing"]["fire_c0"]
+    noise = model_noise.estimate(env["header"], env["netlist"], folder / "noise", vdd, float(env["temp"]), window)
+    print(f"noise at the comparison {noise['noise_mv']:.3f} mV rms, an estimate from .noise", flush=True)
+    phase("noise")
+
+    # macro on transistors
+    transistor_ns, each = macro_access(folder / "macro", env, cells)
+    print("macro read access on transistors: " + ", ".join(f"{value / NS:.3f} ns" for value in each), flush=True)
+    phase("macro read")
+
+    # model parameters
+    parameters = folder / "model_params.txt"
+    values = {"corner": env["corner"], "vdd_v": vdd, "offset_code_mv": [value / MV for value in table],
+              "calibration_shift_mv": (calibrating - offsets[16]) / MV,
+              "offset_mean_mv": mean / MV, "offset_sigma_mv": sigma / MV,
+              "cell_current_ua": nominal_current / UA, "cell_current_sigma_ua": current_sigma / UA,
+              "split_per_ua_mv": split / MV / (nominal_current / UA), "noise_mv": noise["noise_mv"],
+              "clock_to_fire_ns": clock_to_fire / NS,
+              "fire_to_dout_rise_ns": result["fire_to_dout"]["rise"] / NS,
+              "fire_to_dout_fall_ns": result["fire_to_dout"]["fall"] / NS}
+    write_parameters(parameters, values, f"{env['corner']}, column slice ({view})")
+
+    read = parse_figures(icarus(folder, "benches/model_read.sv", "model_read", parameters), ["access_ns"])
+    yields = parse_figures(icarus(folder, "benches/model_yield.sv", "model_yield", parameters,
+                                  [f"+macros={YIELD_MACROS}", f"+seed={YIELD_SEED}"]), ["read_yield"])
+    print(f"model read access {read['access_ns']:.3f} ns against {transistor_ns / NS:.3f} ns on transistors", flush=True)
+    phase("model in Icarus")
+
+    figures["access_error_pct"] = access_error_pct(read["access_ns"], transistor_ns / NS)
+    figures["model_access_ns"] = read["access_ns"]
+    figures["transistor_access_ns"] = transistor_ns / NS
+    figures["trim_cover_sigmas"] = cover
+    figures["read_yield"] = yields["read_yield"]
+    figures["untrimmed_sigma_mv"] = sigma / MV
+    figures["untrimmed_mean_mv"] = mean / MV
+    figures["carry_check_mv"] = carry_check / MV
+    figures["noise_mv"] = noise["noise_mv"]
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}", flush=True)
+
+    print("CPU by part: " + ", ".join(f"{name} {cpu:.1f} s" for name, cpu in phases), flush=True)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model bench took {used.ru_utime + used.ru_stime:.1f} s of CPU ({time.monotonic() - started:.1f} s of "
+          f"wall time)", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, MeasurementError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
