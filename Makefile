@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists rtl layout layout-picture test test-python test-rtl rules flow signoff check crossings clean
+.PHONY: all netlists rtl layout layout-picture test test-python test-rtl rules logic flow signoff check crossings clean
 
 all: netlists rtl layout
 
@@ -67,6 +67,11 @@ rules: layout
 	if [ -z "$$python" ]; then echo "make rules needs a Python with klayout and numpy, and neither $(PYTHON) nor PYTHON_EXE ($(PYTHON_EXE)) has them" >&2; exit 2; fi; \
 	echo "$$python tools/rules.py $(SLICE_GDS)"; \
 	$$python tools/rules.py $(SLICE_GDS)
+
+# Logic bench around the model and the engine's reset test, as signoff runs them
+logic:
+	$(PYTHON) benches/logic.py
+	$(PYTHON) benches/reset.py
 
 # Calibration engine through the kit's stock OpenROAD flow, routed and timed at two corners
 flow:
