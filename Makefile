@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists rtl layout layout-picture test test-python test-rtl rules logic flow signoff check crossings clean
+.PHONY: all netlists rtl layout layout-picture plots test test-python test-rtl rules logic flow signoff check crossings clean
 
 all: netlists rtl layout
 
@@ -42,6 +42,13 @@ build/layout/column_slice.gds: layout/column_slice.tcl
 # Picture of the slice for the design notes, committed with its generator
 layout-picture: build/layout/column_slice.gds layout/plot_layout.py
 	$$PYTHON_EXE layout/plot_layout.py $< column_slice doc/column_slice_layout.png --segments 3 --width 640
+
+# The datasheet's curves from one signoff run folder of signoff/bukcal.toml, committed with
+# their generator: make plots RUN=build/signoff/bukcal LABEL="CI of commit ..."
+RUN ?= build/signoff/bukcal
+LABEL ?= signoff run in $(RUN)
+plots:
+	$(PYTHON) doc/plots.py $(RUN) doc --label "$(LABEL)"
 
 # Tests of our own measurement code and logic
 test: test-python test-rtl

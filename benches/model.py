@@ -33,14 +33,18 @@ UNTRIMMED_CODE = 16
 # offset that 5.6 mV a code predicts, which the drawn slice's 5.2 to 6.1 mV a code keeps within.
 NOMINAL_CODES = [16, 0, 17, 18, 20, 24, 15]
 NOMINAL_WINDOW = 10 * MV
-NOMINAL_WIDTH = 0.5 * MV
+# Five cycles close a 20 mV window to 0.6 to 1.0 mV; 1.1 mV stops every copy there.
+NOMINAL_WIDTH = 1.1 * MV
 CALIBRATION_GUESS = -2.8 * MV
 
 # Mismatch run
 DRAWS = 12
 MISMATCH_SEED = 7
 MISMATCH_BRACKET = (-48 * MV, 48 * MV)
-MISMATCH_WIDTH = 2 * MV
+# Five cycles close the 96 mV bracket to 2.8 to 3.3 mV, and 3.5 mV stops every draw there. At
+# tt a sixth cycle moved each draw by 0.8 mV at most and the sigma from 15.91 to 16.09 mV, well
+# inside the 11.4 to 27.4 mV interval of a 12-draw sigma (design notes, Model bench CPU).
+MISMATCH_WIDTH = 3.5 * MV
 WHOLE = (-150 * MV, 150 * MV)
 
 # Cell read current
@@ -55,10 +59,12 @@ CELL_SEED = 11
 SEARCH_OPTIONS = ".options klu reltol=1e-3 rshunt=1e9"
 TIMED_OPTIONS = "reltol=3e-4"
 
-# Macro read: three reads at 100 MHz from cells that start at the inverse checkerboard, so that
-# rows 0 and 15 of column 0 hold 0xFF and 0x00. The first read sets dout and is never timed.
-MACRO_READS = [0, 30, 0]
-MACRO_TIMED = [1, 2]
+# Macro read: two reads at 100 MHz from cells that start at the inverse checkerboard, so that
+# rows 0 and 15 of column 0 hold 0xFF and 0x00. The output latches start holding word
+# MACRO_START (.ic on their state nodes), so the first read toggles every bit and is timed too.
+MACRO_START = 0
+MACRO_READS = [30, 0]
+MACRO_TIMED = [0, 1]
 
 # Yield
 YIELD_MACROS = 400
@@ -205,7 +211,7 @@ def nominal_copies():
     for code in NOMINAL_CODES:
         guess = offset.CODE_STEP * (code - UNTRIMMED_CODE)
         copies.append(slices.Copy(f"code{code}", code, bracket=(guess - NOMINAL_WINDOW, guess + NOMINAL_WINDOW),
-                                  width=NOMINAL_WIDTH, whole=WHOLE, cells=(code == UNTRIMMED_CODE)))
+                                  width=NOMINAL_WIDTH, whole=WHOLE))
     copies.append(slices.Copy("calibrating16", UNTRIMMED_CODE, calibrating=True,
                               bracket=(CALIBRATION_GUESS - NOMINAL_WINDOW, CALIBRATION_GUESS + NOMINAL_WINDOW),
                               width=NOMINAL_WIDTH, whole=WHOLE))
@@ -221,11 +227,10 @@ def mismatch_copies():
 READ_ROWS = [1, 0]
 
 
-def slice_run(folder, title, header, cells, env, copies, view, reads):
+def slice_run(folder, title, header, cells, env, copies, view):
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder, env["pdk_root"])
-    deck = slices.deck(title, header, cells, slices.stdcells(env["pdk_root"]), copies, view,
-                       READ_ROWS if reads else (), SEARCH_OPTIONS)
+    deck = slices.deck(title, header, cells, slices.stdcells(env["pdk_root"]), copies, view, (), SEARCH_OPTIONS)
     (folder / "slices.sp").write_text(deck)
     figures = {}
     with open(folder / "ngspice.log", "w") as log:
@@ -238,50 +243,86 @@ def slice_run(folder, title, header, cells, env, copies, view, reads):
             results = slices.search_all(run, copies, report=lambda text: print(f"  {text}", flush=True))
             figures["flips"] = results
             figures["timing"] = times
-            searched = run.spice.cpu_seconds()
-            print(f"{title}: {searched:.1f} s of CPU to the end of the searches", flush=True)
-            if reads:
-                figures.update(timed_reads(run, copies))
-                print(f"{title}: {run.spice.cpu_seconds() - searched:.1f} s of CPU in the timed reads", flush=True)
+            print(f"{title}: {run.spice.cpu_seconds():.1f} s of CPU to the end of the searches", flush=True)
             figures["edges"] = run.next_edge
         finally:
             run.close()
     return figures
 
 
-def timed_reads(run, copies):
-    """Reads of the read copy's two cells on tight settings: split at fire, clock to fire, fire to dout."""
-    reader = next(copy for copy in copies if copy.cells)
-    run.spice.send(f"option {TIMED_OPTIONS}")
-    run.firing = lambda edge: True
-    last = reader.trials[-1].decision
-    # read the cell that flips dout first, then the other, so both edges are timed
-    order = [1, 0] if last else [0, 1]
+def read_run(folder, title, header, cells, env, view):
+    """The read copy alone on its control: a read that sets dout to 0, then a read of each cell on
+    tight settings for the split at fire, clock to fire and fire to dout."""
+    reader = slices.Copy("read16", UNTRIMMED_CODE, cells=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder, env["pdk_root"])
+    deck = slices.deck(title, header, cells, slices.stdcells(env["pdk_root"]), [reader], view, READ_ROWS,
+                       SEARCH_OPTIONS)
+    (folder / "slices.sp").write_text(deck)
     result = {"split": [], "clock_to_fire": [], "fire_to_dout": {}}
-    for row in order:
-        value = READ_ROWS[row]
-        decisions = run.cycle({}, rows=[(reader.name, row)])
-        edge, split, decision = decisions[reader.name]
-        if decision != bool(value):
-            raise MeasurementError(f"the read copy read {int(decision)} from a cell holding {value}")
-        clock_to_fire, delay = run.dout_delay(edge, reader.name, "rise" if value else "fall")
-        print(f"  read of a cell holding {value} at edge {edge}: split at fire {split / MV:+.1f} mV, fire "
-              f"{clock_to_fire / NS:.3f} ns after the clock pin, dout {delay / NS:.3f} ns after fire", flush=True)
-        result["split"].append(abs(split))
-        result["clock_to_fire"].append(clock_to_fire)
-        result["fire_to_dout"]["rise" if value else "fall"] = delay
+    with open(folder / "ngspice.log", "w") as log:
+        run = slices.SliceRun(folder, "slices.sp", log, [reader], env["vdd"])
+        run.firing = lambda edge: False
+        try:
+            run.place_split(0)
+            # rows in READ_ROWS order hold 1 then 0: read the 0 to set dout, then the 1 and the 0 again
+            zero_row, one_row = READ_ROWS.index(0), READ_ROWS.index(1)
+            edge, split, decision = run.cycle({}, rows=[(reader.name, zero_row)])[reader.name]
+            if decision:
+                raise MeasurementError(f"the read copy read 1 from a cell holding 0 at edge {edge}")
+            run.spice.send(f"option {TIMED_OPTIONS}")
+            run.firing = lambda edge: True
+            for row in (one_row, zero_row):
+                value = READ_ROWS[row]
+                edge, split, decision = run.cycle({}, rows=[(reader.name, row)])[reader.name]
+                if decision != bool(value):
+                    raise MeasurementError(f"the read copy read {int(decision)} from a cell holding {value}")
+                clock_to_fire, delay = run.dout_delay(edge, reader.name, "rise" if value else "fall")
+                print(f"  read of a cell holding {value} at edge {edge}: split at fire {split / MV:+.1f} mV, "
+                      f"fire {clock_to_fire / NS:.3f} ns after the clock pin, dout {delay / NS:.3f} ns after fire",
+                      flush=True)
+                result["split"].append(abs(split))
+                result["clock_to_fire"].append(clock_to_fire)
+                result["fire_to_dout"]["rise" if value else "fall"] = delay
+            print(f"{title}: {run.spice.cpu_seconds():.1f} s of CPU", flush=True)
+        finally:
+            run.close()
     return result
 
 
 # Macro read on transistors
 
-def macro_deck(cells):
+def output_latch_nodes(netlist_text):
+    """Names of the output latch's state and state_b inside a column slice: the extraction keeps the
+    schematic's labels as xoutput_state and xoutput_state_b, the schematic has them in xoutput."""
+    if re.search(r"\bxoutput_state_b\b", netlist_text) and re.search(r"\bxoutput_state\b", netlist_text):
+        return "xoutput_state", "xoutput_state_b"
+    slice_text = netlist_text if re.search(r"^\s*\.subckt\s+column_slice\s", netlist_text,
+                                           re.IGNORECASE | re.MULTILINE) else (ROOT / "spice/column_slice.sp").read_text()
+    if re.search(r"^xoutput\s.*\boutput_latch\s*$", slice_text, re.IGNORECASE | re.MULTILINE):
+        return "xoutput.state", "xoutput.state_b"
+    raise SimulationError("the column slice's netlist has neither xoutput_state nor an xoutput output_latch, "
+                          "so the macro read can't start its output latches")
+
+
+def latch_start(state, state_b, word):
+    """.ic lines that start every output latch holding its bit of word (dout follows state)."""
+    lines = []
+    for bit in range(plan.BITS):
+        high, low = (state, state_b) if (word >> bit) & 1 else (state_b, state)
+        lines.append(f".ic v(xmacro.xslice{bit}.{high})={{vdd}} v(xmacro.xslice{bit}.{low})=0")
+    return lines
+
+
+def macro_deck(cells, latch_nodes):
     cycles = [plan.Cycle(cen=1, we=0, addr=addr) for addr in MACRO_READS]
     stop = plan.edge_time(len(cycles) - 1) + plan.PERIOD / 2
     dout = " ".join(f"v(dout{i})" for i in range(plan.BITS))
     lines = ["* BUKCAL model bench: three reads of the whole macro, code 16 on every amplifier"]
     lines += [f".include {path}" for path in cells]
     lines += make_decks.supplies(None) + ["", "* bit cells start resolved"] + make_decks.cell_start() + [""]
+    lines += [f"* output latches start holding word {MACRO_START}"]
+    lines += latch_start(*latch_nodes, expected_word(MACRO_START)) + [""]
     lines += ["* trim code 16 from two bench drivers"]
     lines += make_decks.driver("trim_high", "{vdd}") + make_decks.driver("trim_low", "0")
     for bit in range(plan.BITS):
@@ -306,10 +347,12 @@ def macro_access(folder, env, cells):
     write_spiceinit(folder, env["pdk_root"])
     cells = [env["header"]] + cells + [ROOT / "spice/bukcal_macro.sp", ROOT / "spice/array.sp",
                                        slices.stdcells(env["pdk_root"])]
-    run_batch(folder, "macro.sp", macro_deck(cells), "macro.log")
+    run_batch(folder, "macro.sp", macro_deck(cells, output_latch_nodes(pathlib.Path(env["netlist"]).read_text())),
+              "macro.log")
     wave = waveform.load(folder / "macro.dat", ["v(clk)"] + [f"v(dout{bit})" for bit in range(plan.BITS)])
     douts = [wave[f"v(dout{bit})"] for bit in range(plan.BITS)]
-    reads = [(plan.edge_time(edge) - plan.SETUP, expected_word(MACRO_READS[edge]), expected_word(MACRO_READS[edge - 1]))
+    before = [MACRO_START] + MACRO_READS
+    reads = [(plan.edge_time(edge) - plan.SETUP, expected_word(MACRO_READS[edge]), expected_word(before[edge]))
              for edge in MACRO_TIMED]
     worst, each = measure.read_access(wave.time, wave["v(clk)"], douts, reads, env["vdd"], plan.PERIOD)
     return worst, each
@@ -418,7 +461,7 @@ def main():
     # slices without mismatch
     nominal = nominal_copies()
     result = slice_run(folder / "nominal", "model bench, slices without mismatch", env["header"], cells, env,
-                       nominal, view, reads=True)
+                       nominal, view)
     offsets = {copy.code: result["flips"][copy.name][0] for copy in nominal if not copy.calibrating}
     calibrating = result["flips"]["calibrating16"][0]
     table = offset_table(offsets)
@@ -430,16 +473,19 @@ def main():
     print("bit weights (mV): " + ", ".join(f"bit {bit} {weights[bit] / MV:.2f}" for bit in range(5))
           + f"; code 15 measured less code 15 from the weights {carry_check / MV:+.2f} mV", flush=True)
     phase("slices without mismatch")
-    split = statistics.mean(result["split"])
-    clock_to_fire = statistics.mean(result["clock_to_fire"])
+
+    # reads of the read copy
+    reads = read_run(folder / "read", "model bench, read copy", env["header"], cells, env, view)
+    split = statistics.mean(reads["split"])
+    clock_to_fire = statistics.mean(reads["clock_to_fire"])
+    phase("timed reads")
 
     # slices with mismatch
     header = folder / "mismatch" / "header_mismatch.spice"
     header.parent.mkdir(parents=True, exist_ok=True)
     header.write_text(slices.mismatch_header(pathlib.Path(env["header"]).read_text(), MISMATCH_SEED))
     draws = mismatch_copies()
-    mismatch = slice_run(folder / "mismatch", "model bench, slices with mismatch", header, cells, env, draws, view,
-                         reads=False)
+    mismatch = slice_run(folder / "mismatch", "model bench, slices with mismatch", header, cells, env, draws, view)
     phase("slices with mismatch")
     untrimmed = [mismatch["flips"][copy.name][0] for copy in draws]
     mean, sigma = statistics.mean(untrimmed), statistics.stdev(untrimmed)
@@ -470,8 +516,8 @@ def main():
               "cell_current_ua": nominal_current / UA, "cell_current_sigma_ua": current_sigma / UA,
               "split_per_ua_mv": split / MV / (nominal_current / UA), "noise_mv": noise["noise_mv"],
               "clock_to_fire_ns": clock_to_fire / NS,
-              "fire_to_dout_rise_ns": result["fire_to_dout"]["rise"] / NS,
-              "fire_to_dout_fall_ns": result["fire_to_dout"]["fall"] / NS}
+              "fire_to_dout_rise_ns": reads["fire_to_dout"]["rise"] / NS,
+              "fire_to_dout_fall_ns": reads["fire_to_dout"]["fall"] / NS}
     write_parameters(parameters, values, f"{env['corner']}, column slice ({view})")
 
     read = parse_figures(icarus(folder, "benches/model_read.sv", "model_read", parameters), ["access_ns"])

@@ -250,5 +250,28 @@ class ParametersTest(unittest.TestCase):
                 model.write_parameters(Path(folder) / "p.txt", {"noise_mv": float("nan")}, "tt")
 
 
+class OutputLatchTest(unittest.TestCase):
+    def test_extracted_names(self):
+        text = "* column_slice, extracted\n.subckt column_slice a b\nM1 xoutput_state xoutput_state_b vss vss n\n.ends\n"
+        self.assertEqual(model.output_latch_nodes(text), ("xoutput_state", "xoutput_state_b"))
+
+    def test_schematic_names(self):
+        text = ".subckt column_slice a b\nxoutput q q_b dout vdd vss output_latch\n.ends\n"
+        self.assertEqual(model.output_latch_nodes(text), ("xoutput.state", "xoutput.state_b"))
+
+    def test_no_latch(self):
+        text = ".subckt column_slice a b\nxother q q_b dout vdd vss inverter\n.ends\n"
+        with self.assertRaises(model.SimulationError):
+            model.output_latch_nodes(text)
+
+    def test_start_word(self):
+        # 0x81: bits 0 and 7 high, the rest low; dout follows state
+        lines = model.latch_start("s", "sb", 0x81)
+        self.assertEqual(len(lines), 8)
+        self.assertEqual(lines[0], ".ic v(xmacro.xslice0.s)={vdd} v(xmacro.xslice0.sb)=0")
+        self.assertEqual(lines[1], ".ic v(xmacro.xslice1.sb)={vdd} v(xmacro.xslice1.s)=0")
+        self.assertEqual(lines[7], ".ic v(xmacro.xslice7.s)={vdd} v(xmacro.xslice7.sb)=0")
+
+
 if __name__ == "__main__":
     unittest.main()
