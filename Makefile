@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists rtl layout layout-picture plots test test-python test-rtl rules logic flow signoff check crossings clean
+.PHONY: all netlists rtl layout layout-picture plots model-draws test test-python test-rtl rules logic flow signoff check crossings clean
 
 all: netlists rtl layout
 
@@ -49,6 +49,11 @@ RUN ?= build/signoff/bukcal
 LABEL ?= signoff run in $(RUN)
 plots:
 	$(PYTHON) doc/plots.py $(RUN) doc --label "$(LABEL)"
+
+# The model bench at tt with 40 mismatch draws instead of CI's 12, outside CI (about ten CPU
+# minutes); the design notes keep its results (Untrimmed spread over 40 draws)
+model-draws: all
+	BUKCAL_MODEL_DRAWS=40 signoff sim signoff/bukcal.toml model --corner tt
 
 # Tests of our own measurement code and logic
 test: test-python test-rtl

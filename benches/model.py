@@ -30,15 +30,23 @@ UNTRIMMED_CODE = 16
 
 # Nominal run: code 16 and one bit away from it, code 0 for the MSB, code 15 as a check of the
 # bit weights at the major carry, and code 16 with the half-step leg on. Brackets sit about the
-# offset that 5.6 mV a code predicts, which the drawn slice's 5.2 to 6.1 mV a code keeps within.
+# offset that 5.6 mV a code predicts, 10 mV each way and a quarter of the guess more, since the
+# step runs from 5.2 mV a code to 6.45 at fs_hot, where code 0 flipped at -103 mV, beyond a
+# bracket of 10 mV each way. Six cycles close a bracket to 1/64 of its span, or up to 1.55
+# times that where the split's gain is off, and five to twice that, so a width of 1/18 of the
+# half-span stops every copy after six cycles: 0.56 mV at code 16 and 1.8 mV at code 0. Five
+# cycles (a width of 1/9) moved the weight of bit 0 by 10% at fs_hot (design notes, Model bench
+# CPU).
 NOMINAL_CODES = [16, 0, 17, 18, 20, 24, 15]
 NOMINAL_WINDOW = 10 * MV
-# Five cycles close a 20 mV window to 0.6 to 1.0 mV; 1.1 mV stops every copy there.
-NOMINAL_WIDTH = 1.1 * MV
+WINDOW_SHARE = 0.25
+WIDTH_SHARE = 1 / 18
 CALIBRATION_GUESS = -2.8 * MV
 
-# Mismatch run
+# Mismatch run: 12 draws in CI. make model-draws sets BUKCAL_MODEL_DRAWS for a larger draw
+# outside CI, whose results the design notes keep (Untrimmed spread over 40 draws).
 DRAWS = 12
+DRAWS_VARIABLE = "BUKCAL_MODEL_DRAWS"
 MISMATCH_SEED = 7
 MISMATCH_BRACKET = (-48 * MV, 48 * MV)
 # Five cycles close the 96 mV bracket to 2.8 to 3.3 mV, and 3.5 mV stops every draw there. At
@@ -210,17 +218,28 @@ def nominal_copies():
     copies = []
     for code in NOMINAL_CODES:
         guess = offset.CODE_STEP * (code - UNTRIMMED_CODE)
-        copies.append(slices.Copy(f"code{code}", code, bracket=(guess - NOMINAL_WINDOW, guess + NOMINAL_WINDOW),
-                                  width=NOMINAL_WIDTH, whole=WHOLE))
+        window = NOMINAL_WINDOW + WINDOW_SHARE * abs(guess)
+        copies.append(slices.Copy(f"code{code}", code, bracket=(guess - window, guess + window),
+                                  width=WIDTH_SHARE * window, whole=WHOLE))
     copies.append(slices.Copy("calibrating16", UNTRIMMED_CODE, calibrating=True,
                               bracket=(CALIBRATION_GUESS - NOMINAL_WINDOW, CALIBRATION_GUESS + NOMINAL_WINDOW),
-                              width=NOMINAL_WIDTH, whole=WHOLE))
+                              width=WIDTH_SHARE * NOMINAL_WINDOW, whole=WHOLE))
     return copies
 
 
-def mismatch_copies():
+def draw_count(environ=os.environ):
+    """12 draws, or the larger count that make model-draws asks for."""
+    text = environ.get(DRAWS_VARIABLE)
+    if text is None:
+        return DRAWS
+    if not re.fullmatch(r"\d+", text.strip()) or not 3 <= int(text) <= 200:
+        raise SimulationError(f"{DRAWS_VARIABLE} is {text!r}, not a whole number of draws from 3 to 200")
+    return int(text)
+
+
+def mismatch_copies(count=DRAWS):
     return [slices.Copy(f"draw{k}", UNTRIMMED_CODE, bracket=MISMATCH_BRACKET, width=MISMATCH_WIDTH, whole=WHOLE)
-            for k in range(DRAWS)]
+            for k in range(count)]
 
 
 # rows of the read copy's column: row 0 holds 1, row 1 holds 0
@@ -425,12 +444,13 @@ def icarus(folder, bench, top, parameters, plusargs=()):
 
 def main():
     env = offset.environment()
+    draws_count = draw_count()
     vdd = env["vdd"]
     folder = pathlib.Path(env["dir"])
     netlist_text = pathlib.Path(env["netlist"]).read_text()
     view = offset.slice_view(netlist_text)
     print(f"model bench at {env['corner']} ({vdd:g} V, {env['temp']} C): column slice ({view}) in "
-          f"{len(NOMINAL_CODES) + 1} copies without mismatch and {DRAWS} copies with the kit's mismatch "
+          f"{len(NOMINAL_CODES) + 1} copies without mismatch and {draws_count} copies with the kit's mismatch "
           f"section loaded here (seed {MISMATCH_SEED}), the bit cell, .noise of the slice, a read of the "
           "whole macro, and the SystemVerilog model in Icarus", flush=True)
     if env["sample"] != "no mismatch":
@@ -484,7 +504,9 @@ def main():
     header = folder / "mismatch" / "header_mismatch.spice"
     header.parent.mkdir(parents=True, exist_ok=True)
     header.write_text(slices.mismatch_header(pathlib.Path(env["header"]).read_text(), MISMATCH_SEED))
-    draws = mismatch_copies()
+    if draws_count != DRAWS:
+        print(f"{draws_count} mismatch draws from {DRAWS_VARIABLE}: a larger draw outside CI", flush=True)
+    draws = mismatch_copies(draws_count)
     mismatch = slice_run(folder / "mismatch", "model bench, slices with mismatch", header, cells, env, draws, view)
     phase("slices with mismatch")
     untrimmed = [mismatch["flips"][copy.name][0] for copy in draws]

@@ -1391,3 +1391,48 @@ March and access bench integration
    figures of the last ss_cold row to the printed digit, in 296 s of CPU, and its march at
    ss_cold gave every code at 16, 0 errors, 36 words, no unknown output and done at 130.340 ns,
    as the hand run, in 1,092 s.
+
+Model bench CPU
+   The model bench took 324.6 s of CPU at tt (`signoff sim signoff/bukcal.toml model --corner
+   tt`, tree of commit a364363) against the plan's 5 CPU minutes a corner: bit cell 0.9 s,
+   slices without mismatch 114.3 s (65.4 s of searches, 48.8 s of two timed reads), slices with
+   mismatch 99.6 s, .noise 1.5 s, macro read 98.0 s, Icarus 10.2 s. Three changes took it to
+   239.0 s at tt (the same command on the next commit): bit cell 1.0 s, searches without
+   mismatch 52.6 s, timed reads 16.7 s, searches with mismatch 85.2 s, .noise 1.4 s, macro read
+   71.8 s, Icarus 10.2 s.
+
+   - The timed reads ran all eight nominal copies at the tight settings. The read copy now runs
+     alone on its control, whose seven empty places carry the other slices' lumped loads as in
+     the offset bench, with one loose read first to set dout. Fire came 18 ps later (0.833 to
+     0.851 ns after the clock pin), dout 13 and 12 ps later after fire (0.727 to 0.740 ns rising,
+     0.785 to 0.797 ns falling) and the split at fire 13 mV larger (342 to 355 mV): the lumped
+     loads do not slow the control's wires as eight drawn slices do.
+   - Five search cycles for each mismatch draw instead of six. The answers after five cycles
+     were read off the six-cycle run's trials: each draw moved by 0.8 mV at most and the 12-draw
+     sigma from 16.09 to 15.91 mV, inside the 11.4 to 27.4 mV interval of a 12-draw sigma, and
+     the run on the new settings gave those figures to the printed digit. The nominal copies
+     tried five cycles too, which moved each flip point by up to 0.7 mV and the weight of bit 0
+     from 7.32 to 6.57 mV at fs_hot, 10%, so they keep six cycles and a width of 1/18 of their
+     half-bracket (0.56 mV at code 16).
+   - At fs_hot code 0 flipped at -103.06 mV, beyond its bracket of 10 mV about the -89.6 mV
+     that 5.6 mV a code predicts, and its search stepped out for six more cycles of all eight
+     copies (91.0 s of 303.1 s). Each nominal bracket now adds a quarter of its guess each way;
+     with that the searches without mismatch took 51.0 s at fs_hot and code 0 flipped at
+     -101.69 mV on five cycles.
+   - The macro read had three reads and timed the last two. The output latches now start holding
+     word 0 by .ic on their state nodes, and both reads are timed. The read of word 30 from the
+     operating point took 1.636 ns against 1.628 ns after a read; the read of word 0 gave 1.571
+     ns both ways.
+
+   The model's read access went from 1.618 to 1.648 ns against 1.628 and 1.636 ns on
+   transistors (access_error_pct 0.587 to 0.741 %), trim_cover from 5.753 to 5.851 and
+   read_yield stayed 1. At fs_hot the run with five nominal cycles took 256.7 s and gave
+   access_error_pct 0.99 % and trim_cover 4.83, with an untrimmed sigma of 20.23 mV.
+
+Model figure of the pull-down fault
+   The fault bitcell_pulldown_length draws one pull-down of the bit cell 1.3 um long. The model
+   bench at tt on a copy with its patch (tree of commit a364363) gave a cell read current of
+   28.59 uA with a sigma of 0.874 uA over 40 draws, against 62.65 and 2.675 uA without it. The
+   read that the macro bench times discharges the other side, so read access moved only from
+   1.628 to 1.626 ns, and read_yield stayed 1: the split at fire is still over 300 mV. The row
+   that catches the fault is read_snm (85.8 mV at fs_hot against at least 140 mV).

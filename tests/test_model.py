@@ -273,5 +273,38 @@ class OutputLatchTest(unittest.TestCase):
         self.assertEqual(lines[7], ".ic v(xmacro.xslice7.s)={vdd} v(xmacro.xslice7.sb)=0")
 
 
+class NominalCopiesTest(unittest.TestCase):
+    def test_brackets_and_widths(self):
+        copies = {copy.name: copy for copy in model.nominal_copies()}
+        low, high = copies["code16"].bracket
+        self.assertAlmostEqual(low, -10 * MV)
+        self.assertAlmostEqual(high, 10 * MV)
+        self.assertAlmostEqual(copies["code16"].width, 10 / 18 * MV)
+        # code 0: 5.6 mV a code predicts -89.6 mV, and a quarter of it widens the bracket
+        low, high = copies["code0"].bracket
+        self.assertAlmostEqual(low, -122.0 * MV)
+        self.assertAlmostEqual(high, -57.2 * MV)
+        self.assertAlmostEqual(copies["code0"].width, 1.8 * MV)
+        self.assertTrue(copies["calibrating16"].calibrating)
+        self.assertEqual(len(copies), 8)
+
+
+class DrawCountTest(unittest.TestCase):
+    def test_default_and_larger(self):
+        self.assertEqual(model.draw_count({}), 12)
+        self.assertEqual(model.draw_count({model.DRAWS_VARIABLE: "40"}), 40)
+
+    def test_garbled_and_out_of_range(self):
+        for text in ("", "forty", "4.5", "-40", "2", "201"):
+            with self.assertRaises(model.SimulationError, msg=text):
+                model.draw_count({model.DRAWS_VARIABLE: text})
+
+    def test_copies(self):
+        copies = model.mismatch_copies(40)
+        self.assertEqual(len(copies), 40)
+        self.assertEqual(copies[-1].name, "draw39")
+        self.assertEqual(copies[0].code, 16)
+
+
 if __name__ == "__main__":
     unittest.main()
