@@ -1436,3 +1436,135 @@ Model figure of the pull-down fault
    read that the macro bench times discharges the other side, so read access moved only from
    1.628 to 1.626 ns, and read_yield stayed 1: the split at fire is still over 300 mV. The row
    that catches the fault is read_snm (85.8 mV at fs_hot against at least 140 mV).
+
+
+Untrimmed spread over 40 draws
+   `make model-draws` runs the model bench at tt with 40 mismatch draws (seed 7) instead of CI's
+   12, outside CI. Its run on the tree of commit 5336fac (extracted slice, 483.1 s of CPU, 305.5 s
+   of it in the searches) gave an untrimmed mean of +2.34 mV and a sigma of 11.58 mV, whose 95%
+   interval for 40 draws is 9.49 to 14.88 mV, and trim_cover 8.06 (6.28 with the interval's high
+   sigma). The flip points in mV, draw 0 first:
+   -4.2 +1.3 -6.4 +36.6 -9.7 +6.6 -1.6 -15.6 +13.3 +26.6 +2.2 -12.7 +2.2 +17.4 +0.9 +0.2 +18.6
+   +9.8 +7.0 +9.1 -5.7 -12.7 +4.1 +1.2 -17.1 +3.5 +9.2 +1.0 -4.4 +4.4 -13.0 +14.2 -2.0 -15.4
+   -8.5 +3.9 +11.6 -2.4 +15.4 +4.7.
+   The first twelve are CI's twelve draws, within 0.1 mV of CI's run except draw 8 (+13.3 mV
+   against +16.3 mV), which sits on the second control here with seven drawn slices beside it,
+   and in CI's run with four and lumped loads for the rest. CI's 12-draw sigma at tt (15.91 mV)
+   lies at the top of the 40-draw interval, so the 12-draw figures in the README are the
+   cautious ones. The mean is 1.3 standard errors (1.83 mV) from zero, so these draws show no
+   systematic offset. The 40 draws ran at tt only.
+
+Run history
+-----------
+
+The README gives the figures of one CI run. The runs before it, as the README named them:
+
+   - **CI 268cf03**: `.ci/run` on a clean clone of commit 268cf03, HOME empty, on this machine's 8
+     cores, nothing else running: SIGNOFF OPEN for bukcal and for column_slice, exit 0, 42.4 min of
+     wall time and 277.2 min of user CPU. Its figures (`build/signoff/bukcal/spec/values.csv`) are
+     those of CI 9450394, value for value.
+   - **CI 9450394**: the same on commit 9450394: exit 2 in 43.8 min, only because offset_trimmed, now
+     met in every sample, was still on the pending list. Commit 268cf03 took it off the list and
+     dropped the march's own time limit, and changed nothing that a bench simulates. Every figure
+     below is from this run's `build/signoff/*/spec/table.md` and the benches' logs unless another
+     run is named.
+   - **CI 292e5e8**: the same on commit 292e5e8, 70.5 min, before the sense amplifier's tail was cut
+     to 0.5 by 0.13 um, the benches' numerical settings were changed and the offset bench's searches
+     were shortened.
+
+   The amplifier's device count did not change between the two runs, but the drawn slice did, so
+   the extracted netlists of the two runs list their devices in another order (compared line by
+   line), and a seed draws a different slice in each run: the mismatch draws follow the order of
+   the devices in the netlist. Offset samples of
+   the two runs can't be compared one by one.
+
+CI 9450394's results, extracted slice::
+
+   Binding rows of the specification, on the extracted slice:
+
+   | Row | Limit | Worst | Margin | Corner | Status |
+   |---|---|---|---|---|---|
+   | read_access | at most 3.2 ns | 2.721 ns | 0.479 ns | ss_cold | met |
+   | write_time | at most 1.0 ns | 0.253 ns | 0.747 ns | ss_cold | met |
+   | read_energy | at most 2.0 pJ | 2.834 pJ | -0.834 pJ | tt | not met, pending |
+   | offset_trimmed | at most 4.0 mV, 12 samples a corner | 3.509 mV | 0.491 mV | fs_hot sample 7 (code 16) | met in all 60 samples; 3.203 mV at fs_hot sample 6, 3.078 mV at ff_hot sample 2 and 3.062 mV at ss_cold sample 4 next |
+   | read_snm | at least 140 mV | 199.5 mV | 59.5 mV | fs_hot | met (bit cell, schematic) |
+   | function_typical | 0 errors | 0 | - | tt | met |
+   | function | 0 errors | 0 at every corner | - | all | met |
+   | function_words | at least 36 | 36 at every corner | - | all | met |
+   | slice_write_time (column_slice.toml) | at most 1.0 ns | 0.219 ns | 0.781 ns | ss_cold | met on the extracted slice; held open by signoff while its load has no layout, pending |
+   | trim_cover, model_agreement | at least 4 sigma; at most 10 % | none | - | - | pending: the model is not built |
+   | calibration_cycles, logic_bench, reset_unknowns | at most 16; 0; 0 | none | - | - | pending: the logic bench and reset test are not built |
+   | route_violations and the four slacks | 0; at least 0 ns | none | - | - | pending: the engine's flow is not built |
+
+   Stretch and reported rows:
+
+   | Row | Limit | Value | Corner | Status |
+   |---|---|---|---|---|
+   | read_access_stretch | at most 2.5 ns | 2.721 ns | ss_cold | not met |
+   | offset_trimmed_stretch | at most 2.0 mV | 3.509 mV | fs_hot sample 7 | not met, 19 of 60 samples above 2 mV |
+   | offset_untrimmed_sigma | reported | 14.19 (tt), 14.22 (ss_cold), 15.07 (ff_hot), 13.82 (sf_cold), 16.59 (fs_hot), 12 samples each | all | measured |
+   | read_snm_mismatch | reported, 30 samples a corner | 172.0 mV (worst of 150) | fs_hot sample 3 | reported |
+   | calibrated_yield | reported | none | - | pending: the model is not built |
+   | slice_area | reported | 444.86 um2 (5.2 x 85.55 um) | - | reported |
+
+   Rows of the project's own (signoff/bukcal.toml), extracted slice:
+
+   | Row | Limit | Worst | Corner | Status |
+   |---|---|---|---|---|
+   | access_read_errors | 0 | 0 at every corner | all | met |
+   | weak_cell_split | at least 40 mV | 174.9 mV | sf_cold | met |
+   | codes_nominal | codes within 2 of 16 | all eight at 16 | tt | met |
+   | engine_unknowns | 0 | 0 | tt | met |
+
+   Access bench at each corner, no mismatch, extracted slice (CI 9450394):
+
+   | Corner | read_access_ns | write_ns | read_energy_pj | weak_split_mv |
+   |---|---|---|---|---|
+   | tt | 1.632 | 0.159 | 2.83 | 228 |
+   | ss_cold | 2.721 | 0.253 | 2.28 | 179 |
+   | ff_hot | 1.129 | 0.119 | 3.52 | 253 |
+   | sf_cold | 2.104 | 0.227 | 2.28 | 175 |
+   | fs_hot | 2.097 | 0.192 | 2.31 | 210 |
+
+   At tt, CI 292e5e8 gave 1.628 ns, 0.157 ns, 2.93 pJ and 232 mV, before the amplifier's tail was
+   cut (Attempts on the untrimmed spread, above), and CI 4185fb3 1.703 ns, 0.156 ns, 3.38 pJ
+   and 303 mV. The control's changes between those two runs (data latches clocked only in
+   writes, an earlier fire, and precharge held off until the latch enable falls) are in Read energy over the limit
+   above. Before the slice was
+   drawn, the schematic gave 1.640 ns, 0.139 ns, 2.74 pJ and 324 mV at tt (access bench at commit
+   0f5c09f).
+
+   The same circuit with the column slice from its schematic (`--schematic`, tree of commit
+   4185fb3) gave 1.591 ns, 0.138 ns, 3.01 pJ and 362 mV at tt against 1.703 ns, 0.156 ns, 3.38 pJ
+   and 303 mV extracted, and the offset bench without mismatch code 16, trimmed 2.406 mV,
+   untrimmed -2.420 mV, where the extraction gave code 16, 0.173 and -0.174 mV (tree of commit
+   e0e151c).
+
+   slice_write on the extracted slice (CI 9450394, signoff/column_slice.toml): write_ns 0.137 (tt),
+   0.219 (ss_cold), 0.100 (ff_hot), 0.183 (sf_cold), 0.171 (fs_hot).
+
+   The last crossings run (doc/crossings.rst, commit 4185fb3, extracted column slice, the other cells from
+   their schematics) ended at all four crossings, and every binding row that signoff judged there
+   was met; read energy is reported there only, and read_access_stretch was missed at ss_cold_bcs
+   (2.837 ns). The access runs took 5.8 to 6.7 CPU min each, the offset runs 2.3 to 2.9, slice_write
+   0.2 and snm under 0.1, 35.7 CPU min in all, with five CI marches beside them. The offset bench ran
+   without mismatch, because `signoff sim` takes no single sample, so signoff judged none of its
+   rows there.
+
+   The whole CI took 289.0 min of user CPU (`time` of `.ci/run`) and 43.8 min of wall time on 8
+   cores in CI 9450394, and 277.2 and 42.4 min in CI 268cf03, against the specification's aim of 30, so a 2-core machine would need about two and a
+   half hours against the 120-minute limit. The longest run, the march at ss_cold, took 18.3 min,
+   within the 25 minutes. In CI 292e5e8 the same benches took about 473 CPU minutes and CI 70.5 min.
+   The offset bench now holds its tight charge tolerance only around the cycles that fire and
+   starts its searches from the middle and from the predicted offset (Offset bench CPU a sample,
+   above); the march and access decks take the trapezoidal rule, the march a looser
+   truncation check for its XSPICE devices, and the access bench goes straight to gmin stepping
+   (March and access bench integration, above). In CI 9450394 the march started only after the
+   last offset sample, so the two set the wall time one after the other; signoff started the
+   benches in the order in which the specification's table lists their rows (access, offset, snm,
+   march), in that run and in the next one, where the march's own time limit of 60 minutes, kept
+   from when it took 40, was gone. The offset bench misses its target by three to four times and the
+   access bench by about half, so the 200-minute budget and the 30-minute aim stay open (pending
+   cpu_budget). The faults rerun read_snm for one bit-cell draw and the layout's LVS; the build,
+   the unit tests and DRC, LVS and extraction of the slice were not timed apart.
