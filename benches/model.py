@@ -48,11 +48,12 @@ CALIBRATION_GUESS = -2.8 * MV
 DRAWS = 12
 DRAWS_VARIABLE = "BUKCAL_MODEL_DRAWS"
 MISMATCH_SEED = 7
-MISMATCH_BRACKET = (-48 * MV, 48 * MV)
-# Five cycles close the 96 mV bracket to 2.8 to 3.3 mV, and 3.5 mV stops every draw there. At
+# Five cycles close a 104 mV bracket to 3.3 to 3.6 mV, and 3.8 mV stops every draw there. At
 # tt a sixth cycle moved each draw by 0.8 mV at most and the sigma from 15.91 to 16.09 mV, well
-# inside the 11.4 to 27.4 mV interval of a 12-draw sigma (design notes, Model bench CPU).
-MISMATCH_WIDTH = 3.5 * MV
+# inside the 11.4 to 27.4 mV interval of a 12-draw sigma. The bracket reaches past the +46 mV
+# that one draw gives at ff_hot and fs_hot, which a bracket of 48 mV checked with a sixth cycle.
+MISMATCH_BRACKET = (-52 * MV, 52 * MV)
+MISMATCH_WIDTH = 3.8 * MV
 WHOLE = (-150 * MV, 150 * MV)
 
 # Cell read current
@@ -60,10 +61,10 @@ CELL_DRAWS = 40
 CELL_SEED = 11
 
 # Numerical settings
-# A search cycle takes 13 s of CPU with 12 copies at reltol 1e-3 and the default charge
-# tolerance, against 40 s at the offset bench's settings; over two cycles at tt the splits moved
-# by 31 uV at most and every decision stayed the same. The timed reads go back to the offset
-# bench's settings, since reltol 1e-3 moved fire 17 ps.
+# The searches run at reltol 1e-3, with the offset bench's tight charge tolerance about every
+# edge, since each trial leaves a latch to resolve from near balance, which stopped the run at
+# ff_hot under the default charge tolerance (design notes, Model bench stopped at ff_hot). The
+# timed reads go back to the offset bench's reltol, since reltol 1e-3 moved fire 17 ps.
 SEARCH_OPTIONS = ".options klu reltol=1e-3 rshunt=1e9"
 TIMED_OPTIONS = "reltol=3e-4"
 
@@ -254,7 +255,8 @@ def slice_run(folder, title, header, cells, env, copies, view):
     figures = {}
     with open(folder / "ngspice.log", "w") as log:
         run = slices.SliceRun(folder, "slices.sp", log, copies, env["vdd"])
-        run.firing = lambda edge: False
+        # every trial lands near a flip, so every latch resolves from near balance
+        run.firing = lambda edge: True
         try:
             times = run.place_split(0)
             print(f"{title}: precharge released {times['released_c0'] / NS:.3f} ns and fire "
@@ -281,7 +283,8 @@ def read_run(folder, title, header, cells, env, view):
     result = {"split": [], "clock_to_fire": [], "fire_to_dout": {}}
     with open(folder / "ngspice.log", "w") as log:
         run = slices.SliceRun(folder, "slices.sp", log, [reader], env["vdd"])
-        run.firing = lambda edge: False
+        # edge 0 fires on no split, near balance
+        run.firing = lambda edge: True
         try:
             run.place_split(0)
             # rows in READ_ROWS order hold 1 then 0: read the 0 to set dout, then the 1 and the 0 again
@@ -290,7 +293,6 @@ def read_run(folder, title, header, cells, env, view):
             if decision:
                 raise MeasurementError(f"the read copy read 1 from a cell holding 0 at edge {edge}")
             run.spice.send(f"option {TIMED_OPTIONS}")
-            run.firing = lambda edge: True
             for row in (one_row, zero_row):
                 value = READ_ROWS[row]
                 edge, split, decision = run.cycle({}, rows=[(reader.name, row)])[reader.name]

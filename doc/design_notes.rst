@@ -1429,6 +1429,21 @@ Model bench CPU
    read_yield stayed 1. At fs_hot the run with five nominal cycles took 256.7 s and gave
    access_error_pct 0.99 % and trim_cover 4.83, with an untrimmed sigma of 20.23 mV.
 
+Model bench stopped at ff_hot
+   In CI of commit 5336fac the model bench stopped at ff_hot with "timestep too small" at 56.09
+   ns, 1.09 ns after the clock pin of the fifth search cycle of the mismatch copies, at node
+   xdrive_clk.net1. The searches ran at the default charge tolerance everywhere, and each trial
+   leaves a latch to resolve from near balance, which is how the offset bench stopped before
+   (Offset bench stopped in near-balanced decisions). The searches now keep the offset bench's
+   tight charge tolerance about every edge, and the read copy's run does too, since its first
+   edge fires on no split. The run at ff_hot (`signoff sim signoff/bukcal.toml model --corner
+   ff_hot` on the next tree) then ended, with access_error_pct 0.22 % and trim_cover 4.91. The
+   flip points moved by up to 1.2 mV against CI's loose run at ff_hot (code 0 -97.49 to -98.73
+   mV, code 24 +50.30 to +51.13 mV), so the loose runs carried that error too. The searches cost
+   1.7 times as much: 97.4 s without mismatch and 160.3 s with it, of 353.4 s in all. A draw at
+   +46 mV took a sixth cycle there to check the end of its 48 mV bracket, so the bracket is now
+   52 mV each way with a width of 3.8 mV.
+
 Model figure of the pull-down fault
    The fault bitcell_pulldown_length draws one pull-down of the bit cell 1.3 um long. The model
    bench at tt on a copy with its patch (tree of commit a364363) gave a cell read current of
