@@ -110,6 +110,18 @@ def read_layer_map(path):
     return layers
 
 
+def flat_region(cell, index, transformation):
+    """Shapes of one layer under the cell, flattened and transformed, in a region of their own.
+
+    A region made straight from a shape iterator is a view of the layout, and the layout is gone
+    once read_layout returns. KLayout 0.30.8's merged() hands that view on for a layer that is a
+    single polygon, so the layer came out empty. Inserting the shapes copies them.
+    """
+    region = db.Region()
+    region.insert(cell.begin_shapes_rec(index), transformation)
+    return region
+
+
 def read_layout(path, top_name, layer_map):
     """Flattened, merged regions of every layer we need, on a 1 nm grid, and the top cell's name."""
     if not os.path.isfile(path):
@@ -139,7 +151,7 @@ def read_layout(path, top_name, layer_map):
             regions[layer] = db.Region()
             continue
         try:
-            regions[layer] = db.Region(top.begin_shapes_rec(index), scale).merged()
+            regions[layer] = flat_region(top, index, scale).merged()
         except RuntimeError as error:
             raise RuleError(f"can't read {layer} ({number}/{datatype}) from {path}: {error}")
 
