@@ -75,11 +75,13 @@ class RuleError(Exception):
 
 
 class Result:
-    def __init__(self, name, rule, status, lines):
+    def __init__(self, name, rule, status, lines, failure=None):
         self.name = name
         self.rule = rule
         self.status = status
         self.lines = lines
+        # Why the layout holds what the rule applies to and yet it was not measured
+        self.failure = failure
 
 
 def kit_layer_map():
@@ -259,10 +261,10 @@ def measure_lu_b(regions):
                       [f"lu_b_um: no N+ Activ outside a well, {NOT_MEASURED}"])
     if ties.is_empty():
         centre = n_plus.bbox().center()
-        return Result("lu_b_um", "LU.b", BROKEN,
-                      [f"lu_b_um: no substrate tie for the N+ Activ outside a well",
-                       *place_lines("lu_b_um", centre.x, centre.y),
-                       "LU.b broken (no substrate tie at all)"])
+        return Result("lu_b_um", "LU.b", NOT_MEASURED,
+                      [f"lu_b_um: no substrate tie for the N+ Activ outside a well, {NOT_MEASURED}",
+                       *place_lines("lu_b_um", centre.x, centre.y)],
+                      failure="LU.b not measured, as the layout has N+ Activ outside a well and no substrate tie")
 
     distance, place = farthest_from_ties(n_plus, ties)
     distance_um = to_um(distance)
@@ -381,18 +383,61 @@ def measure(path, top_name, layer_map_path):
     return top, results
 
 
+# Capability probe
+
+def probe_ties():
+    """A tie of 1 um square in a child cell, read as read_layout reads a layer.
+
+    The layout is drawn on a 0.5 nm grid and is freed on return, as in read_layout.
+    """
+    layout = db.Layout()
+    layout.dbu = 0.0005
+    top = layout.create_cell("probe")
+    tie = layout.create_cell("tie")
+    index = layout.layer(1, 0)
+    tie.shapes(index).insert(db.Box(0, 0, 2000, 2000))
+    top.insert(db.CellInstArray(tie.cell_index(), db.Trans(db.Vector(4000, 0))))
+    return flat_region(top, index, db.ICplxTrans(layout.dbu / GRID_UM)).merged()
+
+
+def klayout_problem():
+    """Why this Python's klayout can't measure the rules, or None where it can."""
+    ties = probe_ties()
+    if ties.count() != 1 or ties.bbox() != db.Box(2000, 0, 3000, 1000):
+        return f"a layer of one box read from a layout came out as {ties.count()} polygons in {ties.bbox()}"
+
+    # The far corner of the square is 5 um from the tie's corner at (3, 1) um
+    n_plus = db.Region(db.Box(5800, 4800, 6000, 5000))
+    distance, _ = farthest_from_ties(n_plus, ties)
+    if abs(distance - 5000) > 2:
+        return f"LU.b on a known layout came out as {to_um(distance):.3f} um, not 5.000 um"
+    return None
+
+
 def main(argv):
     parser = argparse.ArgumentParser(
         prog="rules.py", description="Measure LU.b and the space beside wide lines on a flattened layout.")
-    parser.add_argument("layout", help="GDS or OASIS file")
+    parser.add_argument("layout", nargs="?", help="GDS or OASIS file")
     parser.add_argument("top", nargs="?", help="top cell (default: the only top cell)")
     parser.add_argument("--layers", help="KLayout layer properties file (default: the kit's)")
+    parser.add_argument("--probe", action="store_true",
+                        help="only check that this Python's klayout and numpy measure a known layout")
     arguments = parser.parse_args(argv[1:])
+    if arguments.layout is None and not arguments.probe:
+        parser.error("the layout file is required")
 
     if db is None:
         print(f"rules.py: {sys.executable} lacks a module it needs ({IMPORT_ERROR}), "
               f"so run it with a Python that has klayout and numpy, such as $PYTHON_EXE", file=sys.stderr)
         return CANNOT_RUN
+
+    problem = klayout_problem()
+    if problem is not None:
+        print(f"rules.py: the klayout module of {sys.executable} fails the probe, {problem}", file=sys.stderr)
+        return CANNOT_RUN
+    if arguments.probe:
+        print(f"rules.py: {sys.executable} passes the probe")
+        return MET
 
     try:
         top, results = measure(arguments.layout, arguments.top, arguments.layers or kit_layer_map())
@@ -407,9 +452,18 @@ def main(argv):
     broken = [result.rule for result in results if result.status == BROKEN]
     met = [result.rule for result in results if result.status == MET]
     unmeasured = [result.rule for result in results if result.status == NOT_MEASURED]
+    failures = [result.failure for result in results if result.failure]
     print(f"summary: {len(broken)} broken ({', '.join(broken) or 'none'}), {len(met)} met, "
-          f"{len(unmeasured)} not measured for want of a wide line or N+ Activ "
-          f"({', '.join(unmeasured) or 'none'})")
+          f"{len(unmeasured)} not measured ({', '.join(unmeasured) or 'none'})")
+
+    # A rule left unmeasured on a layout that holds what it applies to outranks a broken one,
+    # because the layout may break it further
+    if failures:
+        print("\n".join(f"rules.py: {failure}" for failure in failures), file=sys.stderr)
+        return CANNOT_RUN
+    if not met and not broken:
+        print(f"rules.py: cell {top} gave no rule anything to measure", file=sys.stderr)
+        return CANNOT_RUN
     return BROKEN if broken else MET
 
 
