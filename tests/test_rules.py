@@ -13,6 +13,7 @@ from types import SimpleNamespace
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "tools" / "rules.py"
+CASES = ROOT / "tests" / "cases"
 
 try:
     import klayout.db as db
@@ -22,16 +23,53 @@ except ImportError:
 from tools import rules
 
 
-def klayout_python():
-    """$PYTHON_EXE where it has klayout and numpy, else None."""
-    candidate = os.environ.get("PYTHON_EXE")
-    if not candidate:
-        return None
+# Pythons of this machine that may carry KLayout's module, in the order make rules tries them
+PYTHONS = [name for name in (os.environ.get("PYTHON_EXE"), "python3", "/usr/bin/python3") if name]
+
+
+def interpreters():
+    """(name, executable) of each Python in PYTHONS, executable None where klayout won't import.
+
+    Names that start the same executable are given once.
+    """
+    found, seen = [], set()
+    for name in PYTHONS:
+        try:
+            check = subprocess.run([name, "-c", "import sys, klayout.db; print(sys.executable)"],
+                                   capture_output=True, text=True, timeout=60)
+        except OSError:
+            found.append((name, None))
+            continue
+        if check.returncode != 0:
+            found.append((name, None))
+            continue
+        executable = check.stdout.strip()
+        if os.path.realpath(executable) not in seen:
+            seen.add(os.path.realpath(executable))
+            found.append((name, executable))
+    return found
+
+
+def probed_python():
+    """The first Python in PYTHONS whose klayout passes the script's probe, else None."""
+    for name in PYTHONS:
+        try:
+            probe = subprocess.run([name, str(SCRIPT), "--probe"], capture_output=True, timeout=120)
+        except OSError:
+            continue
+        if probe.returncode == 0:
+            return name
+    return None
+
+
+def probe_here():
+    """Why this Python can't run the rule tests in process, or None where it can."""
+    if db is None or rules.db is None:
+        return "no klayout or numpy module"
     try:
-        check = subprocess.run([candidate, "-c", "import klayout.db, numpy"], capture_output=True, timeout=60)
-    except OSError:
-        return None
-    return candidate if check.returncode == 0 else None
+        return rules.klayout_problem()
+    except Exception as error:
+        return f"the probe failed with {type(error).__name__}: {error}"
 
 TOLERANCE_UM = 0.002
 PLACE_TOLERANCE_UM = 0.01
@@ -139,6 +177,11 @@ class LayoutCase(unittest.TestCase):
         self.assertTrue(line.endswith(", not measured"), line)
         self.assertNotIn(name, figures(result.stdout))
 
+    def assertNothingMeasured(self, result):
+        self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
+        self.assertIn("summary: 0 broken (none), 0 met, 12 not measured", result.stdout)
+        self.assertIn("gave no rule anything to measure", result.stderr)
+
 
 # LU.b
 
@@ -230,16 +273,35 @@ class LatchUpTests(LayoutCase):
         self.assertFigure(result, "lu_b_um", 20.1, corner)
 
     def test_no_tie_at_all_fails(self):
-        result = self.measure([("Activ", 0, 0, 1, 1)])
-        self.assertEqual(result.returncode, 1, result.stdout)
-        self.assertIn("no substrate tie", message(result.stdout, "lu_b_um"))
-        self.assertIn("LU.b broken", result.stdout)
+        # A met M1.e beside it must not let the layout pass
+        for extra in ([], line_pair("Metal1", 0.31, 0.23, 1.1)):
+            with self.subTest(metal=bool(extra)):
+                result = self.measure([("Activ", 0, 0, 1, 1)] + extra)
+                self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
+                self.assertNotMeasured(result, "lu_b_um", "no substrate tie for the N+ Activ outside a well")
+                self.assertIn("LU.b not measured, as the layout has N+ Activ outside a well and no substrate tie",
+                              result.stderr)
+                self.assertNotIn("LU.b met", result.stdout)
+                self.assertIn("summary: 0 broken (none)", result.stdout)
+
+    def test_no_tie_outranks_a_broken_rule(self):
+        result = self.measure([("Activ", 0, 0, 1, 1)] + line_pair("Metal1", 0.31, 0.21, 1.1))
+        self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
+        self.assertIn("M1.e broken", result.stdout)
+        self.assertIn("no substrate tie", result.stderr)
 
     def test_no_n_plus_is_not_measured(self):
         result = self.measure([("Metal1", 0, 0, 0.2, 5)])
-        self.assertEqual(result.returncode, 0, result.stdout)
+        self.assertNothingMeasured(result)
         self.assertNotMeasured(result, "lu_b_um", "no N+ Activ outside a well")
         self.assertNotIn("LU.b met", result.stdout)
+
+    def test_no_n_plus_beside_a_measured_rule(self):
+        # P+ Activ alone, a tie with nothing to tie
+        result = self.measure(TIE + line_pair("Metal1", 0.31, 0.23, 1.1))
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertNotMeasured(result, "lu_b_um", "no N+ Activ outside a well")
+        self.assertFigure(result, "m1_e_um", 0.23)
 
 
 # Space beside a wide line
@@ -264,7 +326,7 @@ class WideLineTests(LayoutCase):
         for width in (0.29, 0.3):
             with self.subTest(width=width):
                 result = self.measure(line_pair("Metal1", width, 0.21, 1.1))
-                self.assertEqual(result.returncode, 0, result.stdout)
+                self.assertNothingMeasured(result)
                 self.assertNotMeasured(result, "m1_e_um", "no line on Metal1 wider than 0.3 um")
 
     def test_metal1_run_of_1_um_or_less_does_not_count(self):
@@ -274,7 +336,7 @@ class WideLineTests(LayoutCase):
         for label, options in cases.items():
             with self.subTest(label):
                 result = self.measure(line_pair("Metal1", 0.31, 0.21, 2.0, **options))
-                self.assertEqual(result.returncode, 0, result.stdout)
+                self.assertNothingMeasured(result)
                 self.assertNotMeasured(result, "m1_e_um", "nothing beside a line on Metal1")
 
     def test_metal1_run_above_1_um_counts(self):
@@ -360,7 +422,7 @@ class WideLineTests(LayoutCase):
         for label, (boxes, text) in cases.items():
             with self.subTest(label):
                 result = self.measure(boxes)
-                self.assertEqual(result.returncode, 0, result.stdout)
+                self.assertNothingMeasured(result)
                 self.assertNotMeasured(result, "m3_e_um", text)
 
         result = self.measure(line_pair("Metal3", 0.4, 0.23, 2, other_length=1.01, other_offset=0.5))
@@ -369,7 +431,7 @@ class WideLineTests(LayoutCase):
 
     def test_width_of_0u35_is_wide_on_metal1_only(self):
         result = self.measure(line_pair("Metal2", 0.35, 0.23, 1.1))
-        self.assertEqual(result.returncode, 0, result.stdout)
+        self.assertNothingMeasured(result)
         self.assertNotMeasured(result, "m2_e_um", "no line on Metal2 wider than 0.39 um")
 
         result = self.measure(line_pair("Metal1", 0.35, 0.23, 1.1))
@@ -429,7 +491,7 @@ class WideLineTests(LayoutCase):
         for label, (boxes, text) in cases.items():
             with self.subTest(label):
                 result = self.measure(boxes)
-                self.assertEqual(result.returncode, 0, result.stdout)
+                self.assertNothingMeasured(result)
                 self.assertNotMeasured(result, "tm2_br_um", text)
 
     def test_topmetal2_worst_of_two_in_either_order(self):
@@ -444,7 +506,7 @@ class WideLineTests(LayoutCase):
     def test_topmetal2_inside_an_inductor_does_not_count(self):
         boxes = line_pair("TopMetal2", 5.1, 4.9, 51, other_width=2) + [("IND", -1, -1, 13, 52)]
         result = self.measure(boxes)
-        self.assertEqual(result.returncode, 0, result.stdout)
+        self.assertNothingMeasured(result)
         self.assertNotMeasured(result, "tm2_br_um", "no line on TopMetal2 wider than 5 um")
 
     def test_every_rule_reports(self):
@@ -543,15 +605,80 @@ class CommandTests(LayoutCase):
         self.assertEqual(result.stdout, "")
 
 
-# Without klayout here every test above would fail on its own, so only this one runs: it starts
-# the module again under $PYTHON_EXE, and fails where that has no klayout either.
-class KlayoutPythonTests(unittest.TestCase):
-    def test_rules_under_a_python_with_klayout(self):
-        python = klayout_python()
+    def test_probe(self):
+        result = run_script("--probe")
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertIn("passes the probe", result.stdout)
+
+
+# The case files under every Python of the machine that has klayout. Each must give the same
+# answer, whichever of them make rules takes.
+
+class InterpreterTests(unittest.TestCase):
+    def pythons(self):
+        found = interpreters()
+        if not any(executable for _, executable in found):
+            self.fail(f"none of {', '.join(PYTHONS)} has a klayout module, so tools/rules.py can't run")
+        return found
+
+    def run_case(self, name, python, *arguments):
         if python is None:
-            self.fail(f"{sys.executable} has no klayout module and PYTHON_EXE "
-                      f"({os.environ.get('PYTHON_EXE', 'unset')}) names no Python with klayout "
-                      f"and numpy, so the tests of tools/rules.py can't run")
+            self.skipTest(f"{name} has no klayout module")
+        return subprocess.run([python, str(SCRIPT), *map(str, arguments)],
+                              capture_output=True, text=True, cwd=ROOT, timeout=120)
+
+    def test_no_tie_fails(self):
+        # One N+ box with no tie, and a met M1.e of 0.23 um
+        for name, python in self.pythons():
+            with self.subTest(python=name):
+                result = self.run_case(name, python, CASES / "rules_no_tie.gds")
+                self.assertEqual(result.returncode, 2, f"{python}:\n{result.stdout}{result.stderr}")
+                self.assertIn("no substrate tie for the N+ Activ outside a well, not measured",
+                              message(result.stdout, "lu_b_um"))
+                self.assertIn("no substrate tie", result.stderr)
+                self.assertEqual(figures(result.stdout).get("m1_e_um"), 0.23, result.stdout)
+
+    def test_known_answer(self):
+        # Drawn on a 0.5 nm grid. A tie of Activ 0 to 1 um square under pSD, and an N+ square
+        # whose far corner (8.5, 11) is 12.5 um from the tie's corner. An Activ.pin box under
+        # pSD 2 um from it is no tie. A Metal2 line 0.5 um wide with a neighbour 0.3 um off
+        # over 1.5 um, and a Metal2.pin line between them that is no metal.
+        expected = {"lu_b_um": 12.5, "lu_b_x_um": 8.5, "lu_b_y_um": 11.0,
+                    "m2_e_um": 0.3, "m2_e_x_um": 0.65, "m2_e_y_um": 20.75}
+        outputs = {}
+        for name, python in self.pythons():
+            with self.subTest(python=name):
+                result = self.run_case(name, python, CASES / "rules_known.gds")
+                self.assertEqual(result.returncode, 0, f"{python}:\n{result.stdout}{result.stderr}")
+                found = figures(result.stdout)
+                self.assertEqual(set(found), set(expected), result.stdout)
+                for figure, value in expected.items():
+                    self.assertAlmostEqual(found[figure], value, delta=TOLERANCE_UM,
+                                           msg=f"{python}:\n{result.stdout}")
+                self.assertIn("summary: 0 broken (none), 2 met, 10 not measured", result.stdout)
+                outputs[python] = result.stdout
+        self.assertLessEqual(len(set(outputs.values())), 1, outputs)
+
+    def test_missing_and_garbled_files_fail(self):
+        # rules_truncated.gds is the first half of rules_known.gds
+        cases = {"rules_absent.gds": "no layout file", "rules_truncated.gds": "can't read"}
+        for name, python in self.pythons():
+            for case, text in cases.items():
+                with self.subTest(python=name, case=case):
+                    result = self.run_case(name, python, CASES / case)
+                    self.assertEqual(result.returncode, 2, f"{python} on {case}:\n{result.stdout}{result.stderr}")
+                    self.assertIn(text, result.stderr)
+                    self.assertNotIn("summary", result.stdout)
+
+
+# Where this Python can't run the script, the tests above it would all fail for that alone, so
+# the module starts again under the first Python that passes the probe.
+class ProbedPythonTests(unittest.TestCase):
+    def test_rules_under_a_python_that_passes_the_probe(self):
+        python = probed_python()
+        if python is None:
+            self.fail(f"{sys.executable} can't run tools/rules.py ({probe_here()}) and none of "
+                      f"{', '.join(PYTHONS)} passes its probe, so its tests can't run")
         result = subprocess.run([python, "-m", "unittest", "discover", "-s", "tests", "-p", "test_rules.py"],
                                 capture_output=True, text=True, cwd=ROOT, timeout=600)
         self.assertEqual(result.returncode, 0, f"rule tests under {python}:\n{result.stderr[-8000:]}")
@@ -559,9 +686,10 @@ class KlayoutPythonTests(unittest.TestCase):
 
 
 def load_tests(loader, tests, pattern):
-    if db is None:
-        return loader.loadTestsFromTestCase(KlayoutPythonTests)
-    suite = unittest.TestSuite()
+    suite = unittest.TestSuite(loader.loadTestsFromTestCase(InterpreterTests))
+    if probe_here() is not None:
+        suite.addTests(loader.loadTestsFromTestCase(ProbedPythonTests))
+        return suite
     for case in (LatchUpTests, WideLineTests, InputTests, CommandTests):
         suite.addTests(loader.loadTestsFromTestCase(case))
     return suite
