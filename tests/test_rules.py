@@ -30,12 +30,13 @@ PYTHONS = [name for name in (os.environ.get("PYTHON_EXE"), "python3", "/usr/bin/
 def interpreters():
     """(name, executable) of each Python in PYTHONS, executable None where klayout won't import.
 
-    Names that start the same executable are given once.
+    Names that start the same environment are given once. A virtual environment links to its
+    base Python's binary, so the environment is told by sys.prefix and not by the binary.
     """
     found, seen = [], set()
     for name in PYTHONS:
         try:
-            check = subprocess.run([name, "-c", "import sys, klayout.db; print(sys.executable)"],
+            check = subprocess.run([name, "-c", "import sys, klayout.db; print(sys.executable); print(sys.prefix)"],
                                    capture_output=True, text=True, timeout=60)
         except OSError:
             found.append((name, None))
@@ -43,9 +44,9 @@ def interpreters():
         if check.returncode != 0:
             found.append((name, None))
             continue
-        executable = check.stdout.strip()
-        if os.path.realpath(executable) not in seen:
-            seen.add(os.path.realpath(executable))
+        executable, prefix = check.stdout.split("\n")[:2]
+        if prefix not in seen:
+            seen.add(prefix)
             found.append((name, executable))
     return found
 
