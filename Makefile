@@ -68,15 +68,16 @@ test-rtl: rtl
 
 # Own measurement of LU.b and the wide-line space rules on the drawn slice
 #
-# tools/rules.py needs KLayout's Python module, which python3 can lack, so take the first of
-# $(PYTHON) and $(PYTHON_EXE) that has it. The script exits 1 on a broken rule and 2 where it
-# can't run.
+# tools/rules.py needs a KLayout Python module that passes its probe, and the Pythons here carry
+# different versions, so take the first of them that passes. The script exits 1 on a broken rule
+# and 2 where it can't run or measured nothing.
 SLICE_GDS := build/layout/column_slice.gds
-KLAYOUT_PYTHON = $(firstword $(foreach python,$(PYTHON) $(PYTHON_EXE),$(shell $(python) -c 'import klayout.db, numpy' 2>/dev/null && echo $(python))))
+RULES_PYTHONS = $(PYTHON_EXE) $(PYTHON) /usr/bin/python3
+KLAYOUT_PYTHON = $(firstword $(foreach python,$(RULES_PYTHONS),$(shell $(python) tools/rules.py --probe >/dev/null 2>&1 && echo $(python))))
 
 rules: layout
 	@python="$(KLAYOUT_PYTHON)"; \
-	if [ -z "$$python" ]; then echo "make rules needs a Python with klayout and numpy, and neither $(PYTHON) nor PYTHON_EXE ($(PYTHON_EXE)) has them" >&2; exit 2; fi; \
+	if [ -z "$$python" ]; then echo "make rules needs a Python whose klayout passes the probe of tools/rules.py, and none of $(RULES_PYTHONS) does" >&2; exit 2; fi; \
 	echo "$$python tools/rules.py $(SLICE_GDS)"; \
 	$$python tools/rules.py $(SLICE_GDS)
 

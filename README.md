@@ -195,8 +195,9 @@ Draw the column slice and check it (DRC, LVS and extraction):
 Our own measurement of LU.b and of the space beside wide metal lines runs on the drawn slice
 (`build/layout/column_slice.gds`) with `make rules`, which `make check` runs too. It prints the
 worst figure of each rule with its place in um, and exits 1 where a rule is broken and 2 where it
-can't run. It needs KLayout's Python module, so the Makefile takes python3 or `$PYTHON_EXE`,
-whichever has it.
+can't run, where N+ Activ has no substrate tie, or where no rule found anything to measure. It
+needs KLayout's Python module, so the Makefile takes the first of `$PYTHON_EXE`, python3 and
+/usr/bin/python3 whose module passes the script's probe (`tools/rules.py --probe`).
 
 ## Layout of the repository
 
