@@ -867,6 +867,15 @@ the extraction against -2.3 mV on the schematic, about -1.6 mV from the layout.
 A first DRC of the source precharge device failed M1.d, the minimum area of metal1, on its
 source pad (0.066 um2). Fix: a 0.30 x 0.32 um pad.
 
+Rule script blind under KLayout 0.30.8. Under the older KLayout module of the system Python,
+the rule script lost every layer drawn as a single polygon, so a layout whose only N+ Activ box
+had no tie passed with nothing measured. A region made straight from a layout's shape iterator
+is only a view of that layout, which is freed once the file is read, and 0.30.8's merged() hands
+the view on where there is nothing to merge. Fix: we copy each layer's shapes into a region of
+their own, check the klayout module on a known layout before each run, and exit 2 where N+
+Activ has no tie or no rule found anything to measure. On the slice each of the three Pythons
+with klayout now gives LU.b 7.180 um and M1.e 0.250 um.
+
 Extracted slice in the macro
    With the extracted slice of commit 0b21ec8 in the access bench at tt, every read gave 0x00
    and dout never rose. The control drove fire through one x4 inverter, and the slice's
