@@ -72,6 +72,7 @@ def probe_here():
     except Exception as error:
         return f"the probe failed with {type(error).__name__}: {error}"
 
+
 TOLERANCE_UM = 0.002
 PLACE_TOLERANCE_UM = 0.01
 
