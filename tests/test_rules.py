@@ -3,6 +3,7 @@
 import io
 import os
 import re
+import struct
 import subprocess
 import sys
 import tempfile
@@ -120,6 +121,107 @@ def draw(path, boxes, top="slice", children=(), extra_tops=()):
     for name in extra_tops:
         layout.create_cell(name).shapes(layout.layer(*LAYERS["Metal1"])).insert(db.DBox(0, 0, 0.2, 1))
     layout.write(str(path))
+
+
+# Case files of tests/cases/rules_*.txt, written out as GDS at test time
+
+CASE_NUMBER = re.compile(r"^-?\d+(\.\d+)?$")
+CASE_LAYER = re.compile(r"^(\d+)/(\d+)$")
+
+
+def read_case(text, source):
+    """The cell name, grid and boxes of a case, each box as (layer, datatype, x1, y1, x2, y2) in grid steps.
+
+    Any line that is not a comment, cell, grid_um or box line raises ValueError.
+    """
+    settings, boxes = {}, []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        where = f"{source} line {number}"
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] in ("cell", "grid_um") and len(words) == 2:
+            if words[0] in settings:
+                raise ValueError(f"{where}: a second {words[0]}")
+            settings[words[0]] = words[1]
+        elif len(words) == 5 and CASE_LAYER.match(words[0]) and all(CASE_NUMBER.match(word) for word in words[1:]):
+            layer, datatype = map(int, CASE_LAYER.match(words[0]).groups())
+            boxes.append((where, layer, datatype, *map(float, words[1:])))
+        else:
+            raise ValueError(f"{where}: not a cell, grid_um or box line: {line!r}")
+
+    for name in ("cell", "grid_um"):
+        if name not in settings:
+            raise ValueError(f"{source}: no {name} line")
+    if not re.match(r"^\w+$", settings["cell"]):
+        raise ValueError(f"{source}: cell name {settings['cell']!r} is not one word")
+    if not CASE_NUMBER.match(settings["grid_um"]) or float(settings["grid_um"]) <= 0:
+        raise ValueError(f"{source}: grid_um {settings['grid_um']!r} is not a positive number")
+    grid = float(settings["grid_um"])
+    if not boxes:
+        raise ValueError(f"{source}: no boxes")
+
+    steps = []
+    for where, layer, datatype, *corners in boxes:
+        on_grid = [round(value / grid) for value in corners]
+        if any(abs(value / grid - step) > 1e-6 for value, step in zip(corners, on_grid)):
+            raise ValueError(f"{where}: a corner off the {grid} um grid")
+        x1, y1, x2, y2 = on_grid
+        if x1 >= x2 or y1 >= y2:
+            raise ValueError(f"{where}: x1 y1 is not below and left of x2 y2")
+        steps.append((layer, datatype, *on_grid))
+    return SimpleNamespace(cell=settings["cell"], grid_um=grid, boxes=steps)
+
+
+# GDSII record types, each with the data type of its payload
+RECORDS = {"HEADER": (0x00, 0x02), "BGNLIB": (0x01, 0x02), "LIBNAME": (0x02, 0x06), "UNITS": (0x03, 0x05),
+           "ENDLIB": (0x04, 0x00), "BGNSTR": (0x05, 0x02), "STRNAME": (0x06, 0x06), "ENDSTR": (0x07, 0x00),
+           "BOUNDARY": (0x08, 0x00), "LAYER": (0x0D, 0x02), "DATATYPE": (0x0E, 0x02), "XY": (0x10, 0x03),
+           "ENDEL": (0x11, 0x00)}
+
+
+def gds_record(name, payload=b""):
+    return struct.pack(">HBB", 4 + len(payload), *RECORDS[name]) + payload
+
+
+def gds_real(value):
+    """A positive value as a GDSII eight-byte real: a base-16 exponent offset by 64, then a 56-bit fraction."""
+    exponent = 64
+    while value >= 1:
+        value /= 16
+        exponent += 1
+    while value < 1 / 16:
+        value *= 16
+        exponent -= 1
+    return bytes([exponent]) + round(value * 2 ** 56).to_bytes(7, "big")
+
+
+def gds_text(text):
+    data = text.encode("ascii")
+    return data + b"\0" * (len(data) % 2)
+
+
+def write_gds(path, layout):
+    """A GDS of the layout's one cell, each box a boundary of five points.
+
+    The stream is written here and not by KLayout, so every Python reads the same bytes, and a
+    Python without klayout can still write the cases for the others.
+    """
+    no_time = struct.pack(">12h", *[0] * 12)
+    stream = [gds_record("HEADER", struct.pack(">h", 600)),
+              gds_record("BGNLIB", no_time),
+              gds_record("LIBNAME", gds_text("LIB")),
+              gds_record("UNITS", gds_real(layout.grid_um) + gds_real(layout.grid_um * 1e-6)),
+              gds_record("BGNSTR", no_time),
+              gds_record("STRNAME", gds_text(layout.cell))]
+    for layer, datatype, x1, y1, x2, y2 in layout.boxes:
+        stream += [gds_record("BOUNDARY"),
+                   gds_record("LAYER", struct.pack(">h", layer)),
+                   gds_record("DATATYPE", struct.pack(">h", datatype)),
+                   gds_record("XY", struct.pack(">10i", x1, y1, x2, y1, x2, y2, x1, y2, x1, y1)),
+                   gds_record("ENDEL")]
+    stream += [gds_record("ENDSTR"), gds_record("ENDLIB")]
+    path.write_bytes(b"".join(stream))
 
 
 def run_rules(*arguments):
@@ -616,7 +718,14 @@ class CommandTests(LayoutCase):
 # The case files under every Python of the machine that has klayout. Each must give the same
 # answer, whichever of them make rules takes.
 
-class InterpreterTests(unittest.TestCase):
+class InterpreterTests(LayoutCase):
+    def write_case(self, name):
+        source = CASES / f"{name}.txt"
+        layout = read_case(source.read_text(), source)
+        path = Path(self.folder.name) / f"{name}.gds"
+        write_gds(path, layout)
+        return path, layout
+
     def pythons(self):
         found = interpreters()
         if not any(executable for _, executable in found):
@@ -631,9 +740,10 @@ class InterpreterTests(unittest.TestCase):
 
     def test_no_tie_fails(self):
         # One N+ box with no tie, and a met M1.e of 0.23 um
+        path, _ = self.write_case("rules_no_tie")
         for name, python in self.pythons():
             with self.subTest(python=name):
-                result = self.run_case(name, python, CASES / "rules_no_tie.gds")
+                result = self.run_case(name, python, path)
                 self.assertEqual(result.returncode, 2, f"{python}:\n{result.stdout}{result.stderr}")
                 self.assertIn("no substrate tie for the N+ Activ outside a well, not measured",
                               message(result.stdout, "lu_b_um"))
@@ -641,16 +751,18 @@ class InterpreterTests(unittest.TestCase):
                 self.assertEqual(figures(result.stdout).get("m1_e_um"), 0.23, result.stdout)
 
     def test_known_answer(self):
-        # Drawn on a 0.5 nm grid. A tie of Activ 0 to 1 um square under pSD, and an N+ square
-        # whose far corner (8.5, 11) is 12.5 um from the tie's corner. An Activ.pin box under
-        # pSD 2 um from it is no tie. A Metal2 line 0.5 um wide with a neighbour 0.3 um off
-        # over 1.5 um, and a Metal2.pin line between them that is no metal.
+        # On a 0.5 nm grid. A tie of Activ 0 to 1 um square under pSD, and an N+ square whose
+        # far corner (8.5, 11) is 12.5 um from the tie's corner. An Activ.pin box under pSD
+        # 2 um from it is no tie. A Metal2 line 0.5 um wide with a neighbour 0.3 um off over
+        # 1.5 um, and a Metal2.pin line between them that is no metal.
         expected = {"lu_b_um": 12.5, "lu_b_x_um": 8.5, "lu_b_y_um": 11.0,
                     "m2_e_um": 0.3, "m2_e_x_um": 0.65, "m2_e_y_um": 20.75}
+        path, layout = self.write_case("rules_known")
+        self.assertEqual(layout.grid_um, 0.0005)
         outputs = {}
         for name, python in self.pythons():
             with self.subTest(python=name):
-                result = self.run_case(name, python, CASES / "rules_known.gds")
+                result = self.run_case(name, python, path)
                 self.assertEqual(result.returncode, 0, f"{python}:\n{result.stdout}{result.stderr}")
                 found = figures(result.stdout)
                 self.assertEqual(set(found), set(expected), result.stdout)
@@ -662,15 +774,35 @@ class InterpreterTests(unittest.TestCase):
         self.assertLessEqual(len(set(outputs.values())), 1, outputs)
 
     def test_missing_and_garbled_files_fail(self):
-        # rules_truncated.gds is the first half of rules_known.gds
+        # The truncated file is the first half of the known answer's
+        path, _ = self.write_case("rules_known")
+        data = path.read_bytes()
+        truncated = Path(self.folder.name) / "rules_truncated.gds"
+        truncated.write_bytes(data[:len(data) // 2])
         cases = {"rules_absent.gds": "no layout file", "rules_truncated.gds": "can't read"}
         for name, python in self.pythons():
             for case, text in cases.items():
                 with self.subTest(python=name, case=case):
-                    result = self.run_case(name, python, CASES / case)
+                    result = self.run_case(name, python, Path(self.folder.name) / case)
                     self.assertEqual(result.returncode, 2, f"{python} on {case}:\n{result.stdout}{result.stderr}")
                     self.assertIn(text, result.stderr)
                     self.assertNotIn("summary", result.stdout)
+
+    def test_case_reader_fails_on_a_garbled_line(self):
+        good = "cell known\ngrid_um 0.0005\n1/0 0 0 1 1\n"
+        self.assertEqual(read_case(good, "good").boxes, [(1, 0, 0, 0, 2000, 2000)])
+        cases = {"three corners": (good + "1/0 0 0 1\n", "line 4: not a cell, grid_um or box line"),
+                 "layer name": (good + "Activ 0 0 1 1\n", "line 4: not a cell, grid_um or box line"),
+                 "word for a number": (good + "1/0 0 0 one 1\n", "line 4: not a cell, grid_um or box line"),
+                 "off the grid": (good + "1/0 0 0 1.0002 1\n", "line 4: a corner off the 0.0005 um grid"),
+                 "empty box": (good + "1/0 1 0 1 1\n", "line 4: x1 y1 is not below and left of x2 y2"),
+                 "second cell": (good + "cell other\n", "line 4: a second cell"),
+                 "no grid": ("cell known\n1/0 0 0 1 1\n", "no grid_um line"),
+                 "no boxes": ("cell known\ngrid_um 0.0005\n", "no boxes")}
+        for label, (text, error) in cases.items():
+            with self.subTest(label):
+                with self.assertRaisesRegex(ValueError, re.escape(error)):
+                    read_case(text, "garbled")
 
 
 # Where this Python can't run the script, the tests above it would all fail for that alone, so
