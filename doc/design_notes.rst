@@ -1453,6 +1453,12 @@ Model bench stopped at ff_hot
    +46 mV took a sixth cycle there to check the end of its 48 mV bracket, so the bracket is now
    52 mV each way with a width of 3.8 mV.
 
+   In CI of commit 3279cf6 the model bench ended at every corner, in 342.7 s (ff_hot) to 400.1 s
+   (ss_cold) of CPU against the plan's 5 minutes a corner, which stays open under cpu_budget.
+   The searches take 240 to 290 s of that and the macro read 72 to 77 s. At tt the untrimmed
+   sigma went from 15.91 mV (loose, 48 mV bracket) to 17.10 mV and trim_cover from 5.85 to 5.44;
+   the twelve draws moved by up to 3.1 mV each. The smallest trim_cover is 4.80 at ff_hot.
+
 Model figure of the pull-down fault
    The fault bitcell_pulldown_length draws one pull-down of the bit cell 1.3 um long. The model
    bench at tt on a copy with its patch (tree of commit a364363) gave a cell read current of
