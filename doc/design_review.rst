@@ -36,7 +36,8 @@ changed. The last column names the test or run that covers the fix in this proje
        cold corners covered only 2.9 sigma.
      - serious
      - One fixed unit on side dl balances code 16. The step and sigma are budgeted per corner.
-     - offset.untrimmed_mv sigma at 5 corners; trim_cover (model, not built yet)
+     - offset.untrimmed_mv sigma at 5 corners; trim_cover from the model bench, 4.80 at worst
+       (ff_hot, CI of commit 3279cf6)
    * - R4
      - A comparator search stops on the last code below the flip, so the residual could reach a
        whole step.
@@ -71,7 +72,7 @@ changed. The last column names the test or run that covers the fix in this proje
      - Faults aimed at the march would add five marches to CI.
      - minor
      - Circuit faults aim at the offset, access, snm or model rows.
-     - the fault entries (not built yet)
+     - [[fault]] bitcell_pass_gate_width and bitcell_pulldown_length, both caught by read_snm
    * - R10
      - At clock fall the sense latch resets while the output latch closes, so dout could capture
        the reset level.
@@ -92,7 +93,7 @@ changed. The last column names the test or run that covers the fix in this proje
      - The last comparison of the search sees noise that the transient does not show.
      - minor
      - The residual's noise spread is estimated from .noise and stated beside offset.trimmed_mv.
-     - datasheet (not written yet)
+     - datasheet (Noise at the last comparison), 0.52 to 0.66 mV rms over the corners
 
 A second reading of the plan found one more case.
 
@@ -116,8 +117,8 @@ A second reading of the plan found one more case.
        printed unless that split is at least 40 mV. The first design fired only 52 ps after the
        word line's 50% point and gave 43.5 mV at tt for a nominal cell, so the delay chain was
        lengthened.
-     - the project row weak_cell_split at every corner; the model's yield estimate must also draw
-       the cell's read current (pending with the model)
+     - the project row weak_cell_split at every corner; the model's yield estimate draws the
+       cell's read current too (calibrated_yield)
 
 Review of the first circuit
 ---------------------------
@@ -233,3 +234,97 @@ specification and the design. Each finding is listed with where it stands.
      - serious
      - The sigma budget is 10 mV at ff_hot.
      - offset_untrimmed_sigma; trim_cover
+
+Review of the drawn slice
+-------------------------
+
+The drawn and extracted slice was reviewed on a clean clone with `signoff sim` at commit
+541538c, and the changed plan once more against the specification. Findings W1 to W6 come from
+the circuit, X1 to X6 from the plan's budgets, which the plan now carries (Sense amplifier
+budget, and its energy paragraph).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - On mismatch draws outside CI's seeds, one draw's trimmed offset was 4.94 mV at tt and
+       6.94 mV at fs_hot. Its untrimmed offset lay just above zero, the engine ended at code 15,
+       and its step from code 15 to 16 was 10.5 to 12.5 mV against 3.2 mV without mismatch: at
+       the major carry all 62 near-threshold units switch.
+     - serious
+     - Open. Trim units of about 1 um2 in strong inversion to the plan's step budget, with more
+       gain before the latch, then a larger draw on other seeds.
+     - the carry-step design run (design notes, Carry steps under mismatch, before the
+       redesign); offset_trimmed at 5 corners
+   * - W2
+     - Read energy is 2.834 pJ at tt against 2.0 pJ after three attempts; the control takes
+       about 1.27 pJ and the amplifiers' own gates and node precharge about 1.07 pJ, the bitlines
+       only 0.14 pJ.
+     - serious
+     - Open. A budget by part that closes at 1.8 pJ or less, then the changes it names.
+     - read_energy (pending); the energy split design run (design notes, Read energy over the
+       limit)
+   * - W3
+     - The rule script measured nothing under KLayout 0.30.8, whose merged() of a one-polygon
+       layer returned a view into a freed layout, and passed a layout with no substrate tie.
+     - serious
+     - Layers are copied out of the layout. Where N+ Activ has no tie, or no rule measured
+       anything, the script exits 2. make rules takes the first Python whose klayout passes the
+       script's probe.
+     - tests/test_rules.py under every Python here with klayout
+   * - W4
+     - Read access is 2.721 ns at ss_cold against the 2.5 ns stretch, and fire to dout takes
+       0.73 to 0.79 ns at tt.
+     - minor
+     - Open, with the slice's redesign.
+     - read_access_stretch
+   * - W5
+     - The untrimmed mean of +5 to +9 mV at every corner looked systematic, but signoff draws the
+       same twelve draws at every corner.
+     - minor
+     - 40 draws at tt gave a mean of +2.34 mV, 1.3 standard errors from zero.
+     - make model-draws (design notes, Untrimmed spread over 40 draws)
+   * - W6
+     - The README opened with run history and quoted four runs.
+     - minor
+     - The README gives the macro, its results with margins from one CI run, the CPU table and
+       the commands; the history is in the design notes (Run history).
+     - README
+   * - X1
+     - The trim step is largest at tt and sf_cold and smallest at ff_hot, the reverse of what the
+       plan said.
+     - serious
+     - One step band must hold at every corner.
+     - model bench's offset against code at each corner
+   * - X2
+     - With an untrimmed sigma of 13.8 to 16.6 mV, no step under 4 mV reaches four sigma.
+     - serious
+     - Open. The sigma must come down first.
+     - offset_untrimmed_sigma, trim_cover
+   * - X3
+     - The carry step's sigma is about 3.9 times the unit's spread times the step whatever the
+       gain, and today's units spread 19 to 47%.
+     - serious
+     - Open. Units of about 1 um2 in strong inversion, to about 3%.
+     - the carry-step design run
+   * - X4
+     - The smallest cap_cmim moves the offset about 44 mV a step on these nodes.
+     - minor
+     - No capacitor trim.
+     - design notes (Attempts on the untrimmed spread)
+   * - X5
+     - Removing the amplifiers' timing gates and the fire net entirely still leaves 1.89 pJ.
+     - serious
+     - Open. The energy needs a budget by part that closes.
+     - the energy split design run
+   * - X6
+     - Releasing the integration nodes' pull-ups from a distributed phase would race fire.
+     - minor
+     - That order stays self-timed in each slice.
+     - offset and access benches
