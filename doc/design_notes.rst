@@ -420,6 +420,33 @@ Attempts on the untrimmed spread
    showed at ss_cold (+5.3 mV over seeds 1 to 12). Its cause is not known; the trim takes it
    out, but it spends range on one side.
 
+Trim unit current spread by size and bias
+   A one-off DC run put 100 copies of each sg13_lv_nmos geometry at each gate voltage, drain at
+   0.3 V and source at ground, under the kit's mismatch section (seed 5, the corner headers of
+   the model bench's runs), and took the sigma of the drain current over its mean. Today's unit
+   is 0.15 by 0.8 um with its gate at vdd and its source on the pair's common source, so it runs
+   at about 0.35 to 0.45 V of gate voltage.
+
+   ===============  ==========  ===========  ===========  ===========  ===========
+   W by L (um)      Corner      Vgs 0.35 V   Vgs 0.45 V   Vgs 0.6 V    Vgs 0.8 V
+   ===============  ==========  ===========  ===========  ===========  ===========
+   0.15 by 0.8      tt          13.7%        9.9%         6.0%         3.8%
+   0.15 by 0.8      ss_cold     30.2%        17.6%        8.7%         4.9%
+   0.15 by 0.8      fs_hot      8.8%         7.0%         4.6%         3.3%
+   1 by 1           tt          5.4%         3.9%         2.0%         1.2%
+   1 by 1           ss_cold     9.5%         5.7%         2.7%         1.5%
+   1 by 1           fs_hot      3.7%         3.0%         1.6%         1.1%
+   0.5 by 2         tt          4.9%         3.4%         2.1%         1.4%
+   0.5 by 2         ss_cold     8.6%         4.9%         2.7%         1.6%
+   2 by 0.5         tt          6.4%         3.9%         2.7%         1.4%
+   2 by 0.5         ss_cold     11.5%        6.0%         3.6%         1.7%
+   ===============  ==========  ===========  ===========  ===========  ===========
+
+   A unit of 1 um2 reaches the 3% of the plan's budget only at 0.6 V of gate voltage or more,
+   where it carries 13 to 19 uA against 0.4 to 4 uA for today's unit at its bias, so 31 such
+   units a side on the pair's own source would swamp the pair. The trim therefore needs a source
+   and tail of its own, gated by fire, whose current sets the step.
+
 Cells and periphery
 -------------------
 
