@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists rtl layout layout-picture plots model-draws test test-python test-rtl rules logic flow signoff check crossings clean
+.PHONY: all netlists rtl layout layout-picture plots model-draws energy-split test test-python test-rtl rules logic flow signoff check crossings clean
 
 all: netlists rtl layout
 
@@ -54,6 +54,11 @@ plots:
 # minutes); the design notes keep its results (Untrimmed spread over 40 draws)
 model-draws: all
 	BUKCAL_MODEL_DRAWS=40 signoff sim signoff/bukcal.toml model --corner tt
+
+# The access bench's read energy split by part at tt and ss_cold, outside CI, two simulations at
+# a time; the design notes keep its tables (Read energy over the limit)
+energy-split: all
+	$(PYTHON) benches/energy_split.py tt ss_cold
 
 # Tests of our own measurement code and logic
 test: test-python test-rtl

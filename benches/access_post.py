@@ -20,6 +20,11 @@ def split_at_fire(t, fire, dl, dlb, vdd, start, stop):
     return abs(waveform.value_at(t, dl, when) - waveform.value_at(t, dlb, when))
 
 
+def energy_windows():
+    """One clock period from the edge of each timed read."""
+    return [(plan.edge_time(edge), plan.edge_time(edge) + plan.PERIOD) for edge in plan.ACCESS_TIMED_READS]
+
+
 def figures(path, vdd):
     far = plan.ACCESS_FAR_CELL
     sense = plan.ACCESS_WEAK_SLICE
@@ -80,9 +85,7 @@ def figures(path, vdd):
         result["write_ns"] = worst * 1e9
 
     # read energy from the macro's own supply, mean of the four timed reads
-    windows = [(plan.edge_time(edge), plan.edge_time(edge) + plan.PERIOD)
-               for edge in plan.ACCESS_TIMED_READS]
-    mean, each = measure.read_energy(t, wave["i(vmacro)"], vdd, windows)
+    mean, each = measure.read_energy(t, wave["i(vmacro)"], vdd, energy_windows())
     print("energy of each timed read (pJ): " + " ".join(f"{x * 1e12:.4f}" for x in each))
     result["read_energy_pj"] = mean * 1e12
     return result

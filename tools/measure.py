@@ -114,11 +114,25 @@ def slowest_write(t, wl, q, q_b, vdd, writes):
 def read_energy(t, supply_current, vdd, windows):
     """Mean energy drawn from the supply over the windows, and the energy of each window."""
     _check_positive(vdd, "vdd")
+    charges = drawn_charges(t, supply_current, windows)
+    for number, ((start, stop), charge) in enumerate(zip(windows, charges)):
+        # A negative read energy would pass any upper limit, so it stops the measurement.
+        if charge <= 0:
+            raise MeasurementError(
+                f"window {number} ({start:.6g} to {stop:.6g} s): the supply takes in {-charge:.4g} C "
+                "instead of delivering it, so the source or the sign of its current is wrong")
+    energies = [charge * vdd for charge in charges]
+    return sum(energies) / len(energies), energies
+
+
+def drawn_charges(t, supply_current, windows):
+    """Charge that a source delivers in each window, from its ngspice current (negative while it
+    delivers), with its sign kept."""
     t, current = _trace(t, supply_current, "supply current")
     if not windows:
         raise MeasurementError("no energy windows")
 
-    energies = []
+    charges = []
     for number, (start, stop) in enumerate(windows):
         label = f"window {number} ({start:.6g} to {stop:.6g} s)"
         if not t[0] <= start < stop <= t[-1]:
@@ -128,14 +142,8 @@ def read_energy(t, supply_current, vdd, windows):
         times = np.concatenate(([start], t[inside], [stop]))
         ends = np.interp([start, stop], t, current)
         drawn = -np.concatenate(([ends[0]], current[inside], [ends[1]]))
-        charge = float(np.sum(0.5 * (drawn[1:] + drawn[:-1]) * np.diff(times)))
-        # A negative read energy would pass any upper limit, so it stops the measurement.
-        if charge <= 0:
-            raise MeasurementError(
-                f"{label}: the supply takes in {-charge:.4g} C instead of delivering it, "
-                "so the source or the sign of its current is wrong")
-        energies.append(charge * vdd)
-    return sum(energies) / len(energies), energies
+        charges.append(float(np.sum(0.5 * (drawn[1:] + drawn[:-1]) * np.diff(times))))
+    return charges
 
 
 def sample_word(t, douts, when, vdd):

@@ -181,6 +181,11 @@ charge that one column slice takes from each control line over its swing, for th
 stand-in loads; the extracted view needs `signoff extract signoff/column_slice.toml column_slice`
 first.
 
+`make energy-split` splits the access bench's read energy by part at tt and ss_cold. It runs the
+access deck through `signoff sim`, then runs its own copy of that deck with a 0 V source in the
+supply of each block and of each group of devices on vdd in the extracted slice, and prints the
+energy a read of each part (design notes, Read energy over the limit).
+
 Run the tests as CI does (builds everything, runs the unit tests, then `signoff run` on every
 configuration in `signoff/` and prints the pending list):
 
