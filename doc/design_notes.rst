@@ -658,6 +658,62 @@ Read energy over the limit (open)
    remaining 0.93 pJ over the limit lies mostly in the amplifier's gates and their drawn
    wiring and in the slices' loads on the control, which only the drawn slice can change.
 
+   Split by part on the tree of commit aef5da2 (`make energy-split`, extracted slice), whose
+   plain access deck gives the 2.834 pJ of the read_energy row. The script runs the signoff access
+   deck at each corner, then its own copy of it with a 0 V source in the supply of each block and
+   of each group of the slice's devices on vdd, under ngspice's default solver. Each figure is the
+   mean of the four timed reads, and each group of the slices is summed over the eight slices.
+
+   =================================================  ======  =======
+   Part, pJ a read                                    tt      ss_cold
+   =================================================  ======  =======
+   control                                            1.235   0.985
+   - fire pulse gates and the four fire drivers       0.316   0.254
+   - precharge drivers                                0.163   0.131
+   - delay chains                                     0.120   0.095
+   - select drivers                                   0.130   0.107
+   - latch enable                                     0.120   0.095
+   - hold and its reopening delay                     0.086   0.067
+   - word-line enable                                 0.100   0.080
+   - clock buffers                                    0.028   0.022
+   - access, write and calibrate gates                0.036   0.028
+   - cen, we and cal latches                          0.010   0.008
+   - address latches                                  0.046   0.037
+   - data latches and their hold                      0.004   0.003
+   - predecoders and address inverters                0.074   0.059
+   eight column slices                                1.542   1.248
+   - amplifier node precharge                         0.326   0.268
+   - amplifier gates (hold, set, isolate, precharge)  0.599   0.486
+   - output latches with their 20 fF loads            0.275   0.230
+   - bitline precharge                                0.140   0.111
+   - amplifier latch and output inverters             0.140   0.110
+   - data-line precharge                              0.062   0.043
+   - write drivers                                    0.000   0.000
+   - trim drivers                                     0.000   0.000
+   - wells, wiring and fixed gates on vdd             0.000   0.000
+   row drivers                                        0.058   0.047
+   array                                              0.000   0.000
+   sum of the parts                                   2.8348  2.2798
+   vmacro                                             2.8348  2.2798
+   =================================================  ======  =======
+
+   ==============  ========  ========  =============  =============
+   Figure          tt plain  tt split  ss_cold plain  ss_cold split
+   ==============  ========  ========  =============  =============
+   read_access_ns  1.6321    1.6321    2.7213         2.7213
+   weak_split_mv   227.86    227.86    178.75         178.75
+   read_energy_pj  2.8339    2.8348    2.2798         2.2798
+   CPU time (s)    279       346       289            354
+   ==============  ========  ========  =============  =============
+
+   The sources moved neither read access nor the weak cell's split at the printed digit, and the
+   parts add up to vmacro's total. Of the 2.83 pJ at tt the eight slices take 1.54 pJ, and their
+   amplifiers' hold, set, isolate and precharge gates are the largest part at 0.60 pJ. The
+   control takes 1.24 pJ, a quarter of it in the fire pulse gates and drivers. At ss_cold the
+   parts draw about a fifth less, close to the square of the lower supply, and in a read the
+   write and trim drivers, the array and the wells draw nothing. The run took 21 CPU minutes
+   and 14 minutes of wall time, two simulations at a time beside three others on the machine.
+
 March stopped at the supply ramp at ff_hot
    With ngspice's default relative tolerance and its own largest step of 0.5 ns, the march at
    ff_hot stopped with "timestep too small" 1.2 ns into the 3 ns supply ramp (signoff run of
