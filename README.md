@@ -138,6 +138,9 @@ Other commands:
 | `make rules` | the project's own LU.b and wide-metal space check on the drawn slice; exits 1 on a broken rule and 2 where it can't run, N+ Activ has no tie, or nothing was measured |
 | `make logic`, `make flow` | the engine's logic bench and reset test, and its run through the stock OpenROAD flow |
 | `make model-draws` | the model bench at tt on 40 mismatch draws, outside CI (about ten CPU minutes) |
+| `make energy-split` | the access bench's read energy by part at tt and ss_cold, with a 0 V source in the supply of each block and each group of devices on vdd in the extracted slice, outside CI |
+| `signoff sim benches/design/offset_modes.toml modes --corner tt --samples 0` | one amplifier's offset in read and calibration mode at chosen codes, and the trim range |
+| `python3 benches/slice_loads.py schematic` (or `extracted`) | the charge one column slice takes from each control line, for the offset bench's stand-in loads |
 | `make plots RUN=build/signoff/bukcal LABEL="CI ..."` | the datasheet's curves from a signoff run folder |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (about an hour of CPU), into doc/crossings.rst |
 
