@@ -741,6 +741,35 @@ Read energy over the limit (open)
    write and trim drivers, the array and the wells draw nothing. The run took 21 CPU minutes
    and 14 minutes of wall time, two simulations at a time beside three others on the machine.
 
+   Budget by part at tt, built from that split, before any of the changes. The savings are
+   estimates from the split and the loads of benches/slice_loads.py, not runs.
+
+   ======================  ========  ==================================================  =======  ======
+   Part                    Measured  Planned change                                      Saving   Budget
+   ======================  ========  ==================================================  =======  ======
+   bitlines, data lines    0.202     none                                                0        0.202
+   word line and decode    0.278     word-line enable gated per predecoded group         0.06     0.218
+   clock and latches       0.078     none                                                0        0.078
+   control timing          0.619     select lines held between reads of one column,      0.17     0.449
+                                     shorter delay chains for the earlier fire
+   fire                    0.316     one driver stage sized for eight tails, short       0.20     0.116
+                                     route away from isolate_b and hold_b
+   amplifiers' gates       0.599     hold, set and isolate made once in the control,     0.45     0.149
+                                     pull-up release kept self-timed in each slice
+   node precharge          0.326     smaller integration nodes with the trim on a tail   0.13     0.196
+                                     of its own
+   trim tail               0         the trim's own tail and source, gated by fire       -0.05    0.050
+   latch                   0.140     faster output path for fire to dout                 -0.02    0.160
+   outputs                 0.275     none, the bench's 20 fF loads                       0        0.275
+   total                   2.833                                                         0.94     1.893
+   ======================  ========  ==================================================  =======  ======
+
+   The budget does not close: it reaches 1.89 pJ against the 1.8 pJ that leaves margin to the
+   2.0 pJ limit, about what is left with the amplifiers' timing gates and the fire net removed
+   altogether. The outputs' 0.275 pJ and the bitlines' 0.20 pJ are
+   fixed by the bench and the split, so the last 0.1 pJ must come from the control's timing
+   nets or the node precharge, whose charge per read the redesign of the amplifier sets.
+
 March stopped at the supply ramp at ff_hot
    With ngspice's default relative tolerance and its own largest step of 0.5 ns, the march at
    ff_hot stopped with "timestep too small" 1.2 ns into the 3 ns supply ramp (signoff run of
