@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists rtl layout layout-picture plots model-draws test test-python test-rtl rules logic flow signoff check crossings clean
+.PHONY: all netlists rtl layout layout-picture plots model-draws carry-steps test test-python test-rtl rules logic flow signoff check crossings clean
 
 all: netlists rtl layout
 
@@ -54,6 +54,26 @@ plots:
 # minutes); the design notes keep its results (Untrimmed spread over 40 draws)
 model-draws: all
 	BUKCAL_MODEL_DRAWS=40 signoff sim signoff/bukcal.toml model --corner tt
+
+# Trim steps at the carries into codes 8, 16 and 24 over 24 mismatch draws (seed 7) at three
+# corners, outside CI; the design notes keep the results (Carry steps under mismatch, before the
+# redesign). signoff empties a run folder when it starts, so each corner gets a folder of its own,
+# and the three run at once on one core each. The summaries are read back from the runs' logs.
+CARRY_CORNERS := tt ss_cold fs_hot
+CARRY_RUNS := build/signoff/carry_steps
+
+carry-steps: all
+	@mkdir -p build/signoff
+	@pids=""; for corner in $(CARRY_CORNERS); do \
+	  echo "signoff sim benches/design/carry_steps.toml steps --corner $$corner -j 1 --out $(CARRY_RUNS).$$corner"; \
+	  signoff sim benches/design/carry_steps.toml steps --corner $$corner -j 1 --out $(CARRY_RUNS).$$corner \
+	    >$(CARRY_RUNS).$$corner.out 2>&1 & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(CARRY_CORNERS); do \
+	  echo "carry steps at $$corner:"; cat $(CARRY_RUNS).$$corner.out; \
+	  $(PYTHON) benches/carry_steps.py --log $(CARRY_RUNS).$$corner/spec/steps/$$corner/command.log || status=1; \
+	  grep -h "took" $(CARRY_RUNS).$$corner/spec/steps/$$corner/command.log || status=1; done; \
+	exit $$status
 
 # Tests of our own measurement code and logic
 test: test-python test-rtl

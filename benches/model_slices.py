@@ -25,10 +25,13 @@ OPTIONS = ".options klu reltol=3e-4 rshunt=1e9"
 
 @dataclass
 class Copy:
-    """One slice copy: its trim code, whether its half-step leg is on, and its search bracket."""
+    """One slice copy: its trim code, whether its half-step leg is on, and its search bracket.
+
+    A driven copy takes its trim bits from bench drivers of its own, so that a run can change its code."""
     name: str
     code: int
     calibrating: bool = False
+    driven: bool = False
     bracket: tuple = (-48 * MV, 48 * MV)
     width: float = 2 * MV
     whole: tuple = (-150 * MV, 150 * MV)
@@ -177,6 +180,15 @@ def deck(title, header, cells, stdcells, copies, view, read_rows=(), options=OPT
             lines += copy_lines(copy, control, read_rows)
         lines.append("")
 
+    driven = [copy for copy in copies if copy.driven]
+    if driven:
+        # The mismatch draws follow the order of the devices, so the trim drivers come after every
+        # copy and each copy keeps the draw of its place in a deck without them.
+        lines.append("* trim drivers")
+        for copy in driven:
+            lines += trim_drivers(copy)
+        lines.append("")
+
     lines += ["", options, ".tran 0.5n 1u",
               ".save " + " ".join(saved_nodes(copies, len(groups))), ".end"]
     return "\n".join(lines) + "\n"
@@ -184,7 +196,10 @@ def deck(title, header, cells, stdcells, copies, view, read_rows=(), options=OPT
 
 def copy_lines(copy, control, read_rows):
     name = copy.name
-    trim = " ".join("high" if bit else "low" for bit in reversed(code_bits(copy.code)))
+    if copy.driven:
+        trim = " ".join(f"trim{bit}_{name}" for bit in reversed(range(CODE_BITS)))
+    else:
+        trim = " ".join("high" if bit else "low" for bit in reversed(code_bits(copy.code)))
     calibrate = "high" if copy.calibrating else f"calibrate_{control}"
     lines = [f"x{name} bl0_{name} blb0_{name} bl1_{name} blb1_{name} precharge_b_{control} select0_{control} "
              f"select0_b_{control} select1_{control} select1_b_{control} low",
@@ -218,6 +233,21 @@ def copy_lines(copy, control, read_rows):
                   f"xsplit_filter_{side}_{name} split_{side}_{name} 0 cap_cmim {offset.SPLIT_FILTER[0]}",
                   f"xsplit_coupling_{side}_{name} split_{side}_{name} {bitline} cap_cmim {offset.SPLIT_COUPLING[0]}"]
     return lines
+
+
+def trim_drivers(copy):
+    lines = []
+    for bit, level in enumerate(code_bits(copy.code)):
+        node = f"trim{bit}_{copy.name}"
+        lines += [f"vsource_{node} source_{node} 0 dc {'{vdd}' if level else '0'}",
+                  f"rsource_{node} source_{node} in_{node} 1k",
+                  f"xdrive_{node} {node} in_{node} vbench 0 sg13g2_buf_2"]
+    return lines
+
+
+def trim_changes(name, code, vdd):
+    """alter commands that set a driven copy's trim drivers to a code."""
+    return [f"alter vsource_trim{bit}_{name} dc = {vdd * level:.6g}" for bit, level in enumerate(code_bits(code))]
 
 
 def saved_nodes(copies, controls):
@@ -305,8 +335,10 @@ class SliceRun:
         self.next_edge = edge + 1
         return times
 
-    def cycle(self, sources, rows=()):
-        """One cycle with the given split source per copy (volts, None for 0) and rows raised; decisions."""
+    def cycle(self, sources, rows=(), codes=None):
+        """One cycle with the given split source per copy (volts, None for 0) and rows raised; decisions.
+
+        codes sets driven copies to new trim codes at the read time of the cycle before."""
         edge = self.next_edge
         self.next_edge += 1
         read = edge_time(edge) + READ_DELAY
@@ -323,6 +355,12 @@ class SliceRun:
                 level = f"{self.vdd:.6g}" if key in wanted else "0"
                 changes.append(f"alter vsource_row{row}_{name} dc = {level}")
         self.raised = wanted
+        named = {copy.name: copy for copy in self.copies}
+        for name, code in (codes or {}).items():
+            if not (name in named and named[name].driven):
+                raise MeasurementError(f"{name} is no copy with trim drivers, so its code can't change")
+            changes += trim_changes(name, code, self.vdd)
+            named[name].code = code
         self.run_to(read, changes)
 
         half = 0.5 * self.vdd
