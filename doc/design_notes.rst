@@ -420,6 +420,66 @@ Attempts on the untrimmed spread
    showed at ss_cold (+5.3 mV over seeds 1 to 12). Its cause is not known; the trim takes it
    out, but it spends range on one side.
 
+Carry steps under mismatch, before the redesign
+   The carry steps design bench (benches/carry_steps.py, run by `make carry-steps` through
+   benches/design/carry_steps.toml, not in CI) puts 24 copies of the extracted slice in one run,
+   each its own draw from the kit's mismatch section with the model bench's header and seed 7,
+   and searches every copy's flip point at codes 16, 15, 8, 7, 23 and 24 in turn. Each copy's
+   trim bits come from kit buffers of its own, placed after every copy so that a copy keeps the
+   draw of its place in the model bench. Four copies at tt with the trim tied as in the model
+   bench gave the same decisions, with splits within 0.01 mV. A new code reaches the legs one
+   whole cycle, with its fire, before the next search's first trial. Code 16 is searched over
+   52 mV each way to a width of 0.72 mV in eight cycles. The other codes are searched about the
+   flip that 5.6 mV a code predicts from the copy's own code 16, over 16 mV each way and a
+   quarter of the guess, code 15 to 0.48 mV in seven cycles and the far codes to 1.4 to 1.6 mV
+   in six. No search had to step beyond its bracket. The runs are `signoff sim` at each corner,
+   three at once, on the tree of commit 04be79e. A step is the flip at the higher code less the
+   flip at the lower one, over the 24 draws.
+
+   ========  ========  =========  ==========  ===============  ================
+   Corner    Step      Mean (mV)  Sigma (mV)  Smallest (mV)    Largest (mV)
+   ========  ========  =========  ==========  ===============  ================
+   tt        7 to 8    5.68       1.79        2.26 (draw 1)    9.55 (draw 5)
+   tt        15 to 16  4.57       3.30        -0.80 (draw 0)   12.80 (draw 16)
+   tt        23 to 24  5.65       1.94        1.63 (draw 1)    9.25 (draw 2)
+   ss_cold   7 to 8    5.06       2.17        0.93 (draw 1)    9.78 (draw 4)
+   ss_cold   15 to 16  4.48       3.68        -1.88 (draw 0)   13.08 (draw 16)
+   ss_cold   23 to 24  5.09       2.19        1.15 (draw 1)    9.61 (draw 4)
+   fs_hot    7 to 8    6.38       1.79        2.55 (draw 1)    9.72 (draw 5)
+   fs_hot    15 to 16  5.15       3.26        0.06 (draw 0)    13.11 (draw 16)
+   fs_hot    23 to 24  6.33       1.65        3.52 (draw 12)   9.48 (draw 5)
+   ========  ========  =========  ==========  ===============  ================
+
+   The closing figure is s_max / 2 + 3 sigma_carry + 0.4 mV, with s_max the largest of the three
+   mean steps and sigma_carry the sigma of the step from 15 to 16. The interval is the 95%
+   interval of a 24-draw sigma of the untrimmed offset.
+
+   ========  ==========  ==========  ==============  ========  =====================  ===========
+   Corner    Untrimmed   Untrimmed   Interval (mV)   s_max     Closing figure (mV),   CPU (s)
+             mean (mV)   sigma (mV)                  (mV)      limit 3.0 mV
+   ========  ==========  ==========  ==============  ========  =====================  ===========
+   tt        +4.06       12.94       10.06 to 18.16  5.68      13.15, over            2535
+   ss_cold   +3.94       11.49       8.93 to 16.13   5.09      13.99, over            2973
+   fs_hot    +4.53       15.56       12.09 to 21.84  6.38      13.38, over            2509
+   ========  ==========  ==========  ==============  ========  =====================  ===========
+
+   The mean step at the major carry, 4.5 to 5.2 mV, is below that of the other two carries, but
+   its sigma of 3.3 to 3.7 mV is nearly twice theirs, since 62 units switch there against 30.
+   Three sigmas of it alone are 9.8 to 11.0 mV, so the figure misses 3.0 mV by 10 to 11 mV at
+   every corner, and still by 7.9 to 8.5 mV with the low end of the 95% interval of a 24-draw
+   sigma (2.54 to 2.86 mV). Draw 16 steps by 12.8 to 13.1 mV at the three corners, so half of
+   its step can leave up to 6.4 to 6.6 mV after the better of codes 15 and 16. Draw 0 steps back
+   at tt and ss_cold. Its last trials put the flip at code 16 between -4.06 and -3.68 mV and at
+   code 15 between -3.21 and -2.94 mV at tt, and -3.84 to -3.44 against -1.89 to -1.62 mV at
+   ss_cold, so the trim is not monotonic in every draw. The redesign has to shrink the spread of
+   the carry step, and not only its mean.
+
+   A cycle of the 24 copies took 44.5 s of CPU at tt in a run of its own (51.9 s with a change of
+   code), after 84.1 s for the supply ramp and the first cycle. In the runs, each corner took 45
+   edges (the first, 39 search cycles and 5 cycles for the legs to
+   settle), at 53 to 58 s a cycle at tt and fs_hot and 62 to 69 s at ss_cold, three runs at once
+   on a shared machine. The three corners took 8,017 s of CPU, 50 minutes of wall time.
+
 Cells and periphery
 -------------------
 
