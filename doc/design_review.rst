@@ -288,8 +288,11 @@ budget, and its energy paragraph).
      - The untrimmed mean of +5 to +9 mV at every corner looked systematic, but signoff draws the
        same twelve draws at every corner.
      - minor
-     - 40 draws at tt gave a mean of +2.34 mV, 1.3 standard errors from zero.
-     - make model-draws (design notes, Untrimmed spread over 40 draws)
+     - 40 draws at tt gave a mean of +2.34 mV, 1.3 standard errors from zero. The carry-step
+       run's 24 draws, twelve of them the model bench's, gave +3.9 to +4.5 mV at three corners,
+       about 1.5 standard errors. No systematic offset shows.
+     - make model-draws and make carry-steps (design notes, Untrimmed spread over 40 draws;
+       Carry steps under mismatch, before the redesign)
    * - W6
      - The README opened with run history and quoted four runs.
      - minor

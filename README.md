@@ -139,6 +139,7 @@ Other commands:
 | `make logic`, `make flow` | the engine's logic bench and reset test, and its run through the stock OpenROAD flow |
 | `make model-draws` | the model bench at tt on 40 mismatch draws, outside CI (about ten CPU minutes) |
 | `make energy-split` | the access bench's read energy by part at tt and ss_cold, with a 0 V source in the supply of each block and each group of devices on vdd in the extracted slice, outside CI |
+| `make carry-steps` | the trim's steps at the carries into codes 8, 16 and 24 over 24 mismatch draws at tt, ss_cold and fs_hot, outside CI (about 45 CPU minutes a corner) |
 | `signoff sim benches/design/offset_modes.toml modes --corner tt --samples 0` | one amplifier's offset in read and calibration mode at chosen codes, and the trim range |
 | `python3 benches/slice_loads.py schematic` (or `extracted`) | the charge one column slice takes from each control line, for the offset bench's stand-in loads |
 | `make plots RUN=build/signoff/bukcal LABEL="CI ..."` | the datasheet's curves from a signoff run folder |
