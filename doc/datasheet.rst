@@ -252,8 +252,8 @@ Accesses during calibration are not simulated.
 Results
 -------
 
-Every figure below is from CI 3279cf6 (`.ci/run` on a clean clone, signoff run on
-signoff/bukcal.toml and signoff/column_slice.toml). Each bench of the macro simulates the
+Every figure below is from CI 318442c (`.ci/run` on a clean clone, signoff run on
+signoff/bukcal.toml and signoff/column_slice.toml), and CI 3279cf6 gave the same figures. Each bench of the macro simulates the
 extracted column slice (Magic, wiring capacitance to ground and between nets), and the bit
 cells, row drivers, control and predecoders from their schematics with estimated wire loads.
 The offset rows are over 12 mismatch samples a corner and read_snm_mismatch over 30, with fixed
@@ -358,7 +358,7 @@ Noise at the last comparison
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise at
 the amplifier's decision is an estimate from .noise, made by benches/model_noise.py on the
-extracted slice in the model bench of CI 3279cf6. The slice is held at one DC point from the middle
+extracted slice in the model bench of CI 318442c. The slice is held at one DC point from the middle
 of fire, the split's input-referred density is averaged over the fire window, and the kT/C that
 precharge leaves on the data lines is added. The figures are in the last column of the model's
 table above, 0.518 to 0.662 mV rms over the five corners. At tt about 0.34 mV comes from the
@@ -377,7 +377,7 @@ column mux, the write driver, the sense amplifier and the output latch. It is 5.
 pitch of two bit-cell columns, and 85.55 um tall (444.86 um2). Eight
 slices placed mirrored side by side span 41.6 um. The array, row drivers, control and predecoders
 have no layout, and no area is given for the whole macro. The slice is clean in DRC and LVS in
-CI 3279cf6.
+CI 318442c.
 
 The amplifier is drawn as mirror images about the slice's vertical axis, with the common
 source, the tail and the source precharge on the axis. The input pair is one strip of eight

@@ -26,15 +26,16 @@ trimmed bitline split. The datasheet (doc/datasheet.rst) gives its pins, timing 
 
 ## Results
 
-Every figure below is from **CI 3279cf6**: `.ci/run` on a clean clone of commit 3279cf6, HOME empty,
-on this machine's 8 cores, SIGNOFF OPEN for bukcal and for column_slice, exit 0, 46.1 min of wall time and 301.3 min of user
-CPU. The column slice is drawn and extracted (Magic, wiring capacitance to ground and between
-nets), and every bench of the macro simulates its extraction. The bit cells, row drivers,
-control and predecoders are simulated from their schematics with estimated wire loads, which is
-why signoff prints those rows as "met on the schematic". The offset rows are over 12 mismatch
-samples a corner and read_snm_mismatch over 30, with fixed seeds. "From" names the view: the
-extracted slice in the macro, the bit cell's schematic, the behavioural model, or the engine's
-RTL and its routed netlist.
+Every figure below is from **CI 318442c**: `.ci/run` on a clean clone of commit 318442c, HOME
+empty, on this machine's 8 cores, SIGNOFF OPEN for bukcal and for column_slice, exit 0, 48.3 min
+of wall time and 316.8 min of user CPU. CI 3279cf6 gave the same figures, value for value. The
+column slice is drawn and extracted (Magic, wiring capacitance to ground and between nets), and
+every bench of the macro simulates its extraction. The bit cells, row drivers, control and
+predecoders are simulated from their schematics with estimated wire loads, which is why signoff
+prints those rows as "met on the schematic". The offset rows are over 12 mismatch samples a
+corner and read_snm_mismatch over 30, with fixed seeds. "From" names the view: the extracted
+slice in the macro, the bit cell's schematic, the behavioural model, or the engine's RTL and its
+routed netlist.
 
 | Row | Limit | Worst | Margin | Corner | From | Status |
 |---|---|---|---|---|---|---|
@@ -92,22 +93,22 @@ below.
 
 ## Simulation time
 
-CPU time of each bench in CI 3279cf6, one ngspice thread a run. The offset and model benches print
+CPU time of each bench in CI 318442c, one ngspice thread a run. The offset and model benches print
 their own CPU time, and the march and access decks print ngspice's "Total analysis time".
 
 | Bench | Runs a CI | CPU a run | CPU in all | Target a run |
 |---|---|---|---|---|
-| offset | 60 | 2.3 to 2.9 min | 156.9 min | 0.8 min |
-| march | 5 | 16.7 to 18.4 min | 87.9 min | 20 min |
-| access | 5 | 4.2 to 4.5 min | 21.8 min | 3 min |
-| model | 5 | 5.7 to 6.7 min | 30.6 min | 5 min |
+| offset | 60 | 2.4 to 3.2 min | 169.0 min | 0.8 min |
+| march | 5 | 16.3 to 18.7 min | 88.5 min | 20 min |
+| access | 5 | 4.3 to 4.7 min | 22.8 min | 3 min |
+| model | 5 | 5.8 to 6.9 min | 31.8 min | 5 min |
 | flow | 1 | 1.2 min | 1.2 min | - |
 | snm, slice_write, logic, reset | 162 | seconds each | about 2 min | - |
-| all benches | 238 | | about 300 min | 200 min in all, 25 min a run |
+| all benches | 238 | | about 315 min | 200 min in all, 25 min a run |
 
-The longest run, the march at ss_cold, took 18.4 min, within the 25 minutes.
-The whole CI took 301.3 min of user CPU, against the budget of 200 for the benches, so a
-2-core machine would need about two and a half hours against the 120-minute limit, and 46.1 min of
+The longest run, the march at ss_cold, took 18.7 min, within the 25 minutes.
+The whole CI took 316.8 min of user CPU, against the budget of 200 for the benches, so a
+2-core machine would need about two and a half hours against the 120-minute limit, and 48.3 min of
 wall time on 8 cores against the aim of 30. Both stay open (pending cpu_budget). The levers
 tried and kept are in the design notes (Simulation economy).
 
