@@ -339,7 +339,7 @@ def macro_deck(cells, latch_nodes):
     cycles = [plan.Cycle(cen=1, we=0, addr=addr) for addr in MACRO_READS]
     stop = plan.edge_time(len(cycles) - 1) + plan.PERIOD / 2
     dout = " ".join(f"v(dout{i})" for i in range(plan.BITS))
-    lines = ["* BUKCAL model bench: three reads of the whole macro, code 16 on every amplifier"]
+    lines = ["* BUKCAL model bench: two reads of the whole macro, code 16 on every amplifier"]
     lines += [f".include {path}" for path in cells]
     lines += make_decks.supplies(None) + ["", "* bit cells start resolved"] + make_decks.cell_start() + [""]
     lines += [f"* output latches start holding word {MACRO_START}"]
