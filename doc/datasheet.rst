@@ -361,8 +361,8 @@ the amplifier's decision is an estimate from .noise, made by benches/model_noise
 extracted slice in the model bench of CI 318442c. The slice is held at one DC point from the middle
 of fire, the split's input-referred density is averaged over the fire window, and the kT/C that
 precharge leaves on the data lines is added. The figures are in the last column of the model's
-table above, 0.518 to 0.662 mV rms over the five corners. At tt about 0.34 mV comes from the
-pair, the legs and the slice, and 0.47 mV from the data lines' kT/C.
+table above, 0.518 to 0.662 mV rms over the five corners. The bench prints the total only, so
+no split between the devices and the data lines' kT/C is given here.
 
 The estimate leaves out the reset noise of the integration nodes, the latch's own noise and the
 cell's read current noise. The transient benches carry no noise, so offset_trimmed does not
@@ -400,8 +400,8 @@ Not met
 Read energy is 2.834 pJ at tt against the specification's 2.0 pJ. Four attempts are recorded in
 the design notes (Read energy over the limit): smaller drivers, a smaller control share, an
 earlier fire, and precharge held off until the latch enable falls. The amplifier's tail, later
-cut to 0.5 by 0.13 um for gain, brought the figure to 2.83 pJ. Of what is left the eight slices
-take about 1.6 pJ and the control about 1.3 pJ (both measured before the tail change), so
-meeting the limit needs the drawn slice redesigned. The other items open in signoff/pending are
+cut to 0.5 by 0.13 um for gain, brought the figure to 2.83 pJ. Of that the eight slices take
+1.54 pJ and the control 1.24 pJ (make energy-split on the tree of commit aef5da2, extracted
+slice), so meeting the limit needs the drawn slice redesigned. The other items open in signoff/pending are
 slice_write_time, met but held open by signoff while its load (the bit cells and the row driver)
 has no layout, and the CI time budget.
