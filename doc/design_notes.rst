@@ -981,6 +981,13 @@ Offset bench CPU levers
    With the levers kept a sample takes about 4.3 CPU minutes at ff_hot under load, against the
    plan's 0.8. Most of it goes to the charge tolerance that keeps the decisions right.
 
+CI without the project's Python
+   With PATH=/usr/local/bin:/usr/bin:/bin, python3 is Debian's system Python, where `pip install
+   matplotlib` is refused, so `.ci/run` could not give the datasheet's plot tests their module.
+   `.ci/run` now installs Debian's python3-matplotlib when python3 is /usr/bin/python3 and takes
+   matplotlib from PyPI otherwise. `make test` and `make rules` then passed under that PATH on a
+   clean clone of commit 3279cf6.
+
 Column slice layout
 -------------------
 
