@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists rtl layout layout-picture plots model-draws energy-split carry-steps test test-python test-rtl rules logic flow signoff check crossings clean
+.PHONY: all netlists rtl layout layout-picture plots model-draws energy-split carry-steps offset-draws offset-draws-listed test test-python test-rtl rules logic flow signoff check crossings clean
 
 all: netlists rtl layout
 
@@ -80,6 +80,15 @@ carry-steps: all
 	  grep -h "took" $(CARRY_RUNS).$$corner/spec/steps/$$corner/command.log || status=1; done; \
 	exit $$status
 
+# The offset bench on seed 7 (samples 70001 and 70002) at tt and fs_hot, judged by signoff on the
+# trimmed-offset row; it fails while that row is missed. In make check a miss passes only while
+# signoff/pending lists it under offset_trimmed, and a met row there fails, so the row leaves the list.
+offset-draws: all
+	$(PYTHON) benches/offset_draws.py
+
+offset-draws-listed: all
+	$(PYTHON) benches/offset_draws.py --pending signoff/pending
+
 # Tests of our own measurement code and logic
 test: test-python test-rtl
 
@@ -122,7 +131,7 @@ signoff: all
 	@status=0; for config in $(CONFIGURATIONS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-check: test rules signoff
+check: test rules signoff offset-draws-listed
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.
 # About an hour of CPU, two simulations at a time; writes doc/crossings.rst, failures too.

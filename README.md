@@ -42,7 +42,7 @@ routed netlist.
 | read_access | at most 3.2 ns | 2.721 ns | 0.479 ns | ss_cold | extracted slice | met |
 | write_time | at most 1.0 ns | 0.253 ns | 0.747 ns | ss_cold | extracted slice | met |
 | read_energy | at most 2.0 pJ | 2.834 pJ | -0.834 pJ | tt | extracted slice | not met, pending |
-| offset_trimmed | at most 4.0 mV | 3.509 mV | 0.491 mV | fs_hot sample 7 | extracted slice | met in all 60 samples |
+| offset_trimmed | at most 4.0 mV | 3.509 mV on CI's samples, 6.939 mV on sample 70001 | -2.939 mV | fs_hot | extracted slice | not met, pending: met in CI's 60 samples, missed on sample 70001 at tt (4.939 mV) and fs_hot |
 | trim_cover | at least 4 sigma | 4.80 | 0.80 | ff_hot | model, from the extracted slice | met |
 | read_snm | at least 140 mV | 199.5 mV | 59.5 mV | fs_hot | bit cell schematic | met |
 | function_typical, function | 0 errors | 0 | - | every corner | extracted slice, engine RTL | met |
@@ -87,9 +87,15 @@ last comparison is an estimate from .noise (datasheet, Noise at the last compari
 `make model-draws` gave an untrimmed sigma of 11.58 mV (interval 9.49 to 14.88 mV) and a mean of
 +2.34 mV over 40 draws at tt, on commit 5336fac (design notes, Untrimmed spread over 40 draws).
 
-Open items (signoff/pending): read energy, whose three recorded attempts leave it at 2.83 pJ
-against 2.0 pJ; slice_write_time, met but held open until its load is drawn; and the CPU budget
-below.
+The offset_trimmed row is also run on two draws outside CI's seeds (`make offset-draws`, seed 7,
+samples 70001 and 70002 at tt and fs_hot, on commit 28341c1). Sample 70001 ends at 4.939 mV at tt
+and 6.939 mV at fs_hot, because its untrimmed offset (+5.56 and +3.56 mV) falls inside a major
+carry step of about 10.5 mV. `make check` runs the same and passes while signoff/pending lists the
+miss.
+
+Open items (signoff/pending): offset_trimmed on those draws; read energy, whose three recorded
+attempts leave it at 2.83 pJ against 2.0 pJ; slice_write_time, met but held open until its load is
+drawn; and the CPU budget below.
 
 ## Simulation time
 
@@ -104,7 +110,8 @@ their own CPU time, and the march and access decks print ngspice's "Total analys
 | model | 5 | 5.8 to 6.9 min | 31.8 min | 5 min |
 | flow | 1 | 1.2 min | 1.2 min | - |
 | snm, slice_write, logic, reset | 162 | seconds each | about 2 min | - |
-| all benches | 238 | | about 315 min | 200 min in all, 25 min a run |
+| offset draws (samples 70001 and 70002) | 4 | about 4.8 min | 19.3 min, from `make offset-draws-listed` on commit 28341c1 | - |
+| all benches | 242 | | about 335 min | 200 min in all, 25 min a run |
 
 The longest run, the march at ss_cold, took 18.7 min, within the 25 minutes.
 The whole CI took 316.8 min of user CPU, against the budget of 200 for the benches, so a
@@ -140,6 +147,7 @@ Other commands:
 | `make logic`, `make flow` | the engine's logic bench and reset test, and its run through the stock OpenROAD flow |
 | `make model-draws` | the model bench at tt on 40 mismatch draws, outside CI (about ten CPU minutes) |
 | `make energy-split` | the access bench's read energy by part at tt and ss_cold, with a 0 V source in the supply of each block and each group of devices on vdd in the extracted slice, outside CI |
+| `make offset-draws` | the offset bench on samples 70001 and 70002 at tt and fs_hot, judged by signoff on offset_trimmed; fails while the row is missed (about 19 CPU minutes) |
 | `make carry-steps` | the trim's steps at the carries into codes 8, 16 and 24 over 24 mismatch draws at tt, ss_cold and fs_hot, outside CI (about 45 CPU minutes a corner) |
 | `signoff sim benches/design/offset_modes.toml modes --corner tt --samples 0` | one amplifier's offset in read and calibration mode at chosen codes, and the trim range |
 | `python3 benches/slice_loads.py schematic` (or `extracted`) | the charge one column slice takes from each control line, for the offset bench's stand-in loads |
