@@ -265,7 +265,7 @@ Row                 Limit                 Worst     Margin     Corner         Fr
 read_access         at most 3.2 ns        2.721 ns  0.479 ns   ss_cold        extracted slice
 write_time          at most 1.0 ns        0.253 ns  0.747 ns   ss_cold        extracted slice
 read_energy         at most 2.0 pJ at tt  2.834 pJ  -0.834 pJ  tt             extracted slice, not met
-offset_trimmed      at most 4.0 mV        3.509 mV  0.491 mV   fs_hot, 7      extracted slice
+offset_trimmed      at most 4.0 mV        3.509 mV  0.491 mV   fs_hot, 7      extracted slice, CI's seeds
 trim_cover          at least 4 sigma      4.80      0.80       ff_hot         model
 read_snm            at least 140 mV       199.5 mV  59.5 mV    fs_hot         bit cell schematic
 function            0 errors              0                    every          extracted slice, engine RTL
@@ -282,7 +282,10 @@ hold_slack_fast     at least 0 ns         0.090 ns  0.090 ns   fast, derated  en
 slice_write_time    at most 1.0 ns        0.219 ns  0.781 ns   ss_cold        extracted slice
 ==================  ====================  ========  =========  =============  ===========================
 
-The offset_trimmed figure is that of sample 7 at fs_hot. The slacks are those of the engine
+The offset_trimmed figure is that of sample 7 at fs_hot, and the row is not met on every draw.
+On two draws outside CI's seeds (make offset-draws, seed 7, tt and fs_hot, commit 28341c1),
+sample 70001 ends at 4.939 mV at tt and 6.939 mV at fs_hot, because its untrimmed offset falls
+inside a major carry step of about 10.5 mV. The slacks are those of the engine
 through the kit's stock flow at its slow and fast Liberty corners with a 5% derate. The
 project's own rows hold too: no wrong bit in any read of the access bench, a split of at least
 174.9 mV at fire for a 4-sigma-weak cell (sf_cold) against 40 mV, all eight final codes at 16

@@ -506,6 +506,106 @@ Carry steps under mismatch, before the redesign
    settle), at 53 to 58 s a cycle at tt and fs_hot and 62 to 69 s at ss_cold, three runs at once
    on a shared machine. The three corners took 8,017 s of CPU, 50 minutes of wall time.
 
+Trim leg attempts against the carry step (open)
+   The offset bench on samples 70001 and 70002 at tt and fs_hot (`make offset-draws`, commit
+   28341c1, extracted slice) ends sample 70001 at 4.939 mV at tt and 6.939 mV at fs_hot, where
+   its untrimmed offset (+5.56 and +3.56 mV) falls inside a 15-to-16 step of about 10.5 mV. The
+   row stays in pending while it is missed. The attempts below change only the trim legs and
+   their drivers, in scratch copies of the sense amplifier's netlist on the schematic slice, and
+   none of them is kept.
+
+   Most of them were judged by a short transient: the control's timing, one schematic slice on
+   two 16-cell columns with the offset bench's stand-in loads, the code from kit buffers, and a
+   split stepped onto bl0 and blb0 through 2 fF after precharge_b rises. Three reads a code, at
+   splits of about -4.3, 0 and +4.3 mV at fire, give d - d_b at the rise of latch, and the
+   offset at that code is the split where a straight line through them crosses zero. It leaves
+   out the latch's own offset and holds only near code 16. As built it gives -7.31, -1.86 and
+   +6.06 mV at codes 15, 16 and 17 at tt, where the offset modes bench gives -6.86, -2.22 and
+   +4.82 mV (Attempts on the untrimmed spread). Gain is the slope of d - d_b against the split
+   at code 16, 1.18 at tt and 0.98 at ff_hot as built. Steps are from code 15 to 16 and from 16
+   to 17, at tt unless a corner is named.
+
+   ==================================================  ======================  =============
+   Legs                                                Steps (mV)              Gain at 16
+   ==================================================  ======================  =============
+   as built: 33 units a side on src, complement        5.45, 7.92              1.18
+   A: complement on a source of their own, switched    L 2: -4.27, 11.75       0.76
+   to vss by a 2 um NMOS on fire, 0.15 um units of     L 4: -17.12, 9.84
+   length L                                            L 8: -20.21, 1.54
+   B: sign and magnitude on that switched source       L 2: 16.49, 16.36       1.68
+                                                       L 4: 0.27, 0.20
+   C: sources at vss, gates pulsed by fire and code    L 4: -18.18, -18.28     1.66
+                                                       L 8: -20.96, -21.16
+   D: PMOS from vdd, static gates, sign and            -17.9 to -23.7, about   1.88
+   magnitude, 0.3 um units 0.65 to 2.6 um long         the same at each L
+   E1: sign and magnitude on src, units 0.3 x 0.8 um,  7.33, 7.69; ss_cold     2.00; ss_cold
+   drivers three times wider                           8.16, 8.06; ff_hot      2.14; ff_hot
+                                                       4.97, 5.48; fs_hot      1.70; fs_hot
+                                                       5.69, 6.18              1.59
+   E2: as E1 with units of one 0.15 x 0.8 um finger,   4.21, 4.17; ss_cold     1.83
+   half-step leg of two fingers in series              4.25, 4.06; ff_hot
+                                                       3.02, 3.26; fs_hot
+                                                       3.54, 3.73
+   E3: as E1 with units of two 0.15 x 1.6 um fingers   -0.65, 0.06; ss_cold    2.00
+                                                       2.77, 3.16; ff_hot
+                                                       -6.37, -5.77
+   ==================================================  ======================  =============
+
+   A to D bring the legs into strong inversion, where the kit's mismatch puts a unit's current
+   spread at about 1 to 5% (Trim unit current spread by size and bias), but each pays for it in
+   charge. With a switched source (A, B) the source falls 0.8 V at the
+   rise of fire and pulls the on legs' gates down by up to 0.45 V, and at L 4 it lifted na to
+   1.41 V. Pulsed gates (C) inject channel charge in proportion to W L while the current goes
+   with W / L, so a unit moves the offset by about 20 mV at any length. The PMOS units (D) put
+   their channel capacitance on na and nb, which outweighs their current at every length tried.
+   In all four the step is three to five times the 5 mV needed and not set by the unit's
+   current. By estimate, C and D would also add 0.1 to 0.7 pJ a read.
+
+   Sign and magnitude on the common source (E) is the useful result. Side b carries c - 16
+   units for codes above 16, side a 16 - c units below it (the bits' complements gated by the
+   sign, and one sign unit), so code 16 turns no leg on, the carries of 8 units sit about eight
+   steps from zero, and the pair keeps the whole tail current. The gain at code 16 rises from
+   1.18 to between 1.83 and 2.00 at tt and from 0.98 to 1.70 at ff_hot.
+
+   The offset bench with the engine in the loop then judged the candidates on the schematic
+   (`signoff sim --schematic` in a scratch copy of the tree, seeds 1 to 8). As built, the same
+   bench gives trimmed offsets of 0.27 to 2.79 mV at tt and an untrimmed sigma of 6.6 mV (mean
+   +5.3 mV), well below the 14 to 17 mV of the extracted slice. The extraction lists each finger
+   as a device with a draw of its own, which is the likely reason, not yet checked.
+
+   ===========================================  ========  ==================  ================
+   Candidate                                    Corner    Trimmed (mV),       Untrimmed sigma
+                                                          8 seeds             (mean), mV
+   ===========================================  ========  ==================  ================
+   E2, one-finger units, half-step leg of two   tt        1.56 to 6.43        9.5 (-5.5)
+   fingers in series                            fs_hot    2.02 to 7.13        14.0 (-10.2)
+   E2 with the series leg's middle node         tt        1.99 to 6.24        not taken
+   precharged to vdd                                      (6 seeds)
+   E4: two-finger units, one-finger half-step   tt        0.58 to 3.71        6.9 (-5.2)
+   leg and a 12 um pair (steps 5.6 to 7.4 mV    ss_cold   0.45 to 3.59        6.5 (-4.0)
+   at the five corners)                         fs_hot    0.03 to 2.30        7.7 (-5.9)
+   ===========================================  ========  ==================  ================
+
+   In E2 the engine ends one or two codes low, so its half-step leg shifts the offset the wrong
+   way. E3 suggests why: near threshold on src, a leg twice as long adds more capacitance to na
+   than current, and its step turns negative at ff_hot. A half-step leg must therefore be the
+   unit's own finger, so the unit becomes two 0.15 x 0.8 um fingers with a one-finger half-step
+   leg, whose step is 7.89 and 8.41 mV at tt. A tail 1 um wide, tried to make that step smaller,
+   let na fall to 0.15 to 0.44 V and took the gain down to 0.3 to 1.0. A pair twice as wide (E4)
+   brings the step to 5.6 to 7.4 mV and mostly rounds to the nearer code, but half of it is still
+   2.8 to 3.7 mV, so the largest trimmed offsets sit within 0.3 to 0.4 mV of the limit on only
+   eight schematic draws, and at ss_cold seed 3 the search took code 17 (3.59 mV) where code 16
+   would have left 3.11 mV. The mean of about -5 mV against +5 mV as built is not explained yet.
+
+   E4 keeps today's 33 fingers a side in the drawn array (units of two fingers for bits 0 to 3,
+   a two-finger sign unit and a one-finger half-step leg, dummies on side b), but needs new
+   drivers (the sign gates each bit on both sides) and a pair of 12 um. Its step still leaves
+   too little margin for the extracted slice, whose single fingers spread more than the
+   schematic's draws, so it is not drawn. What the legs still need is a unit half as strong as
+   E4's that keeps its step within about 1.3 between ff_hot and ss_cold, with a half-step leg of
+   the same finger. Sign and magnitude stays the arrangement to keep, since it raises the gain
+   and takes the major carry away from the offsets that are most common.
+
 Cells and periphery
 -------------------
 
