@@ -571,7 +571,7 @@ Trim leg attempts against the carry step (open)
    (`signoff sim --schematic` in a scratch copy of the tree, seeds 1 to 8). As built, the same
    bench gives trimmed offsets of 0.27 to 2.79 mV at tt and an untrimmed sigma of 6.6 mV (mean
    +5.3 mV), well below the 14 to 17 mV of the extracted slice. The extraction lists each finger
-   as a device with a draw of its own, which is the likely reason, not yet checked.
+   as a device with a draw of its own, and the split runs below bear that out.
 
    ===========================================  ========  ==================  ================
    Candidate                                    Corner    Trimmed (mV),       Untrimmed sigma
@@ -597,14 +597,42 @@ Trim leg attempts against the carry step (open)
    eight schematic draws, and at ss_cold seed 3 the search took code 17 (3.59 mV) where code 16
    would have left 3.11 mV. The mean of about -5 mV against +5 mV as built is not explained yet.
 
-   E4 keeps today's 33 fingers a side in the drawn array (units of two fingers for bits 0 to 3,
-   a two-finger sign unit and a one-finger half-step leg, dummies on side b), but needs new
-   drivers (the sign gates each bit on both sides) and a pair of 12 um. Its step still leaves
-   too little margin for the extracted slice, whose single fingers spread more than the
-   schematic's draws, so it is not drawn. What the legs still need is a unit half as strong as
-   E4's that keeps its step within about 1.3 between ff_hot and ss_cold, with a half-step leg of
-   the same finger. Sign and magnitude stays the arrangement to keep, since it raises the gain
-   and takes the major carry away from the offsets that are most common.
+   These schematic runs understate the legs' spread. The extraction lists every finger as a
+   device with a draw of its own, while the schematic draws once for a leg of 16 fingers. With
+   every leg and pair finger of the schematic split into single devices the same way (a scratch
+   copy of the netlist, same bench and seeds), the amplifier as built shows the extracted
+   slice's behaviour: an untrimmed sigma of 12.9 mV at tt, and trimmed offsets of 0.32 to
+   5.44 mV at tt (three of eight above 4 mV) and 1.74 to 5.44 mV at fs_hot (seeds 1 to 4, one
+   above). Candidates have to be judged this way before they are drawn.
+
+   E5 takes E4's legs with a pair of 18 um, whose step is 5.2 and 5.5 mV at tt and 4.8 and
+   5.2 mV at ff_hot with a gain of 1.47. On the schematic its access bench gives 2.428 ns at
+   ss_cold and 2.306 pJ at tt, against 2.506 ns and 2.305 pJ as built, with a weak-cell split
+   of 135 mV at fire at ss_cold. Split into single fingers:
+
+   ========  ==================  ======================  ==========================
+   Corner    Trimmed (mV)        Untrimmed sigma         As built, split (mV)
+                                 (mean), mV
+   ========  ==================  ======================  ==========================
+   tt        0.92 to 3.46        11.3 (-2.7)             0.32 to 5.44, 3 of 8 over
+   fs_hot    1.00 to 3.60        10.9 (-2.6)             1.74 to 5.44, seeds 1 to 4
+   ss_cold   0.46 to 4.71        11.7 (-2.1)             0.55 to 3.08, seeds 1 to 4
+   sf_cold   0.16 to 1.76,       not taken               not run
+             seeds 1 to 4
+   ========  ==================  ======================  ==========================
+
+   E5 misses at ss_cold seed 6 (4.71 mV at code 15 from an untrimmed +13.2 mV) and comes within
+   0.4 mV of the limit at tt and fs_hot, where the search kept code 16 with 3.46 and 3.60 mV
+   although code 17, one step of about 5 mV up, would have been nearer: a single-finger half-step
+   leg and a two-finger step spread apart. It is better than the amplifier as built, with no miss
+   in 16 samples at tt and fs_hot against four in 12, but it is not a fix, so it is not drawn.
+   Drawing it would also mean new drivers (the sign gates each bit on both sides) and a pair three
+   times as long.
+
+   What the legs still need is a step of about 4 mV whose unit and half-step leg are built from
+   the same, better matched fingers, kept within about 1.3 from ff_hot to ss_cold. Sign and
+   magnitude stays the arrangement to keep, since it takes the major carry away from the
+   offsets that are most common.
 
 Cells and periphery
 -------------------
