@@ -1765,6 +1765,15 @@ Model bench stopped at ff_hot
    sigma went from 15.91 mV (loose, 48 mV bracket) to 17.10 mV and trim_cover from 5.85 to 5.44;
    the twelve draws moved by up to 3.1 mV each. The smallest trim_cover is 4.80 at ff_hot.
 
+March past its time limit on slower cores
+   In the CI run of commit 5edbe58 the machine's cores ran at 2.0 GHz, and every bench took about
+   twice the CPU time of CI 318442c: an offset sample 271 to 384 s, the access bench 446 to
+   484 s, the model bench 710 to 866 s. The march at fs_hot took 1,775 s, and at the other four
+   corners it had not finished when signoff stopped it after its default 30 minutes, so the
+   function rows gave no value and the run failed (89.7 min of wall time, 593 min of user CPU).
+   Fix: the march bench allows 60 minutes a run (minutes in signoff/bukcal.toml). The run time on
+   such cores stays over the CPU budget, under cpu_budget in pending.
+
 Model figure of the pull-down fault
    The fault bitcell_pulldown_length draws one pull-down of the bit cell 1.3 um long. The model
    bench at tt on a copy with its patch (tree of commit a364363) gave a cell read current of

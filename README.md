@@ -117,7 +117,9 @@ The longest run, the march at ss_cold, took 18.7 min, within the 25 minutes.
 The whole CI took 316.8 min of user CPU, against the budget of 200 for the benches, so a
 2-core machine would need about two and a half hours against the 120-minute limit, and 48.3 min of
 wall time on 8 cores against the aim of 30. Both stay open (pending cpu_budget). The levers
-tried and kept are in the design notes (Simulation economy).
+tried and kept are in the design notes (Simulation economy). On the 2.0 GHz cores of the CI run
+of commit 5edbe58 every bench took about twice its CPU time above, 89.7 min of wall time in all,
+and the marches ran past signoff's 30 minutes a run, so the march bench now allows 60 minutes.
 
 ## Getting started
 
