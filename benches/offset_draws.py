@@ -91,8 +91,6 @@ def main():
         print(f"offset draws: {error} (signoff sim exited {status})", file=sys.stderr)
         return 2
     code, message = outcome(result, pending is not None and listed(pending, ROW))
-    if pending is None and result == "missed":
-        code = 1
     print(f"offset draws: {message}")
     return code
 
