@@ -39,6 +39,10 @@ precharged data lines with every word line held off, and the engine keeps the tr
 dout is 1, because the offset is then still negative. While cal is high a half-step leg moves
 each amplifier's offset by minus half a step, and the search ends on the nearest code. done
 rises after the eleventh clock edge, and the codes then hold until the next reset.
+The trimmed offset holds at the supply and temperature of the calibration. With the codes
+held, a later change of supply or temperature moves the offset, and across the operating range
+it can exceed the 4 mV limit, so the engine must be reset to calibrate again after such a
+change.
 
 Pins
 ----
@@ -282,7 +286,8 @@ hold_slack_fast     at least 0 ns         0.090 ns  0.090 ns   fast, derated  en
 slice_write_time    at most 1.0 ns        0.219 ns  0.781 ns   ss_cold        extracted slice
 ==================  ====================  ========  =========  =============  ===========================
 
-The offset_trimmed figure is that of sample 7 at fs_hot, and the row is not met on every draw.
+The offset_trimmed figure is that of sample 7 at fs_hot, each sample measured at the supply and
+temperature of its own calibration, and the row is not met on every draw.
 On two draws outside CI's seeds (make offset-draws, seed 7, tt and fs_hot, commit 28341c1),
 sample 70001 ends at 4.939 mV at tt and 6.939 mV at fs_hot, because its untrimmed offset falls
 inside a major carry step of about 10.5 mV. The slacks are those of the engine

@@ -42,7 +42,7 @@ routed netlist.
 | read_access | at most 3.2 ns | 2.721 ns | 0.479 ns | ss_cold | extracted slice | met |
 | write_time | at most 1.0 ns | 0.253 ns | 0.747 ns | ss_cold | extracted slice | met |
 | read_energy | at most 2.0 pJ | 2.834 pJ | -0.834 pJ | tt | extracted slice | not met, pending |
-| offset_trimmed | at most 4.0 mV | 3.509 mV on CI's samples, 6.939 mV on sample 70001 | -2.939 mV | fs_hot | extracted slice | not met, pending: met in CI's 60 samples, missed on sample 70001 at tt (4.939 mV) and fs_hot |
+| offset_trimmed | at most 4.0 mV | 3.509 mV on CI's samples, 6.939 mV on sample 70001 | -2.939 mV | fs_hot | extracted slice | not met, pending: met in CI's 60 samples, each at the condition of its calibration, missed on sample 70001 at tt (4.939 mV) and fs_hot |
 | trim_cover | at least 4 sigma | 4.80 | 0.80 | ff_hot | model, from the extracted slice | met |
 | read_snm | at least 140 mV | 199.5 mV | 59.5 mV | fs_hot | bit cell schematic | met |
 | function_typical, function | 0 errors | 0 | - | every corner | extracted slice, engine RTL | met |
