@@ -258,9 +258,10 @@ budget, and its energy paragraph).
        and its step from code 15 to 16 was 10.5 to 12.5 mV against 3.2 mV without mismatch: at
        the major carry all 62 near-threshold units switch.
      - serious
-     - Open, listed in pending. Sign-and-magnitude legs raise the gain and move the major carry
-       away from zero, but no leg tried yet gives a matched step small enough (design notes,
-       Trim leg attempts against the carry step).
+     - Open, listed in pending with the figure of the slice as drawn. Sign-and-magnitude legs
+       raise the gain and move the major carry away from zero, but none of the nine recorded
+       leg designs gives a matched step small enough; the best reached 4.71 mV at ss_cold (design
+       notes, Trim leg attempts against the carry step).
      - make offset-draws; the carry-step design run; offset_trimmed at 5 corners
    * - W2
      - Read energy is 2.834 pJ at tt against 2.0 pJ after three attempts; the control takes
