@@ -1771,8 +1771,9 @@ March past its time limit on slower cores
    484 s, the model bench 710 to 866 s. The march at fs_hot took 1,775 s, and at the other four
    corners it had not finished when signoff stopped it after its default 30 minutes, so the
    function rows gave no value and the run failed (89.7 min of wall time, 593 min of user CPU).
-   Fix: the march bench allows 60 minutes a run (minutes in signoff/bukcal.toml). The run time on
-   such cores stays over the CPU budget, under cpu_budget in pending.
+   Fix: the march bench allows 60 minutes a run (minutes in signoff/bukcal.toml). In CI of commit
+   510485b the march took 1,385 to 1,553 s of analysis at the five corners and the run passed in
+   76.3 min of wall time; the run time stays over the CPU budget, under cpu_budget in pending.
 
 Model figure of the pull-down fault
    The fault bitcell_pulldown_length draws one pull-down of the bit cell 1.3 um long. The model
