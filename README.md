@@ -27,15 +27,14 @@ trimmed bitline split. The datasheet (doc/datasheet.rst) gives its pins, timing 
 ## Results
 
 Every figure below is from **CI 318442c**: `.ci/run` on a clean clone of commit 318442c, HOME
-empty, on this machine's 8 cores, SIGNOFF OPEN for bukcal and for column_slice, exit 0, 48.3 min
-of wall time and 316.8 min of user CPU. CI 3279cf6 and CI 510485b gave the same figures, value for value. The
-column slice is drawn and extracted (Magic, wiring capacitance to ground and between nets), and
-every bench of the macro simulates its extraction. The bit cells, row drivers, control and
-predecoders are simulated from their schematics with estimated wire loads, which is why signoff
-prints those rows as "met on the schematic". The offset rows are over 12 mismatch samples a
-corner and read_snm_mismatch over 30, with fixed seeds. "From" names the view: the extracted
-slice in the macro, the bit cell's schematic, the behavioural model, or the engine's RTL and its
-routed netlist.
+empty, on this machine's 8 cores, SIGNOFF OPEN for bukcal and for column_slice, exit 0, 48.3 min of
+wall time and 316.8 min of user CPU. CI 3279cf6 and CI 510485b gave the same figures, value for
+value. The column slice is drawn and extracted (Magic, wiring capacitance to ground and between
+nets), and every bench of the macro simulates its extraction. The bit cells, row drivers, control
+and predecoders are simulated from their schematics with estimated wire loads, which is why signoff
+prints those rows as "met on the schematic". The offset rows are over 12 mismatch samples a corner
+and read_snm_mismatch over 30, with fixed seeds. "From" names the view: the extracted slice in the
+macro, the bit cell's schematic, the behavioural model, or the engine's RTL and its routed netlist.
 
 | Row | Limit | Worst | Margin | Corner | From | Status |
 |---|---|---|---|---|---|---|
@@ -115,11 +114,11 @@ ngspice's "Total analysis time".
 | offset draws (samples 70001 and 70002) | 4 | 4.0 to 4.3 min | 16.6 min | - |
 | all benches | 242 | | about 487 min | 200 min in all, 25 min a run |
 
-The longest run, the march at ss_cold, took 25.9 min against the 25 minutes, and the benches
-took about 487 CPU minutes against 200, so a 2-core machine would need about four hours against
-the 120-minute limit, and CI took 76.3 min of wall time on 8 cores against the aim of 30. The same benches took 313 CPU minutes in CI 318442c on this machine's
-earlier, faster cores. Both stay open (pending cpu_budget); the levers tried and kept are in the
-design notes (Simulation economy).
+The longest run, the march at ss_cold, took 25.9 min against the 25 minutes, and the benches took
+about 487 CPU minutes against 200, so a 2-core machine would need about four hours against the
+120-minute limit, and CI took 76.3 min of wall time on 8 cores against the aim of 30. The same
+benches took 313 CPU minutes in CI 318442c on this machine's earlier, faster cores. Both stay open
+(pending cpu_budget); the levers tried and kept are in the design notes (Simulation economy).
 
 ## Getting started
 
