@@ -256,12 +256,12 @@ Accesses during calibration are not simulated.
 Results
 -------
 
-Every figure below is from CI 318442c (`.ci/run` on a clean clone, signoff run on
-signoff/bukcal.toml and signoff/column_slice.toml), and CI 3279cf6 gave the same figures. Each bench of the macro simulates the
-extracted column slice (Magic, wiring capacitance to ground and between nets), and the bit
-cells, row drivers, control and predecoders from their schematics with estimated wire loads.
-The offset rows are over 12 mismatch samples a corner and read_snm_mismatch over 30, with fixed
-seeds. Stretch and reported rows gate nothing.
+Every figure below but the offset_trimmed row's is from CI 318442c (`.ci/run` on a clean clone,
+signoff run on signoff/bukcal.toml and signoff/column_slice.toml), and CI 3279cf6 gave the same
+figures. Each bench of the macro simulates the extracted column slice (Magic, wiring capacitance
+to ground and between nets), and the bit cells, row drivers, control and predecoders from their
+schematics with estimated wire loads. The offset rows are over 12 mismatch samples a corner and
+read_snm_mismatch over 30, with fixed seeds. Stretch and reported rows gate nothing.
 
 ==================  ====================  ========  =========  =============  ===========================
 Row                 Limit                 Worst     Margin     Corner         From
@@ -269,7 +269,7 @@ Row                 Limit                 Worst     Margin     Corner         Fr
 read_access         at most 3.2 ns        2.721 ns  0.479 ns   ss_cold        extracted slice
 write_time          at most 1.0 ns        0.253 ns  0.747 ns   ss_cold        extracted slice
 read_energy         at most 2.0 pJ at tt  2.834 pJ  -0.834 pJ  tt             extracted slice, not met
-offset_trimmed      at most 4.0 mV        3.509 mV  0.491 mV   fs_hot, 7      extracted slice, CI's seeds
+offset_trimmed      at most 4.0 mV        6.939 mV  -2.939 mV  fs_hot, 70001  extracted slice, not met
 trim_cover          at least 4 sigma      4.80      0.80       ff_hot         model
 read_snm            at least 140 mV       199.5 mV  59.5 mV    fs_hot         bit cell schematic
 function            0 errors              0                    every          extracted slice, engine RTL
@@ -286,15 +286,14 @@ hold_slack_fast     at least 0 ns         0.090 ns  0.090 ns   fast, derated  en
 slice_write_time    at most 1.0 ns        0.219 ns  0.781 ns   ss_cold        extracted slice
 ==================  ====================  ========  =========  =============  ===========================
 
-The offset_trimmed figure is that of sample 7 at fs_hot, each sample measured at the supply and
-temperature of its own calibration, and the row is not met on every draw.
-On two draws outside CI's seeds (make offset-draws, seed 7, tt and fs_hot, commit 28341c1),
-sample 70001 ends at 4.939 mV at tt and 6.939 mV at fs_hot, because its untrimmed offset falls
-inside a major carry step of about 10.5 mV. The slacks are those of the engine
-through the kit's stock flow at its slow and fast Liberty corners with a 5% derate. The
-project's own rows hold too: no wrong bit in any read of the access bench, a split of at least
-174.9 mV at fire for a 4-sigma-weak cell (sf_cold) against 40 mV, all eight final codes at 16
-without mismatch at tt, and no engine output unknown after done.
+The offset_trimmed figure is that of sample 70001 at fs_hot, a draw outside CI's seeds (make
+offset-draws, seed 7, commit 28341c1; see Not met). CI's 60 samples end at 3.509 mV at worst
+(sample 7 at fs_hot). Each sample is measured at the supply and temperature of its own
+calibration. The slacks are those of the engine through the kit's stock flow at its slow and
+fast Liberty corners with a 5% derate. The project's own rows hold too: no wrong bit in any read
+of the access bench, a split of at least 174.9 mV at fire for a 4-sigma-weak cell (sf_cold)
+against 40 mV, all eight final codes at 16 without mismatch at tt, and no engine output unknown
+after done.
 
 Stretch and reported rows:
 
@@ -410,6 +409,13 @@ the design notes (Read energy over the limit): smaller drivers, a smaller contro
 earlier fire, and precharge held off until the latch enable falls. The amplifier's tail, later
 cut to 0.5 by 0.13 um for gain, brought the figure to 2.83 pJ. Of that the eight slices take
 1.54 pJ and the control 1.24 pJ (make energy-split on the tree of commit aef5da2, extracted
-slice), so meeting the limit needs the drawn slice redesigned. The other items open in signoff/pending are
-slice_write_time, met but held open by signoff while its load (the bit cells and the row driver)
-has no layout, and the CI time budget.
+slice), so meeting the limit needs the drawn slice redesigned.
+
+The trimmed offset is not met on every mismatch draw. Sample 70001 ends at 4.939 mV at tt and
+6.939 mV at fs_hot against the specification's 4.0 mV (make offset-draws, extracted slice),
+because its untrimmed offset falls inside a major carry step of about 10.5 mV. None of the nine
+trim leg designs in the design notes (Trim leg attempts against the carry step) meets the row.
+A macro has eight amplifiers, so such draws cost yield.
+
+The other items open in signoff/pending are slice_write_time, met but held open by signoff
+while its load (the bit cells and the row driver) has no layout, and the CI time budget.
