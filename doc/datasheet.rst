@@ -404,12 +404,12 @@ stability or start-up row applies to it.
 Not met
 -------
 
-Read energy is 2.834 pJ at tt against the specification's 2.0 pJ. Four attempts are recorded in
-the design notes (Read energy over the limit): smaller drivers, a smaller control share, an
-earlier fire, and precharge held off until the latch enable falls. The amplifier's tail, later
-cut to 0.5 by 0.13 um for gain, brought the figure to 2.83 pJ. Of that the eight slices take
-1.54 pJ and the control 1.24 pJ (make energy-split on the tree of commit aef5da2, extracted
-slice), so meeting the limit needs the drawn slice redesigned.
+Read energy is 2.834 pJ at tt against the specification's 2.0 pJ. Three attempts are recorded in
+the design notes (Read energy over the limit): smaller drivers, a smaller control share and an
+earlier fire, with the fix of a failure they showed, precharge held off until the latch enable
+falls. The amplifier's tail, later cut to 0.5 by 0.13 um for gain, brought the figure to 2.83
+pJ. Of that the eight slices take 1.54 pJ and the control 1.24 pJ (make energy-split on the tree
+of commit aef5da2, extracted slice), so meeting the limit needs the drawn slice redesigned.
 
 The trimmed offset is not met on every mismatch draw. Sample 70001 ends at 4.939 mV at tt and
 6.939 mV at fs_hot against the specification's 4.0 mV (make offset-draws, extracted slice),

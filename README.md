@@ -26,15 +26,16 @@ trimmed bitline split. The datasheet (doc/datasheet.rst) gives its pins, timing 
 
 ## Results
 
-Every figure below is from **CI 318442c**: `.ci/run` on a clean clone of commit 318442c, HOME
-empty, on this machine's 8 cores, SIGNOFF OPEN for bukcal and for column_slice, exit 0, 48.3 min of
-wall time and 316.8 min of user CPU. CI 3279cf6 and CI 510485b gave the same figures, value for
-value. The column slice is drawn and extracted (Magic, wiring capacitance to ground and between
-nets), and every bench of the macro simulates its extraction. The bit cells, row drivers, control
-and predecoders are simulated from their schematics with estimated wire loads, which is why signoff
-prints those rows as "met on the schematic". The offset rows are over 12 mismatch samples a corner
-and read_snm_mismatch over 30, with fixed seeds. "From" names the view: the extracted slice in the
-macro, the bit cell's schematic, the behavioural model, or the engine's RTL and its routed netlist.
+Every figure below but those of sample 70001 is from **CI 318442c**: `.ci/run` on a clean clone of
+commit 318442c, HOME empty, on this machine's 8 cores, SIGNOFF OPEN for bukcal and for
+column_slice, exit 0, 48.3 min of wall time and 316.8 min of user CPU. CI 3279cf6, CI 510485b and
+CI fa4c262 gave the same figures, value for value. The column slice is drawn and extracted (Magic,
+wiring capacitance to ground and between nets), and every bench of the macro simulates its
+extraction. The bit cells, row drivers, control and predecoders are simulated from their schematics
+with estimated wire loads, which is why signoff prints those rows as "met on the schematic". The
+offset rows are over 12 mismatch samples a corner and read_snm_mismatch over 30, with fixed seeds.
+"From" names the view: the extracted slice in the macro, the bit cell's schematic, the behavioural
+model, or the engine's RTL and its routed netlist.
 
 | Row | Limit | Worst | Margin | Corner | From | Status |
 |---|---|---|---|---|---|---|
@@ -98,27 +99,26 @@ drawn; and the CPU budget below.
 
 ## Simulation time
 
-CPU time of each bench in CI 510485b (`.ci/run` on a clean clone of commit 510485b, HOME empty,
-8 cores, exit 0: 76.3 min of wall time, 490.0 min of user CPU), one ngspice thread a run. The
-offset and model benches print their own CPU time, and the march and access decks print
-ngspice's "Total analysis time".
+CPU time of each bench in CI fa4c262 (`.ci/run` on a clean clone of commit fa4c262, HOME empty,
+8 cores, exit 0: 63.9 min of wall time), one ngspice thread a run. The offset and model benches
+print their own CPU time, and the march and access decks print ngspice's "Total analysis time".
 
 | Bench | Runs a CI | CPU a run | CPU in all | Target a run |
 |---|---|---|---|---|
-| offset | 60 | 3.7 to 5.7 min | 265.8 min | 0.8 min |
-| march | 5 | 23.1 to 25.9 min | 123.5 min | 20 min |
-| access | 5 | 6.0 to 6.6 min | 31.1 min | 3 min |
-| model | 5 | 8.4 to 10.4 min | 45.9 min | 5 min |
-| flow | 1 | 1.6 min | 1.6 min | - |
+| offset | 60 | 3.2 to 4.4 min | 220.1 min | 0.8 min |
+| march | 5 | 19.6 to 22.3 min | 105.2 min | 20 min |
+| access | 5 | 4.8 to 5.2 min | 25.3 min | 3 min |
+| model | 5 | 7.0 to 8.3 min | 38.0 min | 5 min |
+| flow | 1 | 1.3 min | 1.3 min | - |
 | snm, slice_write, logic, reset | 162 | seconds each | about 2 min | - |
-| offset draws (samples 70001 and 70002) | 4 | 4.0 to 4.3 min | 16.6 min | - |
-| all benches | 242 | | about 487 min | 200 min in all, 25 min a run |
+| offset draws (samples 70001 and 70002) | 4 | 3.6 to 3.8 min | 14.8 min | - |
+| all benches | 242 | | about 407 min | 200 min in all, 25 min a run |
 
-The longest run, the march at ss_cold, took 25.9 min against the 25 minutes, and the benches took
-about 487 CPU minutes against 200, so a 2-core machine would need about four hours against the
-120-minute limit, and CI took 76.3 min of wall time on 8 cores against the aim of 30. The same
-benches took 313 CPU minutes in CI 318442c on this machine's earlier, faster cores. Both stay open
-(pending cpu_budget); the levers tried and kept are in the design notes (Simulation economy).
+The longest run, the march at ss_cold, took 22.3 min, within the 25 minutes; in CI 510485b, on
+slower cores, it took 25.9 min. The benches took about 407 CPU minutes against 200, so a 2-core
+machine would need about three and a half hours against the 120-minute limit, and CI took
+63.9 min of wall time on 8 cores against the aim of 30. Both stay open (pending cpu_budget); the
+levers tried and kept are in the design notes (Simulation economy).
 
 ## Getting started
 
@@ -148,7 +148,7 @@ Other commands:
 | `make logic`, `make flow` | the engine's logic bench and reset test, and its run through the stock OpenROAD flow |
 | `make model-draws` | the model bench at tt on 40 mismatch draws, outside CI (about ten CPU minutes) |
 | `make energy-split` | the access bench's read energy by part at tt and ss_cold, with a 0 V source in the supply of each block and each group of devices on vdd in the extracted slice, outside CI |
-| `make offset-draws` | the offset bench on samples 70001 and 70002 at tt and fs_hot, judged by signoff on offset_trimmed; fails while the row is missed (about 17 CPU minutes) |
+| `make offset-draws` | the offset bench on samples 70001 and 70002 at tt and fs_hot, judged by signoff on offset_trimmed; fails while the row is missed (about 15 CPU minutes) |
 | `make carry-steps` | the trim's steps at the carries into codes 8, 16 and 24 over 24 mismatch draws at tt, ss_cold and fs_hot, outside CI (about 45 CPU minutes a corner) |
 | `signoff sim benches/design/offset_modes.toml modes --corner tt --samples 0` | one amplifier's offset in read and calibration mode at chosen codes, and the trim range |
 | `python3 benches/slice_loads.py schematic` (or `extracted`) | the charge one column slice takes from each control line, for the offset bench's stand-in loads |
